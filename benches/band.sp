@@ -1,0 +1,48 @@
+alarm across the band under input noise, 0.15 and 12 Hz
+*------------------------------------------------------------
+* band.sp  slow and fast pulses, valid and sub-threshold
+*------------------------------------------------------------
+* A 0.15 Hz pulse is caught on its second lobe, so the alarm
+* there is either bit. Pulses start 26 s apart at 0.15 Hz so
+* each tail has decayed before the next.
+.include cells/saddle_watch.spice
+.include benches/channel.inc
+.include benches/board.inc
+.param vsens = 0.6
+
+*------------------------------------------------------------
+* Pulse schedule, one full sine cycle each
+*------------------------------------------------------------
+.param p1_start = 1    p1_freq = 0.15  p1_amp = 0.35m
+.param p2_start = 27   p2_freq = 0.15  p2_amp = -0.35m
+.param p3_start = 53   p3_freq = 0.15  p3_amp = 0.15m
+.param p4_start = 79   p4_freq = 0.15  p4_amp = -0.15m
+.param p5_start = 105  p5_freq = 12    p5_amp = 0.35m
+.param p6_start = 107  p6_freq = 12    p6_amp = -0.35m
+.param p7_start = 109  p7_freq = 12    p7_amp = 0.15m
+.param p8_start = 111  p8_freq = 12    p8_amp = -0.15m
+
+.func cycle(t0, f, a) {a * sin(2 * pi * f * (time - t0)) * u(time - t0) * u(t0 + 1 / f - time)}
+
+VDD   vdd    0 {vdd}
+VEN   en_drv 0 {vdd}
+BSENS emf_clean 0 V = vsens
++ + cycle(p1_start, p1_freq, p1_amp) + cycle(p2_start, p2_freq, p2_amp)
++ + cycle(p3_start, p3_freq, p3_amp) + cycle(p4_start, p4_freq, p4_amp)
++ + cycle(p5_start, p5_freq, p5_amp) + cycle(p6_start, p6_freq, p6_amp)
++ + cycle(p7_start, p7_freq, p7_amp) + cycle(p8_start, p8_freq, p8_amp)
+
+* Seeded input noise: a Gaussian staircase at 24 Hz whose share
+* from 0.15 to 12 Hz is 0.87 of its rms, so 23 uV gives 20 uV.
+VNOISE emf emf_clean dc 0 trrandom(2 41.67m 0 23u 0)
+
+.control
+save v(vdd) v(outh) v(outl) v(emf) v(emf_clean)
+tran 1m 113 0 2m
+set wr_singlescale
+set wr_vecnames
+wrdata band.dat v(vdd) v(outh) v(outl)
+let noise = (v(emf) - v(emf_clean)) * 1e6
+meas tran noise_rms_uv rms noise
+.endc
+.end

@@ -1,0 +1,29 @@
+* saddle_watch.spice
+*------------------------------------------------------------
+* saddle_watch  PIR detection channel, top cell
+*------------------------------------------------------------
+
+.subckt saddle_watch VDD VSS EN VIN CSET AOUT CIN VCTR
++ TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0 OUTH OUTL
+
+*------------------------------------------------------------
+* Blocks
+*------------------------------------------------------------
+XBIAS VDD VSS EN IAMP ICMPH ICMPL IWIN               sw_bias
+XAMP  VDD VSS EN VIN FB FB CSET AOUT IAMP            sw_amp
+XWIN  VDD VSS EN IWIN VH VCTR VL                     sw_window
+XCMPH VDD VSS EN CIN VH ICMPH TH3 TH2 TH1 TH0 OUTH   sw_cmp
+XCMPL VDD VSS EN VL CIN ICMPL TL3 TL2 TL1 TL0 OUTL   sw_cmp
+
+*------------------------------------------------------------
+* Wire loads between blocks
+*------------------------------------------------------------
+Cw_IAMP  IAMP  VSS 20f   ; wire load estimate
+Cw_ICMPH ICMPH VSS 30f   ; wire load estimate
+Cw_ICMPL ICMPL VSS 30f   ; wire load estimate
+Cw_IWIN  IWIN  VSS 20f   ; wire load estimate
+Cw_VH    VH    VSS 15f   ; wire load estimate
+Cw_VL    VL    VSS 15f   ; wire load estimate
+Cw_CIN   CIN   VSS 20f   ; wire load estimate
+
+.ends saddle_watch

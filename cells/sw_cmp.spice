@@ -1,0 +1,107 @@
+* sw_cmp.spice
+*------------------------------------------------------------
+* sw_cmp  window comparator with hysteresis and offset trim
+*------------------------------------------------------------
+
+.subckt sw_cmp VDD VSS EN INP INN IBIAS T3 T2 T1 T0 OUT
+
+*------------------------------------------------------------
+* bias mirror
+*------------------------------------------------------------
+* diode and tail
+XMPB    IBIAS   IBIAS   VDD     VDD     sg13_hv_pmos w=2u    l=20u           ; gm/ID about 9, strong inversion for mirror accuracy
+XMPT    tail    IBIAS   VDD     VDD     sg13_hv_pmos w=2u    l=20u           ; 1:1 tail, keeps 1 V of Vsd at CM 0.9 V and 3.0 V
+XMPL    stage2  IBIAS   VDD     VDD     sg13_hv_pmos w=1u    l=20u           ; half unit current, flows only while OUT is high
+
+* shutdown
+XMPEN   IBIAS   EN      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u          ; switch only, pulls the mirror gate to VDD
+
+*------------------------------------------------------------
+* input pair
+*------------------------------------------------------------
+* Fingers of 1 um match the trim units, so the unit ratio is not skewed by narrow-width effects.
+XM1     left    INP     tail    VDD     sg13_hv_pmos w=32u   l=4u  ng=32     ; weak inversion (gm/ID 28), 128 um2 for 0.56 mV pair sigma
+XM2     right   INN     tail    VDD     sg13_hv_pmos w=32u   l=4u  ng=32     ; matched to XM1
+
+*------------------------------------------------------------
+* offset trim
+*------------------------------------------------------------
+* Each unit adds 1/32 of the input device width, about nUT/32 (1 mV) of offset, so the LSB is PTAT like the hysteresis.
+XMT0A   trim0   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; weight 1, one pair finger
+XMT1A   trim1   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; weight 2
+XMT1B   trim1   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT2A   trim2   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; weight 4
+XMT2B   trim2   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT2C   trim2   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT2D   trim2   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT3A   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; weight -8, on the INN side
+XMT3B   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT3C   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT3D   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT3E   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT3F   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT3G   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+XMT3H   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+
+* switches
+* Each unit always conducts. A set bit steers it into the latch, a clear bit dumps it to VSS. Clamping
+* a clear unit to the tail instead left it at zero VDS, and every channel transient then stopped with
+* "timestep too small" at a comparator edge.
+XMS0    left    T0      trim0   VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; Vgs above 2 V when closed, drop negligible at nA
+XMS1    left    T1      trim1   VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; as XMS0
+XMS2    left    T2      trim2   VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; as XMS0
+XMS3    right   T3      trim3   VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; as XMS0
+
+* dumps
+XMD0    trim0   T0B     VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; as XMS0
+XMD1    trim1   T1B     VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; as XMS0
+XMD2    trim2   T2B     VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; as XMS0
+XMD3    trim3   T3B     VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; as XMS0
+
+* bit inverters
+XMIP0   T0B     T0      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u          ; static input, minimum size
+XMIN0   T0B     T0      VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; static input, minimum size
+XMIP1   T1B     T1      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u
+XMIN1   T1B     T1      VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u
+XMIP2   T2B     T2      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u
+XMIN2   T2B     T2      VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u
+XMIP3   T3B     T3      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u
+XMIN3   T3B     T3      VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u
+
+*------------------------------------------------------------
+* load latch
+*------------------------------------------------------------
+* The cross devices are 23/20 of the diodes, so the latch flips at a current ratio of 1.15 and h = 2 nUT ln 1.15.
+XMDL    left    left    VSS     VSS     sg13_hv_nmos w=10u   l=20u ng=20     ; gm/ID 22 to 27, 200 um2 for 0.5 mV Vt sigma, Vgs 0.6 V
+XMDR    right   right   VSS     VSS     sg13_hv_nmos w=10u   l=20u ng=20     ; matched to XMDL
+XMXL    left    right   VSS     VSS     sg13_hv_nmos w=11.5u l=20u ng=23     ; 23 diode fingers, sets the hysteresis ratio
+XMXR    right   left    VSS     VSS     sg13_hv_nmos w=11.5u l=20u ng=23     ; matched to XMXL
+
+*------------------------------------------------------------
+* second stage
+*------------------------------------------------------------
+XMCS    stage2  right   VSS     VSS     sg13_hv_nmos w=4u    l=4u            ; W/L 2x the diode, sinks 2x its current against a half unit
+XMPX    stage2  EN      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u          ; holds stage2 high while disabled
+
+*------------------------------------------------------------
+* output gate
+*------------------------------------------------------------
+* enable inverter
+XMPE    disable EN      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u          ; static input, minimum size
+XMNE    disable EN      VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; static input, minimum size
+
+* OUT = EN and not stage2
+XMPO1   stack   disable VDD     VDD     sg13_hv_pmos w=2u    l=0.5u          ; series pair, sized for 50 fF in well under 1 us
+XMPO2   OUT     stage2  stack   VDD     sg13_hv_pmos w=2u    l=0.5u          ; as XMPO1
+XMNO1   OUT     stage2  VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; half the PMOS width for similar edges
+XMNO2   OUT     disable VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; as XMNO1
+
+*------------------------------------------------------------
+* wire loads
+*------------------------------------------------------------
+Cw_tail   tail    VSS  10f   ; wire load estimate
+Cw_left   left    VSS  10f   ; wire load estimate
+Cw_right  right   VSS  10f   ; wire load estimate
+Cw_ibias  IBIAS   VSS  15f   ; wire load estimate
+
+.ends sw_cmp

@@ -1,0 +1,37 @@
+* sw_window.spice
+*------------------------------------------------------------
+* sw_window  rhigh window string with low-impedance centre
+*------------------------------------------------------------
+
+.subckt sw_window VDD VSS EN IBIAS VH VCTR VL
+
+*------------------------------------------------------------
+* String current, 2x the unit
+*------------------------------------------------------------
+XMPD   IBIAS IBIAS VDD  VDD sg13_hv_pmos w=2u l=20u   ; diode, IC about 5 at 50 nA, long L for supply rejection
+XMPS1  VH    IBIAS VDD  VDD sg13_hv_pmos w=2u l=20u   ; string source, matched to the diode
+XMPS2  VH    IBIAS VDD  VDD sg13_hv_pmos w=2u l=20u   ; second unit, 100 nA in all
+XMPOFF IBIAS EN    VDD  VDD sg13_hv_pmos w=1u l=0.5u  ; EN low pulls the mirror gate to VDD
+
+*------------------------------------------------------------
+* String, 3 units either side of VCTR
+*------------------------------------------------------------
+XRH1   VH    NH1   VSS rhigh w=0.5u l=31.4u            ; 102 kOhm unit, step 30.7 mV at 100 nA
+XRH2   NH1   NH2   VSS rhigh w=0.5u l=31.4u
+XRH3   NH2   VCTR  VSS rhigh w=0.5u l=31.4u
+XRL1   VCTR  NL1   VSS rhigh w=0.5u l=31.4u
+XRL2   NL1   NL2   VSS rhigh w=0.5u l=31.4u
+XRL3   NL2   VL    VSS rhigh w=0.5u l=31.4u
+
+*------------------------------------------------------------
+* Foot
+*------------------------------------------------------------
+* The foot device takes its gate from VCTR, not from its own drain, so the
+* string below VCTR sits inside the loop and VCTR sees only 1/gm.
+XMFOOT VL    VCTR  NFOOT VSS sg13_hv_nmos w=20u l=2u  ; weak inversion (IC about 0.1), 1/gm near 0.35 MOhm
+XMFSW  NFOOT EN    VSS   VSS sg13_hv_nmos w=2u l=0.5u ; opens the foot when EN is low, about 2 kOhm on
+
+Cw_VH   VH   VSS 5f                                     ; wire load estimate
+Cw_VL   VL   VSS 5f                                     ; wire load estimate
+
+.ends sw_window

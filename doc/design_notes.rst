@@ -1,0 +1,76 @@
+..
+   design_notes.rst
+   ------------------------------------------------------------
+   Design failures met on the way, with cause and fix
+   ------------------------------------------------------------
+
+====================
+saddle-watch design notes
+====================
+
+1. Amplifier (sw_amp)
+=====================
+
+The notes below come from the block benches under ``benches/blocks`` at tt, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Input noise of 15.4 uV rms (limit of the block 10 uV).
+     - A separate 25 nA sink at the first-stage output and its reference diode were the largest noise sources.
+     - The mirror load became 3:2, so it returns the class-AB feed current and the sink went away (9.3 uV).
+   * - Input noise of 9.3 uV rms, too close to the block's 10 uV.
+     - Small input pair, short mirror load and short bias mirror.
+     - Pair raised to 160 um2 a device, load L to 40 um, bias fingers to 1u/20u (6.0 uV).
+   * - Operating point failed at some sensor levels (tt 0.4 to 0.7 V, slow_cold 0.5 V).
+     - Singular matrix along the rhigh string of R2.
+     - Benches set ``.nodeset`` on AOUT and CSET at the sensor level (``benches/board.inc``).
+   * - Sink only 1 to 2 uA with the sensor at 0.3 V.
+     - The tail sat too low for the first-stage output to rise, because the pair's well was tied to its source.
+     - Pair well tied to VDD, which lifts the tail by about 0.6 V. Sink is now at least 20 uA.
+   * - Quiescent current sigma of 29 nA under mismatch.
+     - Class-AB units of 2u/4u.
+     - Stack and floating-pair units raised to 4u/8u (sigma 10 nA).
+   * - AOUT leakage of 83 pA with EN low at fast_hot.
+     - Output devices had grown to 16u/8u with the class-AB units.
+     - Output devices kept at the W/L of the units (41 pA).
+
+2. Bias reference (sw_bias)
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Core current 46.7 nA at tt.
+     - Resistor of 4 x 91 um.
+     - Cut to 4 x 85 um (50.06 nA).
+   * - A core that collapses with EN high and the supply up had not restarted after 2 s at slow_cold.
+     - The start-up sense node rearms only through leakage in that case.
+     - The leakage pull-down was widened from 2u/1u to 10u/0.5u, which restarts it in 1.4 s. Power-up and EN
+       rising always start in under 0.1 ms. A start-up that senses a dead core directly is still open.
+
+3. Channel
+==========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every channel transient stopped with "timestep too small" at the first comparator edge.
+     - The trim units of sw_cmp whose switch was open left their drains floating, with nothing but junctions
+       on the node.
+     - See section 4.
+   * - The loop could not be broken at the amplifier's inverting input from a bench.
+     - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
+     - sw_amp brings out INN and FB as two ports, joined in the top cell.

@@ -1,0 +1,134 @@
+..
+   design_review.rst
+   ------------------------------------------------------------
+   Design review findings and what covers them
+   ------------------------------------------------------------
+
+=======================
+saddle-watch review table
+=======================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and saw only the
+specification and the plan. Every finding below was shown with a failing case. The first ten come from that
+review (R1 to R10). R11 to R14 come from a second reading of the plan, and R15 records the port change that
+followed from R13, which was given the same treatment. A test or run named in the last column exists in the
+project; a pending key names the row of ``signoff/pending`` that stays open until it does.
+
+2. Findings
+===========
+
+The table below gives each finding with its severity, the fix, and the test, run or pending row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With C1 = 22 uF and C2 = 220 nF the first lobe of a 0.15 Hz pulse reaches 0.58 of midband, so a
+       0.35 mV pulse misses its first-lobe comparator.
+     - Serious
+     - C1 is 33 uF and C2 is 330 nF. The alarm is OUTH or OUTL, and a 0.15 Hz pulse is caught on its second
+       lobe (0.92 to 0.96 of the 1 Hz threshold).
+     - ``band`` bench, row ``band_typical`` at tt. The model's long records at the other corners are pending
+       (``long_records``).
+   * - R2
+     - First power-up with C1 empty rails AOUT for about 90 s (190 s at slow_cold), and C2 carries the swing
+       to CIN, so both bits give false alarms. A disable that pulls AOUT or the string to a rail repeats it.
+     - Serious
+     - EN low leaves AOUT and the string floating (see R13), so C1 and C2 keep their charge. The warm-up is
+       stated for the host to mask.
+     - Pending ``modes_bench`` (power-up from empty C1 and C2, EN low for 1 s and 60 s).
+   * - R3
+     - From 6 mV at 1 Hz (3.75 mV with the sensor at 0.3 V) the tail lobe trips the first-lobe comparator
+       again, which the old wording called an error.
+     - Serious
+     - One edge per threshold crossing is clean. A tail-lobe trip is a true decision. Edges closer than
+       1 ms are chatter.
+     - ``saddle_watch.events`` counts chatter at 1 ms and accepts a second alarm inside a pulse window
+       (``tests/test_events.py``). Large pulses wait for the pending ``modes_bench``.
+   * - R4
+     - Three CPU-minutes a threshold run puts CI at 32 to 37 minutes on 8 cores.
+     - Serious
+     - One transient estimates the threshold from the first-lobe peak and the switching level, and two
+       pulses a quarter LSB either side confirm it. A run is capped at 24 transients.
+     - ``threshold.transients`` printed by every run and bounded by a goal of 24; the CI log's wall time.
+   * - R5
+     - A Miller capacitor at a tenth of its value leaves 63 to 80 degrees of margin, so that planted fault
+       would not fail ``phase_margin``.
+     - Serious
+     - The planted fault sizes Cc for femtofarads instead of picofarads.
+     - ``[[fault]]`` ``tests/faults/miller_cc_femtofarad.patch`` on ``spec:phase_margin``.
+   * - R6
+     - Threshold-voltage offsets do not scale with temperature while the trim step does, which leaves about
+       2.9% at fast_hot against 2% in the budget.
+     - Minor
+     - The budget line is 3%, giving 0.233 to 0.332 mV.
+     - Rows ``threshold_high`` and ``threshold_low``, 5 samples at every corner.
+   * - R7
+     - A figure printed at 27 C and at a corner differs by the PTAT scaling anyway, so it cannot show that
+       the die kept its draw.
+     - Minor
+     - The corner run repeats the code-0000 estimate at 27 C and 3.3 V and prints its difference from the trim
+       run.
+     - ``threshold.redo_hi_uv`` and ``threshold.redo_lo_uv`` in every threshold run.
+   * - R8
+     - A model trimmed on its own absorbs a model slip of up to 8 LSB.
+     - Minor
+     - The model is evaluated at the codes the transistors were trimmed to.
+     - Pending ``model`` and ``model_fault``.
+   * - R9
+     - "The idle level never saturates AOUT" is false at power-up.
+     - Minor
+     - The datasheet says "in steady state" and gives the warm-up.
+     - Pending ``modes_bench`` and ``datasheet``.
+   * - R10
+     - A supply dip from a radio on the same battery moves CIN through the window's supply rejection.
+     - Minor
+     - A dip from 3.3 to 3.0 V with 10 us edges for 20 ms must raise no alarm. The string source and the
+       bias mirrors use long channels.
+     - Pending ``modes_bench`` (supply dip).
+   * - R11
+     - The idle level moves from 1.0 to 0.3 V while EN is low. After EN rises, AOUT sits at a rail until C1
+       discharges through R1 and R2 (about 575 s), so valid pulses are missed for minutes.
+     - Serious
+     - "Valid within milliseconds" holds only for an unchanged idle level. Otherwise the host masks the
+       alarm for the warm-up time after EN rises, taken from a bench that moves the idle level while EN is low.
+     - Pending ``modes_bench`` (idle level moved from 1.0 to 0.3 V while EN is low).
+   * - R12
+     - On a tester C1 needs about 90 s to charge, and each 1 Hz pulse leaves a tail of about 0.8 LSB with
+       time constants of 3.3 s and 7.6 s. Back-to-back pulses read the threshold 6% low.
+     - Serious
+     - The tester steps wait 200 s after power-up and leave 30 s between test pulses
+       (``saddle_watch.tester``). Simulated pulses start from the DC operating point, which stands for that
+       idle time.
+     - Pending ``trim_sequence_run`` (the procedure's pulse sequence in one continuous transient, codes
+       compared).
+   * - R13
+     - sw_amp and sw_window had no EN port. With the bias gone the amplifier's output gates float, and a
+       diode foot on the string keeps conducting, so C1 and C2 lose charge while EN is low.
+     - Serious
+     - EN was added to both. EN low ties the output PMOS gate to VDD and the output NMOS gate to VSS, pulls
+       the string source's gate to VDD and opens the string's foot.
+     - sw_amp block bench ``benches/blocks/sw_amp_tran.sp`` (EN-low hold). The channel-level hold waits
+       for the pending ``modes_bench``.
+   * - R14
+     - The plan left LU.b and the wide-line spacing to the sign-off deck alone, so a deck that omits part of
+       a rule would let a latch-up fault ship.
+     - Serious
+     - A short klayout.db script of the project measures both rules on the built GDS of the core, tested on
+       one violating and one clean shape each.
+     - Pending ``own_rule_script`` with the drawn core.
+   * - R15
+     - The loop bench must break the loop at the amplifier's inverting input, which is the tap of R1 and R2
+       inside sw_amp.
+     - Minor
+     - sw_amp brings out the tap (FB) and the inverting input (INN) as two ports, joined in the top cell.
+     - ``loop`` bench.

@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------
+# spice_die.py  one ngspice transient per test pulse
+# ----------------------------------------------------------------
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from saddle_watch.tester import Lobe
+from saddle_watch.waveform import WaveformError, crossings, read_table, value_at
+
+# Test pulse: one 1 Hz sine cycle; the record stops after the first lobe
+PULSE_START = 0.05
+PULSE_FREQ = 1.0
+LOBE_MARGIN = 0.05
+
+# Trim condition
+TRIM_TEMP = 27
+TRIM_VDD = 3.3
+TRIM_VSENS = 0.6
+
+# A DC operating point that fails falls back to a transient one, which
+# leaves the comparators unsettled, so that counts as a failed run too.
+# A comparator edge can stop the solver with "timestep too small"; the
+# same pulse is then run again with a shorter step limit, a bounded number
+# of times, and each rerun is counted.
+STEP_LIMITS = ("1m", "0.5m", "0.25m")
+TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
+
+FAILURE = re.compile(r"error|timestep too small|source stepping failed|transient op|aborted|fatal", re.IGNORECASE)
+
+DECK = """\
+* saddle_watch test pulse {number}: {side}, {amplitude_mv:.6f} mV, code {code}, {condition}
+.include {header}
+.include {netlist}
+.include {root}/cells/saddle_watch.spice
+.include {root}/benches/channel.inc
+.include {root}/benches/board.inc
+.param th_code = {th_code}
+.param tl_code = {tl_code}
+
+VDD   vdd    0 {{vdd}}
+VEN   en_drv 0 {{vdd}}
+BSENS emf    0 V = vsens + {amplitude_v:.9e} * sin(2 * pi * {freq} * (time - {start})) * u(time - {start}) * u({stop_sine} - time)
+
+.control
+save v(vdd) v(cin) v({output})
+tran 0.25m {stop} 0 {step_limit}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(vdd) v(cin) v({output})
+.endc
+.end
+"""
+
+
+class SpiceError(Exception):
+    pass
+
+
+def header_for(text, temp, vdd, vsens):
+    """The corner header with temperature, supply and sensor level replaced."""
+    replaced = text
+    for pattern, line in (
+        (r"^\.temp\s+\S+\s*$", f".temp {temp}"),
+        (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}"),
+        (r"^\.param\s+vsens\s*=\s*\S+\s*$", f".param vsens={vsens}"),
+    ):
+        replaced, count = re.subn(pattern, line, replaced, flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise SpiceError(f"header has {count} lines matching {pattern!r}, one expected")
+    return replaced
+
+
+def lobe_from_table(table, side, start, freq):
+    """Peak of the first lobe at CIN and the CIN level at the output's rising edge."""
+    sense = 1 if side == "high" else -1
+    output = "v(outh)" if side == "high" else "v(outl)"
+    times, cin = table.time, table["v(cin)"]
+    vdd = table["v(vdd)"][0]
+    lobe_end = start + 0.5 / freq + LOBE_MARGIN
+    if times[-1] < lobe_end:
+        raise WaveformError(f"record ends at {times[-1]:.4f} s, before the first lobe ends at {lobe_end:.4f} s")
+    idle = cin[0]
+    lobe = [sense * (value - idle) * 1e3 for t, value in zip(times, cin) if start <= t <= lobe_end]
+    peak = max(lobe)
+    out = table[output]
+    if out[0] > vdd / 2:
+        raise WaveformError(f"{output} is high before the pulse")
+    rises = [t for t, edge in crossings(times, out, vdd / 2) if edge > 0 and start <= t <= lobe_end]
+    if not rises:
+        return Lobe(False, peak)
+    trip = sense * (value_at(times, cin, rises[0]) - idle) * 1e3
+    return Lobe(True, peak, trip)
+
+
+@dataclass
+class SpiceDie:
+    """A die simulated through the sign-off header and netlist of one run."""
+
+    header: str
+    netlist: str
+    root: str
+    workdir: str
+    corner_temp: float
+    corner_vdd: float
+    corner_vsens: float
+    count: int = 0
+    reruns: int = 0
+
+    def condition(self, name):
+        if name in ("trim", "repeat"):
+            return TRIM_TEMP, TRIM_VDD, TRIM_VSENS
+        if name == "corner":
+            return self.corner_temp, self.corner_vdd, self.corner_vsens
+        raise SpiceError(f"unknown condition {name!r}")
+
+    def pulse(self, side, amplitude_mv, code, condition):
+        self.count += 1
+        temp, vdd, vsens = self.condition(condition)
+        work = Path(self.workdir)
+        header = work / f"header_{condition}.spice"
+        header.write_text(header_for(Path(self.header).read_text(), temp, vdd, vsens))
+        name = f"pulse{self.count:02d}"
+        sign = 1 if side == "high" else -1
+        fields = dict(
+            number=self.count, side=side, amplitude_mv=amplitude_mv, code=code, condition=condition,
+            header=header, netlist=self.netlist, root=self.root,
+            th_code=code if side == "high" else 0, tl_code=code if side == "low" else 0,
+            amplitude_v=sign * amplitude_mv * 1e-3, freq=PULSE_FREQ, start=PULSE_START,
+            stop_sine=PULSE_START + 1 / PULSE_FREQ,
+            stop=PULSE_START + 0.5 / PULSE_FREQ + 2 * LOBE_MARGIN,
+            output="outh" if side == "high" else "outl", data=f"{name}.dat",
+        )
+        for attempt, step_limit in enumerate(STEP_LIMITS):
+            if attempt:
+                self.reruns += 1
+            log = self.simulate(work, f"{name}_{attempt}" if attempt else name, DECK.format(step_limit=step_limit, **fields))
+            if not TIMESTEP.search(log):
+                break
+        failure = FAILURE.search(log)
+        if failure:
+            raise SpiceError(f"{name}: ngspice says {failure.group(0)!r}")
+        try:
+            return lobe_from_table(read_table(work / f"{name}.dat"), side, PULSE_START, PULSE_FREQ)
+        except (WaveformError, KeyError) as problem:
+            raise SpiceError(f"{name}: {problem}") from None
+
+    @staticmethod
+    def simulate(work, name, deck):
+        """One ngspice run; its log, or SpiceError when ngspice itself fails."""
+        data = re.search(r"wrdata (\S+)", deck).group(1)
+        (work / data).unlink(missing_ok=True)
+        (work / f"{name}.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (work / f"{name}.log").write_text(log)
+        if run.returncode != 0 and not TIMESTEP.search(log):
+            raise SpiceError(f"{name}: ngspice exit {run.returncode}")
+        return log

@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------
+# threshold.py  threshold bench: trim at 27 C, test at corner
+# ----------------------------------------------------------------
+import os
+import sys
+
+from saddle_watch import tester
+from saddle_watch.spice_die import SpiceDie, SpiceError
+
+SHORT = {"high": "hi", "low": "lo"}
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VSENS")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"environment lacks {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def run(die, corner_is_trim):
+    """Trim, then the corner figures. Returns (name, value) pairs to print."""
+    counted = tester.Counted(die)
+    result = tester.trim(counted)
+    figures = [("tester_s", tester.tester_seconds(counted.count))]
+    for side, trim in result.sides.items():
+        short = SHORT[side]
+        figures += [
+            (f"trim0_{short}_mv", trim.untrimmed.threshold_mv),
+            (f"lsb_{short}_uv", trim.lsb_mv * 1e3),
+            (f"code_{short}", trim.code),
+            (f"trim_{short}_mv", trim.trimmed_mv),
+        ]
+
+    # Trimmed threshold at the corner
+    for side, trim in result.sides.items():
+        found = tester.search(counted, side, trim.code, "corner", trim.lsb_mv,
+                              tester.PROBE_MARGIN * trim.trimmed_mv)
+        figures.append((f"thr_{SHORT[side]}_mv", found.threshold_mv))
+
+    # Untrimmed threshold, at the typical corner only
+    if corner_is_trim:
+        for side, trim in result.sides.items():
+            untrimmed = tester.estimate(counted, side, 0, "corner", tester.FIRST_AMPLITUDE_MV)
+            figures.append((f"thr0_{SHORT[side]}_mv", untrimmed))
+
+    # Same die, same draw: the code-0000 estimate again at 27 C
+    for side, trim in result.sides.items():
+        again = tester.estimate(counted, side, 0, "repeat", tester.FIRST_AMPLITUDE_MV)
+        figures.append((f"redo_{SHORT[side]}_uv", (again - trim.untrimmed.estimate_mv) * 1e3))
+
+    figures.append(("transients", counted.count))
+    figures.append(("reruns", getattr(die, "reruns", 0)))
+    return figures
+
+
+def main():
+    try:
+        env = environment()
+        die = SpiceDie(
+            header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=os.getcwd(),
+            workdir=env["SIGNOFF_DIR"], corner_temp=float(env["SIGNOFF_TEMP"]),
+            corner_vdd=float(env["SIGNOFF_VDD"]), corner_vsens=float(env["SIGNOFF_VSENS"]),
+        )
+        corner_is_trim = float(env["SIGNOFF_TEMP"]) == 27 and float(env["SIGNOFF_VDD"]) == 3.3
+        figures = run(die, corner_is_trim)
+    except (SpiceError, tester.TrimError, ValueError) as problem:
+        sys.stderr.write(f"threshold: {problem}\n")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------
+# test_spice_die.py  deck writing and ngspice output checks
+# ----------------------------------------------------------------
+import math
+import os
+import stat
+
+import pytest
+
+from saddle_watch.spice_die import SpiceDie, SpiceError, header_for, lobe_from_table
+from saddle_watch.waveform import Table, WaveformError
+
+VDD = 3.3
+
+
+def test_header_takes_trim_condition(cases):
+    text = header_for((cases / "header_ok.spice").read_text(), 27, 3.3, 0.6)
+    assert ".temp 27" in text and ".param vdd=3.3" in text and ".param vsens=0.6" in text
+    assert ".temp 0" not in text and ".option seed=3" in text
+
+
+def test_header_without_temperature_fails(cases):
+    with pytest.raises(SpiceError):
+        header_for((cases / "header_no_temp.spice").read_text(), 27, 3.3, 0.6)
+
+
+def pulse_table(sense, amplitude_v, trip_v=None, idle=0.5):
+    """CIN follows one sine cycle; the output rises where CIN passes trip_v."""
+    times = [i * 1e-3 for i in range(651)]
+    cin, out = [], []
+    for t in times:
+        lobe = sense * amplitude_v * math.sin(2 * math.pi * (t - 0.05)) if 0.05 <= t <= 1.05 else 0.0
+        cin.append(idle + lobe)
+        tripped = trip_v is not None and 0.05 <= t <= 0.55 and sense * lobe >= trip_v
+        out.append(VDD if tripped else 0.0)
+    name = "v(outh)" if sense > 0 else "v(outl)"
+    return Table({"time": times, "v(vdd)": [VDD] * len(times), "v(cin)": cin, name: out})
+
+
+def test_lobe_of_a_positive_pulse():
+    lobe = lobe_from_table(pulse_table(1, 0.060, 0.036), "high", 0.05, 1.0)
+    assert lobe.tripped
+    assert lobe.peak_mv == pytest.approx(60, rel=1e-3)
+    assert lobe.trip_mv == pytest.approx(36, rel=0.02)
+
+
+def test_lobe_of_a_negative_pulse():
+    lobe = lobe_from_table(pulse_table(-1, 0.050, 0.036), "low", 0.05, 1.0)
+    assert lobe.tripped
+    assert lobe.peak_mv == pytest.approx(50, rel=1e-3)
+    assert lobe.trip_mv == pytest.approx(36, rel=0.02)
+
+
+def test_lobe_without_trip():
+    lobe = lobe_from_table(pulse_table(1, 0.030), "high", 0.05, 1.0)
+    assert not lobe.tripped and lobe.trip_mv is None
+
+
+def test_lobe_on_the_wrong_side_is_refused():
+    with pytest.raises(KeyError):
+        lobe_from_table(pulse_table(1, 0.060, 0.036), "low", 0.05, 1.0)
+
+
+def test_short_record_fails():
+    table = pulse_table(1, 0.060, 0.036)
+    short = Table({name: values[:300] for name, values in table.columns.items()})
+    with pytest.raises(WaveformError):
+        lobe_from_table(short, "high", 0.05, 1.0)
+
+
+def fake_ngspice(directory, script):
+    path = directory / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.mark.parametrize("script", [
+    "exit 1\n",
+    "echo 'Error: unknown subckt: sw_amp'\nexit 0\n",
+    "echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0\n",
+    "echo 'Warning: source stepping failed'\necho 'Note: Transient op started'\nexit 0\n",
+    "exit 0\n",
+    "printf ' time v(vdd)\\n garbage here\\n' > pulse01.dat\nexit 0\n",
+])
+def test_failed_or_garbled_ngspice_fails(tmp_path, cases, monkeypatch, script):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, script)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 0, 3.0, 1.0)
+    with pytest.raises(SpiceError):
+        die.pulse("high", 0.5, 0, "trim")
+
+
+def test_timestep_failure_is_rerun_with_a_shorter_step(tmp_path, cases, monkeypatch):
+    # First call stops on a timestep; the rerun writes a tripped positive pulse
+    table = pulse_table(1, 0.060, 0.036)
+    rows = [" time v(vdd) v(cin) v(outh)"] + [
+        f" {t:.6e} {v:.6e} {c:.6e} {o:.6e}"
+        for t, v, c, o in zip(table.time, table["v(vdd)"], table["v(cin)"], table["v(outh)"])
+    ]
+    (tmp_path / "good.dat").write_text("\n".join(rows) + "\n")
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, f"""if [ "$2" = pulse01.sp ]; then
+  echo 'doAnalyses: TRAN:  Timestep too small'; exit 1
+fi
+grep -q 'tran 0.25m 0.65 0 0.5m' "$2" || exit 3
+cp {tmp_path / 'good.dat'} pulse01.dat
+""")
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 0, 3.0, 1.0)
+    lobe = die.pulse("high", 0.5, 0, "trim")
+    assert lobe.tripped and lobe.peak_mv == pytest.approx(60, rel=1e-3)
+    assert die.reruns == 1

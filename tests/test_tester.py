@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------
+# test_tester.py  trim procedure on synthetic dies
+# ----------------------------------------------------------------
+import pytest
+
+from saddle_watch import tester, threshold
+from saddle_watch.tester import Counted, Lobe, TrimError
+
+GAIN = 130.0
+
+
+class SyntheticDie:
+    """Threshold = zero + code * lsb + a step error at some codes, scaled at the corner."""
+
+    def __init__(self, zero, lsb, step_error=None, corner_scale=1.0):
+        self.zero, self.lsb, self.corner_scale = zero, lsb, corner_scale
+        self.step_error = step_error or {}
+        self.calls = []
+
+    def threshold(self, side, code, condition):
+        value = self.zero[side] + code * self.lsb[side] + self.step_error.get(code, 0.0)
+        return value * (self.corner_scale if condition == "corner" else 1.0)
+
+    def pulse(self, side, amplitude_mv, code, condition):
+        self.calls.append((side, amplitude_mv, code, condition))
+        level = self.threshold(side, code, condition)
+        peak = amplitude_mv * GAIN
+        if amplitude_mv >= level:
+            return Lobe(True, peak, level * GAIN)
+        return Lobe(False, peak)
+
+
+def die(high=0.250, low=0.250, lsb_high=0.0075, lsb_low=0.0075, **options):
+    return SyntheticDie({"high": high, "low": low}, {"high": lsb_high, "low": lsb_low}, **options)
+
+
+def test_known_code_is_picked():
+    # (0.275 - 0.250) / 0.0075 = 3.33, so code 3
+    result = tester.trim(die())
+    assert result.sides["high"].code == 3
+    assert result.sides["high"].lsb_mv == pytest.approx(0.0075, rel=1e-6)
+    assert result.sides["high"].trimmed_mv == pytest.approx(0.2725, rel=1e-6)
+
+
+def test_lsb_of_twice_the_size_halves_the_code():
+    assert tester.trim(die(lsb_high=0.015)).sides["high"].code == 2
+
+
+def test_high_threshold_gets_negative_code():
+    assert tester.trim(die(high=0.300)).sides["high"].code == -3
+
+
+def test_sides_kept_apart_in_both_orders():
+    first = tester.trim(die(high=0.250, low=0.300))
+    assert (first.sides["high"].code, first.sides["low"].code) == (3, -3)
+    second = tester.trim(die(high=0.300, low=0.250))
+    assert (second.sides["high"].code, second.sides["low"].code) == (-3, 3)
+
+
+def test_swapped_code_direction_fails():
+    with pytest.raises(TrimError):
+        tester.trim(die(lsb_high=-0.0075))
+
+
+def test_code_clamped_to_range():
+    assert tester.trim(die(high=0.150)).sides["high"].code == tester.CODE_MAX
+    assert tester.trim(die(high=0.400)).sides["high"].code == tester.CODE_MIN
+
+
+def test_check_moves_one_code_on_a_bowed_trim():
+    # Code 3 lands 6 uV low, so code 4 is nearer the target
+    result = tester.trim(die(step_error={3: -0.006}))
+    trim = result.sides["high"]
+    assert trim.moved
+    assert trim.code == 4
+    assert trim.trimmed_mv == pytest.approx(0.280)
+
+
+def test_search_confirms_within_a_quarter_lsb():
+    found = tester.search(die(), "high", 0, "trim", 0.0075, 0.5)
+    assert found.below_mv < 0.250 <= found.above_mv
+    assert found.above_mv - found.below_mv == pytest.approx(0.0075 / 2)
+
+
+def test_die_that_never_trips_fails():
+    with pytest.raises(TrimError):
+        tester.search(die(high=5.0), "high", 0, "trim", 0.0075, 0.5)
+
+
+def test_transient_limit_is_enforced():
+    counted = Counted(die(), limit=3)
+    with pytest.raises(TrimError):
+        tester.trim(counted)
+
+
+def test_threshold_run_figures():
+    figures = dict(threshold.run(die(high=0.250, low=0.300, corner_scale=1.1), corner_is_trim=False))
+    assert figures["code_hi"] == 3 and figures["code_lo"] == -3
+    assert figures["thr_hi_mv"] == pytest.approx(0.2725 * 1.1, abs=0.0075 / 4)
+    assert figures["thr_lo_mv"] == pytest.approx(0.2775 * 1.1, abs=0.0075 / 4)
+    assert figures["redo_hi_uv"] == 0 and figures["redo_lo_uv"] == 0
+    assert figures["transients"] <= tester.TRANSIENT_LIMIT
+    assert "thr0_hi_mv" not in figures
+    # Per side at the tester: a search of three pulses, one LSB probe and one check
+    assert figures["tester_s"] == tester.tester_seconds(10)
+
+
+def test_threshold_run_at_the_trim_corner_gives_untrimmed():
+    figures = dict(threshold.run(die(high=0.250, low=0.300), corner_is_trim=True))
+    assert figures["thr0_hi_mv"] == pytest.approx(0.250)
+    assert figures["thr0_lo_mv"] == pytest.approx(0.300)
+    assert figures["transients"] <= tester.TRANSIENT_LIMIT

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/saddle_watch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup typical pytest signoff test clean
+.PHONY: setup typical blocks pytest signoff test clean
 
 # Tools
 setup:
@@ -18,6 +18,11 @@ setup:
 typical:
 	$(SIGNOFF) sim $(CONFIG) alarm --corner tt --at vsens=0.3
 	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --at vsens=0.6
+
+# Block testbenches at the typical corner
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+blocks:
+	@set -e; for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner tt; done
 
 # Tests
 pytest:

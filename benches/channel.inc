@@ -14,6 +14,10 @@
 X1 vdd 0 en vin cset aout cin vctr th3 th2 th1 th0 tl3 tl2 tl1 tl0 outh outl
 + saddle_watch
 
+* The string's operating point can fail on a mismatch draw, so the
+* centre starts near the foot's gate-source voltage.
+.nodeset v(vctr)=0.45 v(cin)=0.45
+
 *------------------------------------------------------------
 * Static pins through 1 kOhm
 *------------------------------------------------------------

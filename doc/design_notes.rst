@@ -57,7 +57,27 @@ The notes below come from the block benches under ``benches/blocks`` at tt, slow
      - The leakage pull-down was widened from 2u/1u to 10u/0.5u, which restarts it in 1.4 s. Power-up and EN
        rising always start in under 0.1 ms. A start-up that senses a dead core directly is still open.
 
-3. Channel
+3. Comparator (sw_cmp)
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LSB of 0.89 mV at tt.
+     - The pair had 36 fingers, so one trim unit was 1/36 of a side.
+     - Pair cut to 32 fingers (LSB 1.00 mV).
+   * - Hysteresis of 8.9 mV at tt, hidden at first as 10.3 mV.
+     - A 2 V/s bench ramp added the comparator's delay to the reading.
+     - Latch ratio raised from 17/15 to 23/20, and the bench ramp slowed to 0.2 V/s.
+   * - "Timestep too small" at the latch flip with code 0000.
+     - Open trim units left their drains floating.
+     - A clamp from each trim node to the tail (later replaced, see section 4).
+
+4. Channel
 ==========
 
 .. list-table::
@@ -67,10 +87,30 @@ The notes below come from the block benches under ``benches/blocks`` at tt, slow
    * - Failure
      - Cause
      - Fix
-   * - Every channel transient stopped with "timestep too small" at the first comparator edge.
-     - The trim units of sw_cmp whose switch was open left their drains floating, with nothing but junctions
-       on the node.
-     - See section 4.
+   * - Channel transients stopped with "timestep too small" at comparator edges, at a rate that moved with
+       any change of options, step limit or devices.
+     - Clamped trim units sat at zero VDS beside the latch. Removing the trim devices cleared most failures,
+       removing them and the bias start-up cleared all, so the solver's trouble came from those devices and
+       from the second-order integration at the edge.
+     - Trim units are steered into the latch or dumped to VSS, so they always conduct with a real VDS
+       (bit inverters added). The channel decks run backward Euler (gear, order 1) with a 1 ms step limit
+       (0.5 ms on the hysteresis ramp). The trim driver reruns a pulse that still stops, with a shorter
+       step limit, and prints the count of reruns.
+   * - The DC operating point failed on some mismatch draws and trim codes, which ngspice hides by falling
+       back to a transient operating point.
+     - Newton's 100 iterations were too few from the default start, and the window string had no initial
+       guess.
+     - ``itl1=1000`` and a nodeset on VCTR and CIN. The trim driver fails a run whose log shows the fallback.
+   * - The first threshold estimates read up to 3.7 uV high at slow_cold, so the confirming pulse a quarter
+       LSB below still tripped.
+     - The estimate reads CIN at the output edge, which comes a comparator delay after the trip, and from
+       a pulse at twice the threshold CIN moves fast there.
+     - A second pulse 3% above the first estimate refines it. Later estimates start 15% above a predicted
+       threshold.
+   * - The untrimmed threshold sat at 0.298 mV, above the trim target of 0.275 mV.
+     - String units of 112 kOhm gave a 33.7 mV step.
+     - Units cut to 31.4 um (about 102 kOhm, 30.7 mV), which brought the untrimmed figure to 0.25 to
+       0.28 mV at tt.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.

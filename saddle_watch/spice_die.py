@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from saddle_watch.tester import Lobe
+from saddle_watch.tester import TRIM_TEMP_C, Lobe
 from saddle_watch.waveform import WaveformError, crossings, read_table, value_at
 
 # Test pulse: one 1 Hz sine cycle; the record stops after the first lobe
@@ -15,7 +15,6 @@ PULSE_FREQ = 1.0
 LOBE_MARGIN = 0.05
 
 # Trim condition
-TRIM_TEMP = 27
 TRIM_VDD = 3.3
 TRIM_VSENS = 0.6
 
@@ -110,7 +109,7 @@ class SpiceDie:
 
     def condition(self, name):
         if name in ("trim", "repeat"):
-            return TRIM_TEMP, TRIM_VDD, TRIM_VSENS
+            return TRIM_TEMP_C, TRIM_VDD, TRIM_VSENS
         if name == "corner":
             return self.corner_temp, self.corner_vdd, self.corner_vsens
         raise SpiceError(f"unknown condition {name!r}")

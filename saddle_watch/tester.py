@@ -4,18 +4,23 @@
 from dataclasses import dataclass, field
 from typing import Optional, Protocol
 
-# Trim targets and code range
+# Trim condition, target and code range
+TRIM_TEMP_C = 27
 TARGET_MV = 0.275
 NOMINAL_LSB_MV = 0.0075
 CODE_MIN = -8
 CODE_MAX = 7
 LSB_PROBE_CODE = 4
 
-# Pulse amplitudes
+# Pulse amplitudes. The comparator's delay makes a pulse far above
+# threshold read high, so a coarse estimate is refined by a pulse just
+# above it, and starts from a prediction sit just above the prediction.
 FIRST_AMPLITUDE_MV = 0.5
 AMPLITUDE_GROWTH = 1.6
 GROWTH_STEPS = 3
-PROBE_MARGIN = 1.5
+REFINE_MARGIN = 1.03
+NEAR_MARGIN = 1.15
+NEAR_GROWTH = 1.15
 
 TRANSIENT_LIMIT = 24
 
@@ -66,7 +71,7 @@ class Counted:
 @dataclass
 class Search:
     threshold_mv: float
-    estimate_mv: float
+    coarse_mv: float
     below_mv: Optional[float] = None
     above_mv: Optional[float] = None
 
@@ -86,7 +91,7 @@ class TrimResult:
     sides: dict = field(default_factory=dict)
 
 
-def estimate(die, side, code, condition, start_mv):
+def estimate(die, side, code, condition, start_mv, growth=AMPLITUDE_GROWTH):
     """Threshold from one tripped pulse: the chain is linear, so it scales with trip over peak."""
     amplitude = start_mv
     for _ in range(GROWTH_STEPS):
@@ -95,31 +100,40 @@ def estimate(die, side, code, condition, start_mv):
             if lobe.trip_mv is None or lobe.peak_mv <= 0:
                 raise TrimError(f"{side} code {code}: tripped with no trip level or peak")
             return amplitude * lobe.trip_mv / lobe.peak_mv
-        amplitude *= AMPLITUDE_GROWTH
-    raise TrimError(f"{side} code {code}: no trip up to {amplitude / AMPLITUDE_GROWTH:.3f} mV")
+        amplitude *= growth
+    raise TrimError(f"{side} code {code}: no trip up to {amplitude / growth:.4f} mV")
 
 
-def search(die, side, code, condition, lsb_mv, start_mv):
-    """Estimate, then confirm with pulses a quarter LSB either side."""
-    first = estimate(die, side, code, condition, start_mv)
+def near(die, side, code, condition, predicted_mv):
+    """Estimate from a pulse just above a predicted threshold."""
+    return estimate(die, side, code, condition, NEAR_MARGIN * predicted_mv, NEAR_GROWTH)
+
+
+def search(die, side, code, condition, lsb_mv, start_mv, refine=True):
+    """Estimate (refined if it came from far above), then confirm a quarter LSB either side."""
+    coarse = first = estimate(die, side, code, condition, start_mv)
+    if refine:
+        lobe = die.pulse(side, REFINE_MARGIN * coarse, code, condition)
+        if lobe.tripped and lobe.trip_mv is not None and lobe.peak_mv > 0:
+            first = REFINE_MARGIN * coarse * lobe.trip_mv / lobe.peak_mv
     step = abs(lsb_mv) / 4
     below, above = first - step, first + step
     below_trips = die.pulse(side, below, code, condition).tripped
     above_trips = die.pulse(side, above, code, condition).tripped
     if not below_trips and above_trips:
-        return Search(first, first, below, above)
+        return Search(first, coarse, below, above)
 
     # One more step in the direction the confirmation points
     if below_trips and above_trips:
         probe = below - step
         if die.pulse(side, probe, code, condition).tripped:
             raise TrimError(f"{side} code {code}: trips {2 * step:.4f} mV under the estimate")
-        return Search((probe + below) / 2, first, probe, below)
+        return Search((probe + below) / 2, coarse, probe, below)
     if not below_trips and not above_trips:
         probe = above + step
         if not die.pulse(side, probe, code, condition).tripped:
             raise TrimError(f"{side} code {code}: no trip {2 * step:.4f} mV over the estimate")
-        return Search((above + probe) / 2, first, above, probe)
+        return Search((above + probe) / 2, coarse, above, probe)
     raise TrimError(f"{side} code {code}: trips under the estimate but not over it")
 
 
@@ -138,19 +152,19 @@ def trim_side(die, side):
 
     # LSB from a second code toward the target
     probe_code = LSB_PROBE_CODE if zero < TARGET_MV else -LSB_PROBE_CODE
-    start = PROBE_MARGIN * max(zero + probe_code * NOMINAL_LSB_MV, zero / 2)
-    lsb = (estimate(die, side, probe_code, "trim", start) - zero) / probe_code
+    predicted = max(zero + probe_code * NOMINAL_LSB_MV, zero / 2)
+    lsb = (near(die, side, probe_code, "trim", predicted) - zero) / probe_code
     if lsb <= 0:
         raise TrimError(f"{side}: LSB of {lsb * 1e3:.2f} uV, so a positive code does not raise the threshold")
 
     # Code, check and at most one move
     code = clamp(round((TARGET_MV - zero) / lsb))
-    trimmed = estimate(die, side, code, "trim", PROBE_MARGIN * (zero + code * lsb))
+    trimmed = near(die, side, code, "trim", zero + code * lsb)
     moved = False
     if abs(trimmed - TARGET_MV) > 0.5 * lsb:
         other = clamp(code + (1 if trimmed < TARGET_MV else -1))
         if other != code:
-            other_mv = estimate(die, side, other, "trim", PROBE_MARGIN * (zero + other * lsb))
+            other_mv = near(die, side, other, "trim", zero + other * lsb)
             if abs(other_mv - TARGET_MV) < abs(trimmed - TARGET_MV):
                 code, trimmed, moved = other, other_mv, True
     return Trim(side, untrimmed, lsb, code, trimmed, moved)

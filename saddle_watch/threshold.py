@@ -18,7 +18,11 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run(die, corner_is_trim):
+def ptat(temp_c):
+    return (temp_c + 273.15) / (tester.TRIM_TEMP_C + 273.15)
+
+
+def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C):
     """Trim, then the corner figures. Returns (name, value) pairs to print."""
     counted = tester.Counted(die)
     result = tester.trim(counted)
@@ -34,20 +38,21 @@ def run(die, corner_is_trim):
 
     # Trimmed threshold at the corner
     for side, trim in result.sides.items():
+        predicted = trim.trimmed_mv * ptat(corner_temp)
         found = tester.search(counted, side, trim.code, "corner", trim.lsb_mv,
-                              tester.PROBE_MARGIN * trim.trimmed_mv)
+                              tester.NEAR_MARGIN * predicted, refine=False)
         figures.append((f"thr_{SHORT[side]}_mv", found.threshold_mv))
 
     # Untrimmed threshold, at the typical corner only
     if corner_is_trim:
         for side, trim in result.sides.items():
-            untrimmed = tester.estimate(counted, side, 0, "corner", tester.FIRST_AMPLITUDE_MV)
+            untrimmed = tester.near(counted, side, 0, "corner", trim.untrimmed.threshold_mv)
             figures.append((f"thr0_{SHORT[side]}_mv", untrimmed))
 
     # Same die, same draw: the code-0000 estimate again at 27 C
     for side, trim in result.sides.items():
         again = tester.estimate(counted, side, 0, "repeat", tester.FIRST_AMPLITUDE_MV)
-        figures.append((f"redo_{SHORT[side]}_uv", (again - trim.untrimmed.estimate_mv) * 1e3))
+        figures.append((f"redo_{SHORT[side]}_uv", (again - trim.untrimmed.coarse_mv) * 1e3))
 
     figures.append(("transients", counted.count))
     figures.append(("reruns", getattr(die, "reruns", 0)))
@@ -63,7 +68,7 @@ def main():
             corner_vdd=float(env["SIGNOFF_VDD"]), corner_vsens=float(env["SIGNOFF_VSENS"]),
         )
         corner_is_trim = float(env["SIGNOFF_TEMP"]) == 27 and float(env["SIGNOFF_VDD"]) == 3.3
-        figures = run(die, corner_is_trim)
+        figures = run(die, corner_is_trim, float(env["SIGNOFF_TEMP"]))
     except (SpiceError, tester.TrimError, ValueError) as problem:
         sys.stderr.write(f"threshold: {problem}\n")
         return 1

@@ -40,10 +40,19 @@ def read_table(path):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise WaveformError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-    times = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise WaveformError(f"{path}: time does not increase")
-    return Table({name: [row[i] for row in rows] for i, name in enumerate(names)})
+    # Rows whose times print alike (edges resolved below the printed
+    # digits) keep the last; a time that goes back is a broken table.
+    kept = []
+    for row in rows:
+        if kept and row[0] < kept[-1][0]:
+            raise WaveformError(f"{path}: time goes back at {row[0]}")
+        if kept and row[0] == kept[-1][0]:
+            kept[-1] = row
+        else:
+            kept.append(row)
+    if len(kept) < 2:
+        raise WaveformError(f"{path}: fewer than two distinct times")
+    return Table({name: [row[i] for row in kept] for i, name in enumerate(names)})
 
 
 def crossings(times, values, level):

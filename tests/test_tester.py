@@ -12,9 +12,10 @@ GAIN = 130.0
 class SyntheticDie:
     """Threshold = zero + code * lsb + a step error at some codes, scaled at the corner."""
 
-    def __init__(self, zero, lsb, step_error=None, corner_scale=1.0):
+    def __init__(self, zero, lsb, step_error=None, corner_scale=1.0, late=0.0):
         self.zero, self.lsb, self.corner_scale = zero, lsb, corner_scale
         self.step_error = step_error or {}
+        self.late = late
         self.calls = []
 
     def threshold(self, side, code, condition):
@@ -26,7 +27,8 @@ class SyntheticDie:
         level = self.threshold(side, code, condition)
         peak = amplitude_mv * GAIN
         if amplitude_mv >= level:
-            return Lobe(True, peak, level * GAIN)
+            # A late comparator reads the trip level high by a share of the overdrive
+            return Lobe(True, peak, (level + self.late * (amplitude_mv - level)) * GAIN)
         return Lobe(False, peak)
 
 
@@ -101,8 +103,8 @@ def test_threshold_run_figures():
     assert figures["redo_hi_uv"] == 0 and figures["redo_lo_uv"] == 0
     assert figures["transients"] <= tester.TRANSIENT_LIMIT
     assert "thr0_hi_mv" not in figures
-    # Per side at the tester: a search of three pulses, one LSB probe and one check
-    assert figures["tester_s"] == tester.tester_seconds(10)
+    # Per side at the tester: a search of four pulses, one LSB probe and one check
+    assert figures["tester_s"] == tester.tester_seconds(12)
 
 
 def test_threshold_run_at_the_trim_corner_gives_untrimmed():
@@ -110,3 +112,11 @@ def test_threshold_run_at_the_trim_corner_gives_untrimmed():
     assert figures["thr0_hi_mv"] == pytest.approx(0.250)
     assert figures["thr0_lo_mv"] == pytest.approx(0.300)
     assert figures["transients"] <= tester.TRANSIENT_LIMIT
+
+
+def test_late_comparator_is_refined():
+    # From 0.5 mV a 5% late trip reads 12.5 uV high, over two quarter LSBs
+    found = tester.search(die(late=0.05), "high", 0, "trim", 0.0075, 0.5)
+    assert found.below_mv < 0.250 <= found.above_mv
+    with pytest.raises(TrimError):
+        tester.search(die(late=0.05), "high", 0, "trim", 0.0075, 0.5, refine=False)

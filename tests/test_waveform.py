@@ -15,10 +15,18 @@ def test_table_known_values(cases):
     assert table["v(outl)"][3] == 2.0
 
 
-@pytest.mark.parametrize("name", ["table_garbled.dat", "table_short_row.dat", "table_no_time.dat", "absent.dat"])
+@pytest.mark.parametrize("name", [
+    "table_garbled.dat", "table_short_row.dat", "table_no_time.dat", "table_time_back.dat", "absent.dat",
+])
 def test_table_bad_input_fails(cases, name):
     with pytest.raises(WaveformError):
         read_table(cases / name)
+
+
+def test_repeated_time_keeps_the_last_row(cases):
+    table = read_table(cases / "table_repeated_time.dat")
+    assert table.time == [0.0, 1e-3, 2e-3]
+    assert table["v(outh)"] == [0.0, 2.0, 3.3]
 
 
 def test_crossings_of_a_sine():

@@ -1,0 +1,107 @@
+<!--
+  README.md
+  ------------------------------------------------------------
+  saddle-watch  trimmed PIR detection channel on IHP SG13G2
+  ------------------------------------------------------------
+-->
+
+# saddle-watch
+
+saddle-watch is a trimmed passive-infrared detection channel, a hard macro on IHP SG13G2 for a
+battery-powered intrusion-sensor chip. It turns pyroelectric sensor pulses of 0.35 mV and above into two
+clean alarm bits (OUTH, OUTL) on about a microamp from a 3.0 to 3.6 V supply, over 0 to 70 C. Each of its two
+window comparators has a 4-bit offset trim, whose codes a production procedure picks once per die at 27 C.
+That procedure is Python product code under `saddle_watch/`.
+
+## 1. Design
+
+The sensor drives the non-inverting input of a Miller OTA (sw_amp) set to a gain of 145 by on-chip rhigh
+feedback resistors (R2 = 144 units, R1 = 1 unit of 100 kOhm) and an external C1 to VSS. At DC the amplifier is
+a follower, so in steady state the sensor's idle level (0.3 to 1.0 V) reaches AOUT with unity gain. Its second
+stage is class AB: the output PMOS is driven from the first-stage output through a translinear loop of
+stacked gate-source voltages, so the output sources and sinks far more than its 100 nA idle current. An
+external C2 and R3 move the amplified pulse onto VCTR, the centre tap of an rhigh string (sw_window). Two OTA
+comparators with about 10 mV of hysteresis (sw_cmp) compare the coupled signal CIN with VH and VL. A
+weak-inversion beta multiplier (sw_bias) feeds every block with a 50 nA PTAT unit. The window step, the
+hysteresis and the trim step all follow the thermal voltage, so the trimmed threshold is PTAT by
+construction. Every device is sg13_hv, every resistor rhigh and every capacitor cap_cmim.
+
+```
+ sensor 100k        +-------------------- sw_amp ---------------------+
+ VIN -------------->|(+) OTA, class-AB second stage, Miller Cc   AOUT |--+-- C2 330n --+-- CIN
+                    |(-) INN ==== FB <-- R2 = 144 units --- AOUT      |  |             |
+                    |             FB --- R1 = 1 unit --- CSET --------|--+-- C1 33u    |
+                    +-------------------------------------------------+     to VSS     R3 22M
+ EN --> sw_bias --50 nA--> amplifier, window, comparators                              |
+        sw_window   VH  VCTR  VL   (rhigh string, low-impedance centre) <-------------+
+        sw_cmp (H)  CIN > VH -> OUTH    trim TH[3:0]
+        sw_cmp (L)  CIN < VL -> OUTL    trim TL[3:0]
+```
+
+The alarm is OUTH or OUTL. A 1 Hz pulse is caught by the comparator of its first lobe, a 0.15 Hz pulse by its
+second lobe. The blocks are hand-written SPICE under `cells/`, one file each, and `cells/saddle_watch.spice`
+joins them.
+
+## 2. Pins
+
+The macro has the pins below. Levels are relative to VSS.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| EN | in | bias enable, high active. Low forces OUTH and OUTL low and leaves AOUT and the string floating, so C1 and C2 keep their charge |
+| VIN | in | sensor, 100 kOhm source, 0.3 to 1.0 V idle |
+| CSET | analog | foot of R1, external C1 (33 uF) to VSS |
+| AOUT | analog | amplifier output, external C2 (330 nF) |
+| CIN | analog | comparator input, far side of C2, external R3 (22 MOhm) to VCTR |
+| VCTR | analog | window centre tap |
+| TH[3:0], TL[3:0] | in | trim words, two's complement, 0000 adds no offset, a positive code raises the threshold |
+| OUTH, OUTL | out | alarm bits, high active, rail to rail |
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Trim procedure
+
+The tester powers the die at 27 C and 3.3 V with the sensor input at 0.6 V, waits 200 s for C1 to charge, and
+then applies one-cycle 1 Hz test pulses with at least 30 s of idle time between them, because each pulse leaves
+a tail of about 0.8 LSB that decays with a 7.6 s time constant. For each comparator it finds the code-0000
+threshold from one pulse (the chain is linear, so the threshold is the pulse amplitude times the CIN level at
+the output edge over the first-lobe peak), refines it with a pulse 3% above, and confirms it with pulses a
+quarter LSB either side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.275 mV,
+checks it with one more pulse and moves one code if the neighbour lands nearer. The codes then hold at every
+corner. In simulation every pulse starts from the DC operating point, which stands for the tester's waits.
+
+## 5. Running it
+
+The project needs `ngspice` (45, with the kit's OSDI models), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
+and `signoff`, the sign-off command of this workplace. Only the last line `SIGNOFF PASS` of `signoff run` is a
+sign-off; `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`.
+
+The channel at the typical corner (a 0.35 mV pulse of each polarity in, the alarm bits out, then the trim and
+the thresholds printed):
+
+```
+make setup typical
+```
+
+All tests, then the sign-off of every configuration under `signoff/`:
+
+```
+make setup test
+```
+
+`.ci/run` runs the second command and prints `signoff/pending`.
+
+## 6. Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | the four blocks and the top cell |
+| `benches/` | channel testbenches (plain ngspice decks), with `board.inc` and `channel.inc` |
+| `benches/blocks/` | block testbenches used while sizing each block |
+| `saddle_watch/` | trim procedure (`tester.py`), its ngspice driver, the threshold bench and the alarm event count |
+| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review table and design notes |

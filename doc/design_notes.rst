@@ -89,9 +89,9 @@ The notes below come from the block benches under ``benches/blocks`` at tt, slow
      - Fix
    * - Channel transients stopped with "timestep too small" at comparator edges, at a rate that moved with
        any change of options, step limit or devices.
-     - Clamped trim units sat at zero VDS beside the latch. Removing the trim devices cleared most failures,
-       removing them and the bias start-up cleared all, so the solver's trouble came from those devices and
-       from the second-order integration at the edge.
+     - Clamped trim units sat at zero VDS beside the latch. With the trim devices removed most runs
+       passed, and with the bias also replaced by ideal sinks all seven trial runs passed, so the solver's
+       trouble came from those devices together with the second-order integration at the edge.
      - Trim units are steered into the latch or dumped to VSS, so they always conduct with a real VDS
        (bit inverters added). The channel decks run backward Euler (gear, order 1) with a 1 ms step limit
        (0.5 ms on the hysteresis ramp). The trim driver reruns a pulse that still stops, with a shorter

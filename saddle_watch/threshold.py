@@ -52,7 +52,11 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C):
     # Same die, same draw: the code-0000 estimate again at 27 C
     for side, trim in result.sides.items():
         again = tester.estimate(counted, side, 0, "repeat", tester.FIRST_AMPLITUDE_MV)
-        figures.append((f"redo_{SHORT[side]}_uv", (again - trim.untrimmed.coarse_mv) * 1e3))
+        difference = again - trim.untrimmed.coarse_mv
+        if abs(difference) > trim.lsb_mv / 4:
+            raise tester.TrimError(f"{side}: the repeat at 27 C moved by {difference * 1e3:.2f} uV, "
+                                   "so the die did not keep its mismatch draw")
+        figures.append((f"redo_{SHORT[side]}_uv", difference * 1e3))
 
     figures.append(("transients", counted.count))
     figures.append(("reruns", getattr(die, "reruns", 0)))

@@ -16,10 +16,13 @@ class SyntheticDie:
         self.zero, self.lsb, self.corner_scale = zero, lsb, corner_scale
         self.step_error = step_error or {}
         self.late = late
+        self.redraw = 0.0
         self.calls = []
 
     def threshold(self, side, code, condition):
         value = self.zero[side] + code * self.lsb[side] + self.step_error.get(code, 0.0)
+        if condition == "repeat":
+            value += self.redraw
         return value * (self.corner_scale if condition == "corner" else 1.0)
 
     def pulse(self, side, amplitude_mv, code, condition):
@@ -120,3 +123,11 @@ def test_late_comparator_is_refined():
     assert found.below_mv < 0.250 <= found.above_mv
     with pytest.raises(TrimError):
         tester.search(die(late=0.05), "high", 0, "trim", 0.0075, 0.5, refine=False)
+
+
+def test_repeat_on_another_draw_fails():
+    # A die whose code-0000 threshold moved by half an LSB between runs
+    moved = die()
+    moved.redraw = 0.0075 / 2
+    with pytest.raises(TrimError):
+        threshold.run(moved, corner_is_trim=False)

@@ -18,14 +18,14 @@ LOBE_MARGIN = 0.05
 TRIM_VDD = 3.3
 TRIM_VSENS = 0.6
 
-# A DC operating point that fails falls back to a transient one, which
-# leaves the comparators unsettled, so that counts as a failed run too.
-# A comparator edge can stop the solver with "timestep too small"; the
+# A comparator edge can stop the solver with "timestep too small". The
 # same pulse is then run again with a shorter step limit, a bounded number
 # of times, and each rerun is counted.
 STEP_LIMITS = ("1m", "0.5m", "0.25m")
 TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
 
+# A DC operating point that fails falls back to a transient one, which
+# leaves the comparators unsettled, so that counts as a failed run too.
 FAILURE = re.compile(r"error|timestep too small|source stepping failed|transient op|aborted|fatal", re.IGNORECASE)
 
 DECK = """\

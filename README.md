@@ -60,7 +60,7 @@ The macro has the pins below. Levels are relative to VSS.
 
 ## 3. Results
 
-The figures below come from one `.ci/run` in a clean clone on 2026-12-24 (`signoff run
+The figures below come from `.ci/run` in a clean clone on 2026-12-24 (`signoff run
 signoff/saddle_watch.toml`, 5 mismatch samples where the row asks for them). Every figure is from the
 schematic, simulated in ngspice with the kit's junction areas and estimated wire loads. No layout has been
 drawn yet, so no figure is extracted, although the specification asks for the extracted amplifier on the
@@ -96,8 +96,8 @@ trim itself always runs at 27 C and 3.3 V on that corner's process.
 | Code-0000 repeat at 27 C, difference from the trim run | 0 uV | 0 uV | 0 uV |
 | Transients a run | 22 to 23 | 20 to 23 | 20 to 21 |
 
-The planted fault (Miller capacitor sized for 2.4 fF) brought the phase margin to -2.7 deg in the same run's
-faults check.
+The planted fault (Miller capacitor sized for 2.4 fF) brought the phase margin to -4.6 to -2.6 deg over the
+nine corner and sensor points of the same run's faults check.
 
 ## 4. Trim procedure
 

@@ -11,11 +11,11 @@ saddle-watch review table
 1. Scope
 ========
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and saw only the
-specification and the plan. Every finding below was shown with a failing case. The first ten come from that
-review (R1 to R10). R11 to R14 come from a second reading of the plan, and R15 records the port change that
-followed from R13, which was given the same treatment. A test or run named in the last column exists in the
-project; a pending key names the row of ``signoff/pending`` that stays open until it does.
+The findings below were worked from the specification and the plan before any circuit was drawn, each
+with a failing case. R1 to R10 come from the first reading of the plan and R11 to R14 from a second one. R15
+records the port change that followed from R13 and from the loop bench. A test or run named in the last
+column exists in the project. A pending key names the row of ``signoff/pending`` that stays open until it
+does.
 
 2. Findings
 ===========
@@ -30,7 +30,7 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test, run or pending row
    * - R1
      - With C1 = 22 uF and C2 = 220 nF the first lobe of a 0.15 Hz pulse reaches 0.58 of midband, so a
        0.35 mV pulse misses its first-lobe comparator.

@@ -4,9 +4,9 @@
    Design failures met on the way, with cause and fix
    ------------------------------------------------------------
 
-====================
+=========================
 saddle-watch design notes
-====================
+=========================
 
 1. Amplifier (sw_amp)
 =====================

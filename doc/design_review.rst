@@ -4,9 +4,9 @@
    Design review findings and what covers them
    ------------------------------------------------------------
 
-=======================
+=========================
 saddle-watch review table
-=======================
+=========================
 
 1. Scope
 ========

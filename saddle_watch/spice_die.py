@@ -6,17 +6,13 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from saddle_watch.tester import TRIM_TEMP_C, Lobe
+from saddle_watch.tester import TRIM_TEMP_C, TRIM_VDD, TRIM_VSENS, Lobe
 from saddle_watch.waveform import WaveformError, crossings, read_table, value_at
 
 # Test pulse: one 1 Hz sine cycle; the record stops after the first lobe
 PULSE_START = 0.05
 PULSE_FREQ = 1.0
 LOBE_MARGIN = 0.05
-
-# Trim condition
-TRIM_VDD = 3.3
-TRIM_VSENS = 0.6
 
 # A comparator edge can stop the solver with "timestep too small". The
 # same pulse is then run again with a shorter step limit, a bounded number

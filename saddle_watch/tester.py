@@ -6,6 +6,8 @@ from typing import Optional, Protocol
 
 # Trim condition, target and code range
 TRIM_TEMP_C = 27
+TRIM_VDD = 3.3
+TRIM_VSENS = 0.6
 TARGET_MV = 0.275
 NOMINAL_LSB_MV = 0.0075
 CODE_MIN = -8

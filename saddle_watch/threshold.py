@@ -66,13 +66,14 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C):
 def main():
     try:
         env = environment()
+        temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
         die = SpiceDie(
             header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=os.getcwd(),
-            workdir=env["SIGNOFF_DIR"], corner_temp=float(env["SIGNOFF_TEMP"]),
-            corner_vdd=float(env["SIGNOFF_VDD"]), corner_vsens=float(env["SIGNOFF_VSENS"]),
+            workdir=env["SIGNOFF_DIR"], corner_temp=temp, corner_vdd=vdd,
+            corner_vsens=float(env["SIGNOFF_VSENS"]),
         )
-        corner_is_trim = float(env["SIGNOFF_TEMP"]) == 27 and float(env["SIGNOFF_VDD"]) == 3.3
-        figures = run(die, corner_is_trim, float(env["SIGNOFF_TEMP"]))
+        corner_is_trim = temp == tester.TRIM_TEMP_C and vdd == tester.TRIM_VDD
+        figures = run(die, corner_is_trim, temp)
     except (SpiceError, tester.TrimError, ValueError) as problem:
         sys.stderr.write(f"threshold: {problem}\n")
         return 1

@@ -8,10 +8,15 @@
 saddle-watch design notes
 =========================
 
+Every figure in these notes is from the schematic, simulated in ngspice while the design was sized.
+Sections 1 to 3 come from the block benches under ``benches/blocks`` (``make blocks``) with an ideal 50 nA
+bias, section 4 from the channel benches of ``signoff/saddle_watch.toml`` run with ``signoff sim``. None is
+extracted, and none comes from a model.
+
 1. Amplifier (sw_amp)
 =====================
 
-The notes below come from the block benches under ``benches/blocks`` at tt, slow_cold and fast_hot.
+The notes below come from the amplifier's block benches at tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1

@@ -59,8 +59,8 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Serious
      - One transient estimates the threshold from the first-lobe peak and the switching level, and two
        pulses a quarter LSB either side confirm it. A run is capped at 24 transients.
-     - ``threshold.transients`` printed by every run and bounded by a goal of 24 (20 to 23 seen); the CI
-       log's wall time.
+     - ``threshold.transients`` printed by every run (20 to 23 in the CI run of 2026-12-24, schematic), and
+       the threshold command fails a run that needs more than 24; the CI log's wall time.
    * - R5
      - A Miller capacitor at a tenth of its value leaves 63 to 80 degrees of margin, so that planted fault
        would not fail ``phase_margin``.
@@ -120,7 +120,7 @@ The table below gives each finding with its severity, the fix, and the test, run
        the string source's gate to VDD and opens the string's foot.
      - Block benches ``benches/blocks/sw_amp_tran.sp`` (AOUT leakage with EN low, at most 41 pA at
        fast_hot) and ``benches/blocks/sw_window_op.sp`` (VCTR leakage with EN low, 14 pA at fast_hot, which
-       moves C2 by 2.5 mV in 60 s). The channel-level hold waits for the pending ``modes_bench``.
+       moves C2 by 2.5 mV in 60 s), both schematic with an ideal 50 nA bias. The channel-level hold waits for the pending ``modes_bench``.
    * - R14
      - The plan left LU.b and the wide-line spacing to the sign-off deck alone, so a deck that omits part of
        a rule would let a latch-up fault ship.

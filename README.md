@@ -103,7 +103,8 @@ nine corner and sensor points of the same run's faults check.
 
 The tester powers the die at 27 C and 3.3 V with the sensor input at 0.6 V, waits 200 s for C1 to charge, and
 then applies one-cycle 1 Hz test pulses with at least 30 s of idle time between them, because each pulse leaves
-a tail of about 0.8 LSB that decays with a 7.6 s time constant. For each comparator it finds the code-0000
+a tail of about 0.8 LSB that decays with a 7.6 s time constant (worked by hand from the board network, not
+simulated). For each comparator it finds the code-0000
 threshold from one pulse (the chain is linear, so the threshold is the pulse amplitude times the CIN level at
 the output edge over the first-lobe peak), refines it with a pulse 3% above, and confirms it with pulses a
 quarter LSB either side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.275 mV,

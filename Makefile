@@ -2,17 +2,21 @@
 # Makefile  saddle-watch benches, tests and sign-off
 # ----------------------------------------------------------------
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
+export PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIG  := signoff/saddle_watch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup typical blocks pytest signoff test clean
+.DELETE_ON_ERROR:
+.PHONY: setup typical blocks modes gds layout-png pytest lub signoff bench-times test clean
 
 # Tools
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; the project needs it" >&2; exit 1)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
 
 # Channel at the typical corner
 typical:
@@ -24,14 +28,54 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 blocks:
 	@set -e; for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner tt; done
 
+# Operating modes, records too long for CI (schematic), collected in doc/modes.csv
+MODES      := warmup enable_off idle_move brownout large
+MODES_SIM  := $(SIGNOFF) sim benches/modes/modes.toml
+modes: $(MODES:%=build/modes/%.log)
+	cat $^ > build/modes/all.log
+	$(PYTHON) -m saddle_watch.modes_table doc/modes.csv build/modes/all.log $(MODES)
+
+build/modes/warmup.log:
+	@mkdir -p $(@D)
+	$(MODES_SIM) warmup --corner tt,slow_cold --at vsens=0.3,1.0 -j 4 --out build/modes/warmup > $@
+build/modes/enable_off.log:
+	@mkdir -p $(@D)
+	$(MODES_SIM) enable_off --corner tt,slow_cold,fast_hot --at vsens=0.6 --at t_off=1,60 -j 6 --out build/modes/enable_off > $@
+build/modes/idle_move.log:
+	@mkdir -p $(@D)
+	$(MODES_SIM) idle_move --corner tt,slow_cold -j 2 --out build/modes/idle_move > $@
+build/modes/brownout.log:
+	@mkdir -p $(@D)
+	$(MODES_SIM) brownout --corner tt,slow_cold,fast_hot --at vsens=0.6 -j 3 --out build/modes/brownout > $@
+build/modes/large.log:
+	@mkdir -p $(@D)
+	$(MODES_SIM) large --corner tt,slow_cold --at vsens=0.3,1.0 --at big_amp=5m,20m --at big_freq=0.15,1 -j 4 --out build/modes/large > $@
+
+# Layout of the drawn core
+PYTHON_EXE ?= $(PYTHON)
+export PDK_ROOT ?= /opt/pdk
+gds:
+	$(PYTHON_EXE) layout/sw_amp.py
+
+layout-png: gds
+	klayout -zz -r layout/render.py
+
 # Tests
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Own LU.b measurement on the drawn core
+lub: gds
+	$(PYTHON) layout/lu_b.py build/gds/sw_amp.gds sw_amp
+
+signoff: gds
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-test: pytest signoff
+# Wall time of each channel bench in the last sign-off run
+bench-times:
+	$(PYTHON) -m saddle_watch.bench_times $(CONFIG) build/signoff/saddle_watch/spec
+
+test: pytest lub signoff bench-times
 
 clean:
 	rm -rf build

@@ -25,5 +25,6 @@ Cw_IWIN  IWIN  VSS 20f   ; wire load estimate
 Cw_VH    VH    VSS 15f   ; wire load estimate
 Cw_VL    VL    VSS 15f   ; wire load estimate
 Cw_CIN   CIN   VSS 20f   ; wire load estimate
+Cw_EN    EN    VSS 50f   ; wire load estimate, EN runs to all five blocks
 
 .ends saddle_watch

@@ -37,6 +37,10 @@ XMsn    vbn   IBIAS VDD   VDD   sg13_hv_pmos w=1u  l=20u         $ 25 nA into th
 * v1 can rise far enough to sink 20 uA at VIN 0.3 V.
 XMin1   v1    VIN   tail  VDD   sg13_hv_pmos w=32u l=5u   ng=8   $ 160 um2 for 1/f noise, gm/ID 26 at 50 nA
 XMin2   mir   INN   tail  VDD   sg13_hv_pmos w=32u l=5u   ng=8   $ matched to XMin1, common-centroid quad
+XMdin1  VDD   VDD   VDD   VDD   sg13_hv_pmos w=4u  l=5u          $ shorted dummy, end of the quad's lower row
+XMdin2  VDD   VDD   VDD   VDD   sg13_hv_pmos w=4u  l=5u          $ shorted dummy, end of the quad's lower row
+XMdin3  VDD   VDD   VDD   VDD   sg13_hv_pmos w=4u  l=5u          $ shorted dummy, end of the quad's upper row
+XMdin4  VDD   VDD   VDD   VDD   sg13_hv_pmos w=4u  l=5u          $ shorted dummy, end of the quad's upper row
 XMld1   mir   mir   VSS   VSS   sg13_hv_nmos w=4u  l=40u  ng=2   $ gm/ID 13, half the pair's gm for low 1/f noise
 XMld2   v1    mir   VSS   VSS   sg13_hv_nmos w=6u  l=40u  ng=3   $ 3:2, so v1 also returns the 25 nA feed
 
@@ -214,13 +218,10 @@ XR2_141 r2_140 r2_141 VSS   rhigh w=0.5u l=30.8u
 XR2_142 r2_141 r2_142 VSS   rhigh w=0.5u l=30.8u
 XR2_143 r2_142 r2_143 VSS   rhigh w=0.5u l=30.8u
 XR2_144 r2_143 FB     VSS   rhigh w=0.5u l=30.8u
-
-*------------------------------------------------------------
-* wire loads
-*------------------------------------------------------------
-Cw_v1   v1     VSS    10f                                        $ wire load estimate
-Cw_pg   pg     VSS    10f                                        $ wire load estimate
-Cw_tail tail   VSS    10f                                        $ wire load estimate
-Cw_FB   FB     VSS    20f                                        $ wire load estimate
+* Shorted dummies, two at each end of the array
+XRd1    VSS    VSS    VSS   rhigh w=0.5u l=30.8u
+XRd2    VSS    VSS    VSS   rhigh w=0.5u l=30.8u
+XRd3    VSS    VSS    VSS   rhigh w=0.5u l=30.8u
+XRd4    VSS    VSS    VSS   rhigh w=0.5u l=30.8u
 
 .ends sw_amp

@@ -10,6 +10,7 @@
 *------------------------------------------------------------
 XMEP  ENB  EN   VDD VDD sg13_hv_pmos w=0.5u l=1u     $ static logic, size irrelevant
 XMEN  ENB  EN   VSS VSS sg13_hv_nmos w=0.5u l=1u     $ static logic, size irrelevant
+XCENB ENB  VSS  cap_cmim w=7u l=7u                   $ 74 fF, channel runs stopped at ENB on comparator edges with its few fF alone
 
 XMDP  PG   EN   VDD VDD sg13_hv_pmos w=1u l=0.5u     $ pulls PG to VDD, leak well below pA when off
 XMDN1 NG   ENB  VSS VSS sg13_hv_nmos w=1u l=0.5u     $ holds core gate low when disabled
@@ -60,14 +61,20 @@ XMOCD IWIN VCN  DD  VSS sg13_hv_nmos w=4u l=4u       $ as MOCA
 *------------------------------------------------------------
 * Start-up
 *------------------------------------------------------------
-* Y is pulled up by a copy of the core current and held low by MNY1 while X is high, so the
-* injector stays on until the core carries well above the unit current, then latches off.
-* Power-up and EN rising both start with Y low. A core that dies with EN high and the supply
-* up is rearmed only by the leakage of MNY3, which is slow when cold.
-XMPY  Y    PG   VDD VDD sg13_hv_pmos w=2u l=20u      $ senses core current, no current once Y is at VDD
+* Y is pulled up by MPY, a copy of the core current, and down by MNY3, which mirrors a stack that
+* conducts only while PG sits near VDD. With the core dead, Y falls and the injector fires at any
+* time after power-up. With the core running, Y stays at VDD and MS1 and MS2 stay off.
+XMPY  Y    PG   VDD VDD sg13_hv_pmos w=2u l=20u      $ full unit copy, 11 times the MNY3 current of a live core at fast_hot
 XMNY1 Y    X    VSS VSS sg13_hv_nmos w=0.3u l=40u    $ weak pull-down, below the forced core current
 XMNY2 Y    ENB  VSS VSS sg13_hv_nmos w=0.5u l=1u     $ rearms start-up while disabled
-XMNY3 Y    VSS  VSS VSS sg13_hv_nmos w=10u l=0.5u ng=5 $ off-state leakage outweighs MPY when the core is dead
+XMNY3 Y    ST3  VSS VSS sg13_hv_nmos w=1u l=20u      $ twice the stack, 0.19 nA from a dead core at slow_cold
+XCY   Y    VSS  cap_cmim w=3.6u l=3.6u               $ 20 fF outweighs the NOR's gate coupling to VDD on a supply ramp
+
+XMSE  VDD  EN   ST0 VSS sg13_hv_nmos w=1u l=1u       $ cuts the stack while disabled
+XMSG  ST0  PG   ST1 VSS sg13_hv_nmos w=0.5u l=20u    $ four gate drops put the threshold between dead and live PG
+XMSD1 ST1  ST1  ST2 VSS sg13_hv_nmos w=0.5u l=20u    $ as MSG
+XMSD2 ST2  ST2  ST3 VSS sg13_hv_nmos w=0.5u l=20u    $ as MSG
+XMSD3 ST3  ST3  VSS VSS sg13_hv_nmos w=0.5u l=20u    $ as MSG, 3 nA with a live core at fast_hot 3.6 V, 0.05 nA at tt
 
 XMXP2 XP   ENB  VDD VDD sg13_hv_pmos w=0.5u l=1u     $ NOR of Y and ENB
 XMXP1 X    Y    XP  VDD sg13_hv_pmos w=0.5u l=1u     $ NOR of Y and ENB
@@ -75,6 +82,16 @@ XMXN1 X    Y    VSS VSS sg13_hv_nmos w=0.5u l=1u     $ NOR of Y and ENB
 XMXN2 X    ENB  VSS VSS sg13_hv_nmos w=0.5u l=1u     $ NOR of Y and ENB
 
 XMS1  PG   X    NG  VSS sg13_hv_nmos w=1u l=1u       $ injector, forces 0.1 to 0.6 uA into the core
+XMS2  VDD  X    VCN VSS sg13_hv_nmos w=3u l=1u       $ brings VCN near its 1.4 V within the injection pulse, so M4 conducts at release
+
+*------------------------------------------------------------
+* Decoupling
+*------------------------------------------------------------
+* Comparator edges reach NR and VCN through the legs' Cgd. With 3 fF x 3 V from one leg, NR moves
+* by 0.3 % and VCN by 0.27 %. PG has no capacitor of its own, because a 1 pF cap to VDD stopped the
+* channel with "timestep too small" at ENB when the supply returned from a brown-out.
+XCNR  NR   VSS  cap_cmim w=46u l=46u                 $ 3.2 pF, with 1.1 pF of leg gates
+XCVCN VCN  VSS  cap_cmim w=38u l=38u                 $ 2.2 pF, the cascode gates add 0.15 pF
 
 *------------------------------------------------------------
 * Wire loads
@@ -83,5 +100,21 @@ Cw_PG  PG  VSS 20f                                   $ wire load estimate
 Cw_NG  NG  VSS 20f                                   $ wire load estimate
 Cw_NR  NR  VSS 30f                                   $ wire load estimate
 Cw_VCN VCN VSS 30f                                   $ wire load estimate
+
+* Every other net gets its few femtofarads too. Without them ENB and the leg
+* drains DA to DD held almost no charge, and a comparator edge elsewhere stopped
+* channel transients with "timestep too small" at those nodes.
+Cw_ENB ENB VSS 10f                                   $ wire load estimate
+Cw_DA  DA  VSS 5f                                    $ wire load estimate
+Cw_DB  DB  VSS 5f                                    $ wire load estimate
+Cw_DC  DC  VSS 5f                                    $ wire load estimate
+Cw_DD  DD  VSS 5f                                    $ wire load estimate
+Cw_N2  N2  VSS 10f                                   $ wire load estimate
+Cw_X   X   VSS 5f                                    $ wire load estimate
+Cw_XP  XP  VSS 2f                                    $ wire load estimate
+Cw_ST0 ST0 VSS 2f                                    $ wire load estimate
+Cw_ST1 ST1 VSS 2f                                    $ wire load estimate
+Cw_ST2 ST2 VSS 2f                                    $ wire load estimate
+Cw_ST3 ST3 VSS 2f                                    $ wire load estimate
 
 .ends sw_bias

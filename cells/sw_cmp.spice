@@ -84,17 +84,39 @@ XMCS    stage2  right   VSS     VSS     sg13_hv_nmos w=4u    l=4u            ; W
 XMPX    stage2  EN      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u          ; holds stage2 high while disabled
 
 *------------------------------------------------------------
-* output gate
+* output hold
 *------------------------------------------------------------
 * enable inverter
 XMPE    disable EN      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u          ; static input, minimum size
 XMNE    disable EN      VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; static input, minimum size
 
-* OUT = EN and not stage2
-XMPO1   stack   disable VDD     VDD     sg13_hv_pmos w=2u    l=0.5u          ; series pair, sized for 50 fF in well under 1 us
+* ready ramp
+* READY is charged by 1/32 of the comparator's own bias current, and the outputs are released when it crosses
+* the first inverter's threshold. A weak bias lengthens the hold in step with the latch and with the amplifier,
+* whose restart kicks AOUT, and with it CIN, by about 0.4 V for up to 1.2 ms after EN rises.
+* One long channel is used in place of a series stack of short units. The floating nodes inside the stack
+* were thrown below VSS by the falling gate and then snapped to VDD in under 1 ns, which stopped channel
+* transients with "timestep too small" at EN rising.
+XMR     ready   IBIAS   VDD     VDD     sg13_hv_pmos w=0.5u  l=160u          ; W/L 1/32 of the diode, charges READY with 1/32 of the unit
+XCR     ready   VSS     cap_cmim w=44u l=44u                                 ; 2.9 pF, hold about three times the amplifier restart at every corner
+XMNR    ready   disable VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; empties READY in under 1 us while EN is low
+
+* hold inverters
+XMPH1   ready_b ready   VDD     VDD     sg13_hv_pmos w=0.5u  l=10u           ; long channel limits the crossbar current on the slow ramp
+XMNH1   ready_b ready   VSS     VSS     sg13_hv_nmos w=0.5u  l=10u           ; as XMPH1
+XMPH2   armed   ready_b VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u          ; restores the edge, minimum size
+XMNH2   armed   ready_b VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; minimum size
+XMPH3   hold    armed   VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u          ; minimum size
+XMNH3   hold    armed   VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; minimum size
+
+*------------------------------------------------------------
+* output gate
+*------------------------------------------------------------
+* OUT = not hold and not stage2
+XMPO1   stack   hold    VDD     VDD     sg13_hv_pmos w=2u    l=0.5u          ; series pair, sized for 50 fF in well under 1 us
 XMPO2   OUT     stage2  stack   VDD     sg13_hv_pmos w=2u    l=0.5u          ; as XMPO1
 XMNO1   OUT     stage2  VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; half the PMOS width for similar edges
-XMNO2   OUT     disable VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; as XMNO1
+XMNO2   OUT     hold    VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; as XMNO1
 
 *------------------------------------------------------------
 * wire loads
@@ -103,5 +125,20 @@ Cw_tail   tail    VSS  10f   ; wire load estimate
 Cw_left   left    VSS  10f   ; wire load estimate
 Cw_right  right   VSS  10f   ; wire load estimate
 Cw_ibias  IBIAS   VSS  15f   ; wire load estimate
+Cw_stage2 stage2  VSS  5f    ; wire load estimate
+Cw_trim0  trim0   VSS  2f    ; wire load estimate
+Cw_trim1  trim1   VSS  2f    ; wire load estimate
+Cw_trim2  trim2   VSS  3f    ; wire load estimate
+Cw_trim3  trim3   VSS  4f    ; wire load estimate
+Cw_T0B    T0B     VSS  2f    ; wire load estimate
+Cw_T1B    T1B     VSS  2f    ; wire load estimate
+Cw_T2B    T2B     VSS  2f    ; wire load estimate
+Cw_T3B    T3B     VSS  2f    ; wire load estimate
+Cw_dis    disable VSS  5f    ; wire load estimate
+Cw_readyb ready_b VSS  2f    ; wire load estimate
+Cw_armed  armed   VSS  2f    ; wire load estimate
+Cw_hold   hold    VSS  5f    ; wire load estimate
+Cw_stack  stack   VSS  2f    ; wire load estimate
+Cw_OUT    OUT     VSS  5f    ; wire load estimate
 
 .ends sw_cmp

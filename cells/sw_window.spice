@@ -33,5 +33,7 @@ XMFSW  NFOOT EN    VSS   VSS sg13_hv_nmos w=2u l=0.5u ; opens the foot when EN i
 
 Cw_VH   VH   VSS 5f                                     ; wire load estimate
 Cw_VL   VL   VSS 5f                                     ; wire load estimate
+Cw_NF   NFOOT VSS 2f                                    ; wire load estimate
+Cw_IB   IBIAS VSS 10f                                   ; wire load estimate
 
 .ends sw_window

@@ -60,7 +60,16 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
    * - A core that collapses with EN high and the supply up had not restarted after 2 s at slow_cold.
      - The start-up sense node rearms only through leakage in that case.
      - The leakage pull-down was widened from 2u/1u to 10u/0.5u, which restarts it in 1.4 s. Power-up and EN
-       rising always start in under 0.1 ms. A start-up that senses a dead core directly is still open.
+       rising always start in under 0.1 ms. This was later replaced, see the next row.
+   * - The leakage restart of 1.4 s left the channel blind after a brown-out.
+     - Nothing sensed a dead core once the start-up had latched off.
+     - A stack of four gate drops from PG (MSG, MSD1 to MSD3) conducts only while PG sits near VDD, and its
+       mirror MNY3 pulls the sense node Y down against MPY, a copy of the core current. A dead core then fires
+       the injector at any time, and MS2 charges VCN with it so that the cascode conducts at release.
+   * - A 1 pF capacitor from PG to VDD stopped the channel with "timestep too small" at ENB when the supply
+       returned from a brown-out.
+     - ENB held almost no charge (section 4), and the supply's return kicked it through the new capacitor.
+     - PG has no capacitor of its own. NR (3.2 pF) and VCN (2.2 pF) are decoupled to VSS.
 
 3. Comparator (sw_cmp)
 ======================
@@ -81,6 +90,19 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
    * - "Timestep too small" at the latch flip with code 0000.
      - Open trim units left their drains floating.
      - A clamp from each trim node to the tail (later replaced, see section 4).
+   * - OUTH gave a 0.6 ms pulse when EN rose after 2 s low (tt, sensor 0.6 V).
+     - The amplifier kicks AOUT up by about 0.4 V as it restarts, and CIN follows through C2 for 0.3 to 1.2
+       ms. The bias itself settles within 0.05 ms, so a ready signal from the bias level alone would not
+       hide it.
+     - XMR, 1/32 of the bias current, charges READY (a 2.9 pF cap_cmim), and OUT is held low until READY
+       passes an inverter threshold, 1.3 ms (fast_hot) to 3.2 ms (slow_cold) after EN rises. The hold
+       scales with the bias current, as the amplifier's restart does. A first cap of 1.9 pF left only 1.85
+       times the glitch at slow_cold.
+   * - A first charge source of eight 0.5u/20u devices in series stopped the channel with "timestep too
+       small" at ENB just after EN rose.
+     - The stack's inner nodes were pulled to -0.23 V by the falling gate and then jumped to VDD in under
+       1 ns.
+     - One 0.5u/160u device.
 
 4. Channel
 ==========
@@ -116,6 +138,51 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
      - String units of 112 kOhm gave a 33.7 mV step.
      - Units cut to 31.4 um (about 102 kOhm, 30.7 mV), which brought the untrimmed figure to 0.25 to
        0.28 mV at tt.
+   * - Threshold pulses still stopped with "timestep too small" in about 1 of 1000 runs, and a 452 s warm-up
+       record stopped at 230 s. The first case seen was the threshold bench at tt, sensor 0.6 V, sample 1,
+       pulse 4, with trouble at ``x1.xbias.enb`` at 0.4055 s, the second the warm-up at tt, sensor 0.3 V,
+       with trouble at ``x1.xbias.db``.
+     - Both nodes held almost no charge. ENB is the output of a static inverter whose input EN had only gate
+       capacitance behind its 1 kOhm driver, and DB is the drain of a cascoded leg. With abstol at 10 fA the
+       Newton iteration at such a node did not settle when a comparator edge elsewhere kicked it. The same
+       pulse finished with 10 fF on ENB, with 50 fF on EN, or with abstol at 1 pA.
+     - Every net that had no wire load now has an estimate: ENB, the leg drains, the start-up nodes, the
+       comparators' logic and trim nodes, the window's foot and input, and 50 fF on EN in the top cell. Row
+       ``threshold_reruns`` fails a CI run in which any pulse needs a shorter step.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.
+
+5. Drawn amplifier (sw_amp)
+===========================
+
+The notes below come from ``signoff run signoff/sw_amp.toml`` on the GDS of ``layout/sw_amp.py`` and from
+channel benches run with ``signoff sim`` on its extraction at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - M2.d, M3.d and M4.d (37, 37 and 2 errors).
+     - Via-stack pads of 0.31 um were under the minimum metal area of 0.144 um2.
+     - Pads between the ends of a stack are 0.4 um.
+   * - pSD.b (5 errors) in the lower PMOS row.
+     - The row's pSD cover started above the PCells' own pSD and left notches.
+     - The cover starts lower.
+   * - TGO.e (1 error) in the upper NMOS row.
+     - The ThickGateOx cover stopped short of the PCells' own.
+     - The cover extends past it.
+   * - The Miller capacitor's wiring was tied to fixed track heights, so a resized Cc would float.
+     - Found by reading the script before any run.
+     - The strap and the AOUT drop follow the capacitor's size.
+   * - On the extracted amplifier the channel's operating point failed (gmin and source stepping) in the
+       alarm bench at tt, sensor 0.3 V, and threshold pulses took 65 s each instead of 11 s.
+     - Magic leaves each of the 149 rhigh bodies as a net that only capacitors reach (2.4 fF to VSS and
+       0.95 fF to each neighbour), which signoff ties to ground through 1e15 Ohm, so the matrix is close
+       to singular.
+     - Every node gets 1 TOhm to ground (``rshunt=1e12`` in the channel options). The operating point
+       converges, the alarm run takes 44 s against 32 s on the schematic, and the CIN peak moves by 0.26%
+       against a trial netlist with the body capacitance split onto each resistor's terminals.

@@ -13,7 +13,8 @@ saddle-watch review table
 
 The findings below were worked from the specification and the plan before any circuit was drawn, each
 with a failing case. R1 to R10 come from the first reading of the plan and R11 to R14 from a second one. R15
-records the port change that followed from R13 and from the loop bench. A test or run named in the last
+records the port change that followed from R13 and from the loop bench. R16 to R21 come from a reading of
+the first channel (cells, benches and the CI log) and from transients run on its schematic. A test or run named in the last
 column exists in the project. A pending key names the row of ``signoff/pending`` that stays open until it
 does.
 
@@ -134,3 +135,47 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Minor
      - sw_amp brings out the tap (FB) and the inverting input (INN) as two ports, joined in the top cell.
      - ``loop`` bench.
+   * - R16
+     - EN low from 1 to 3 s at tt: OUTH gave a 0.6 ms pulse when EN rose, so every enable by the host
+       raised a false alarm.
+     - Serious
+     - Each comparator holds its output low after EN rises until its own bias current has been
+       established, sensed from the bias itself.
+     - Project row ``enable_quiet`` (``benches/enable.sp``, no edge on OUTH or OUTL within 50 ms of EN
+       rising) at every corner. ``make modes`` (``enable_off``, EN low for 1 s and 60 s).
+   * - R17
+     - Channel transients outside the threshold driver stopped with "timestep too small", and the
+       threshold driver needed a rerun with a shorter step in 1 of 45 runs.
+     - Serious
+     - See design notes, section 4. The bias lines NR and VCN of sw_bias carry cap_cmim decoupling.
+     - Project row ``threshold_reruns`` (at most 0) at every corner, sample and sensor level. Every bench
+       of ``signoff/saddle_watch.toml`` and ``make modes`` must finish, since signoff fails a run that
+       stops.
+   * - R18
+     - A bias core that dies with EN high and the supply up restarted only through leakage (1.4 s at
+       slow_cold).
+     - Serious
+     - The start-up senses a dead core directly and restarts it.
+     - ``startup`` bench, brown-out case printed as a second ``t_settle_us`` and judged by
+       ``startup_time`` at every corner. ``make modes`` (``brownout``).
+   * - R19
+     - CI took 24.5 min on 8 cores before the drawn core was added, and the band bench's time-out cut off a
+       run on a loaded machine.
+     - Minor
+     - ``make bench-times`` prints the longest run and the total of each channel bench after the sign-off
+       and fails where a bench's time-out is under twice its longest run.
+     - CI log (``saddle_watch.bench_times``, ``tests/test_bench_times.py``).
+   * - R20
+     - Trimmed thresholds spanned 0.244 to 0.320 mV, so the margin was 10.9% at the bottom and 8.6% at the
+       top.
+     - Minor
+     - The trim target is 0.273 mV, where the corner extremes leave equal ratio margins.
+     - Rows ``threshold_high`` and ``threshold_low``. The 30-die population is pending (``population``).
+   * - R21
+     - The PDK's LU.b keeps an N+ area that touches the 20 um zone around a tie anywhere, so a long N+
+       strip with one end near a tie passes it.
+     - Serious
+     - ``layout/lu_b.py`` measures every part of every N+ area against the nearest substrate tie on the
+       built GDS. The wide-line spacing rules are left to the PDK's deck as signoff runs it.
+     - ``make lub`` in CI on the core, ``tests/test_lu_b.py`` (one violating and one clean shape). Pending
+       row ``lub_deck`` (reason starting with 'tool:') and ``wide_line_script``.

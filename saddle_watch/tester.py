@@ -4,19 +4,23 @@
 from dataclasses import dataclass, field
 from typing import Optional, Protocol
 
-# Trim condition, target and code range
+# Trim condition and code range
 TRIM_TEMP_C = 27
 TRIM_VDD = 3.3
 TRIM_VSENS = 0.6
-TARGET_MV = 0.275
-NOMINAL_LSB_MV = 0.0075
 CODE_MIN = -8
 CODE_MAX = 7
+
+# Trim target. Trimmed thresholds at the corners sat at 0.887 (slow_cold) and
+# 1.164 (fast_hot) times their 27 C figure on the schematic, so the target that
+# leaves equal ratio margins to 0.22 and 0.35 mV is sqrt(0.22 * 0.35 / (0.887 * 1.164)).
+TARGET_MV = 0.273
+NOMINAL_LSB_MV = 0.0075
 LSB_PROBE_CODE = 4
 
 # Pulse amplitudes. The comparator's delay makes a pulse far above
 # threshold read high, so a coarse estimate is refined by a pulse just
-# above it, and starts from a prediction sit just above the prediction.
+# above it, and a search from a prediction starts just above it.
 FIRST_AMPLITUDE_MV = 0.5
 AMPLITUDE_GROWTH = 1.6
 GROWTH_STEPS = 3

@@ -40,7 +40,7 @@ def die(high=0.250, low=0.250, lsb_high=0.0075, lsb_low=0.0075, **options):
 
 
 def test_known_code_is_picked():
-    # (0.275 - 0.250) / 0.0075 = 3.33, so code 3
+    # (0.273 - 0.250) / 0.0075 = 3.07, so code 3
     result = tester.trim(die())
     assert result.sides["high"].code == 3
     assert result.sides["high"].lsb_mv == pytest.approx(0.0075, rel=1e-6)
@@ -52,14 +52,15 @@ def test_lsb_of_twice_the_size_halves_the_code():
 
 
 def test_high_threshold_gets_negative_code():
-    assert tester.trim(die(high=0.300)).sides["high"].code == -3
+    # (0.273 - 0.300) / 0.0075 = -3.6, so code -4
+    assert tester.trim(die(high=0.300)).sides["high"].code == -4
 
 
 def test_sides_kept_apart_in_both_orders():
     first = tester.trim(die(high=0.250, low=0.300))
-    assert (first.sides["high"].code, first.sides["low"].code) == (3, -3)
+    assert (first.sides["high"].code, first.sides["low"].code) == (3, -4)
     second = tester.trim(die(high=0.300, low=0.250))
-    assert (second.sides["high"].code, second.sides["low"].code) == (-3, 3)
+    assert (second.sides["high"].code, second.sides["low"].code) == (-4, 3)
 
 
 def test_swapped_code_direction_fails():
@@ -73,8 +74,8 @@ def test_code_clamped_to_range():
 
 
 def test_check_moves_one_code_on_a_bowed_trim():
-    # Code 3 lands 6 uV low, so code 4 is nearer the target
-    result = tester.trim(die(step_error={3: -0.006}))
+    # Code 3 lands 8.5 uV low, so code 4 (7 uV high) is nearer the target
+    result = tester.trim(die(step_error={3: -0.008}))
     trim = result.sides["high"]
     assert trim.moved
     assert trim.code == 4
@@ -100,9 +101,9 @@ def test_transient_limit_is_enforced():
 
 def test_threshold_run_figures():
     figures = dict(threshold.run(die(high=0.250, low=0.300, corner_scale=1.1), corner_is_trim=False))
-    assert figures["code_hi"] == 3 and figures["code_lo"] == -3
+    assert figures["code_hi"] == 3 and figures["code_lo"] == -4
     assert figures["thr_hi_mv"] == pytest.approx(0.2725 * 1.1, abs=0.0075 / 4)
-    assert figures["thr_lo_mv"] == pytest.approx(0.2775 * 1.1, abs=0.0075 / 4)
+    assert figures["thr_lo_mv"] == pytest.approx(0.2700 * 1.1, abs=0.0075 / 4)
     assert figures["redo_hi_uv"] == 0 and figures["redo_lo_uv"] == 0
     assert figures["transients"] <= tester.TRANSIENT_LIMIT
     assert "thr0_hi_mv" not in figures

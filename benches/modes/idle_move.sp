@@ -1,0 +1,26 @@
+sensor idle level moved from 1.0 to 0.3 V while EN is low
+*------------------------------------------------------------
+* idle_move.sp  C1 discharges after EN rises
+*------------------------------------------------------------
+.include cells/saddle_watch.spice
+.include benches/channel.inc
+.include benches/board.inc
+.include benches/modes/probes.inc
+
+* The nodesets of board.inc follow vsens, the level at the start.
+.param vsens = 1.0  vsens_end = 0.3  t_move = 2  t_edge = 10u
+.param t_event = 5
+.param probe_first = 25  probe_every = 20  probe_count = 44  probe_freq = 1  probe_amp = 0.35m
+
+VDD   vdd    0 {vdd}
+VEN   en_drv 0 pwl(0 {vdd} 1 {vdd} {1 + t_edge} 0 {t_event} 0 {t_event + t_edge} {vdd})
+BSENS emf    0 V = vsens + (vsens_end - vsens) * min(max(time - t_move, 0), 1) + train(time)
+
+.control
+save v(vdd) v(outh) v(outl)
+tran 1m 905 0 5m
+set wr_singlescale
+set wr_vecnames
+wrdata modes.dat v(vdd) v(outh) v(outl)
+.endc
+.end

@@ -186,3 +186,42 @@ channel benches run with ``signoff sim`` on its extraction at tt.
      - Every node gets 1 TOhm to ground (``rshunt=1e12`` in the channel options). The operating point
        converges, the alarm run takes 44 s against 32 s on the schematic, and the CIN peak moves by 0.26%
        against a trial netlist with the body capacitance split onto each resistor's terminals.
+
+6. Crossings of the ranges
+==========================
+
+Each block's shortest bench was run once at the crossings with ``signoff sim benches/blocks/blocks.toml``
+on the schematic: slow_cold (ss, 0 C, 3.0 V, passives wcs), fast_hot_low (ff, 70 C, 3.0 V, passives bcs),
+slow_rc_fast (ss, 0 C, 3.0 V, passives bcs) and fast_rc_slow (ff, 70 C, 3.6 V, passives wcs). The block
+benches feed an ideal 50 nA bias, so the channel's alarm bench was run there too, with every block on its
+schematic. The table gives the figures in the order of the four crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Bench
+     - Figures at the four crossings
+     - Result
+   * - ``sw_amp_ac``
+     - gain at 1 Hz 43.21, 43.17, 43.19, 43.21 dB, upper corner 742, 740, 904, 617 Hz
+     - works
+   * - ``sw_amp_loop``
+     - phase margin 87.9, 88.0, 87.7, 88.0 deg
+     - works
+   * - ``sw_window_op``
+     - step 40.7, 20.8, 24.5, 34.7 mV with the ideal bias, VCTR impedance 0.33 to 0.42 MOhm
+     - the step follows the resistor corner with an ideal current; the PTAT bias cancels it (alarm row)
+   * - ``sw_bias_startup``
+     - start-up 75.6, 52.6, 74.0, 47.5 us, unit current 34.1, 84.9, 57.5, 50.5 nA
+     - works
+   * - ``sw_bias_en``
+     - disabled supply current 0.4, 31.6, 0.4, 65.7 pA, start after EN 32, 15, 22, 7 us
+     - works
+   * - ``sw_cmp_delay``
+     - delay 65.6, 57.5, 65.6, 57.1 us at 10 mV overdrive, 0.127 uA
+     - works
+   * - ``alarm`` (channel), sensor 0.3 and 1.0 V
+     - 0 errors in seven of eight runs, with abstol at 10 fA. slow_rc_fast at 1.0 V stopped with "timestep
+       too small" at ENB, and finished with abstol at 100 fA or 1 pA.
+     - the channel options use 1 pA (section 4)

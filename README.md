@@ -40,7 +40,15 @@ construction. Every device is sg13_hv, every resistor rhigh and every capacitor 
 
 The alarm is OUTH or OUTL. A 1 Hz pulse is caught by the comparator of its first lobe, a 0.15 Hz pulse by its
 second lobe. The blocks are hand-written SPICE under `cells/`, one file each, and `cells/saddle_watch.spice`
-joins them.
+joins them. After EN rises each comparator holds its output low until 1/32 of its own bias current has
+charged a 2.9 pF ready node (1.3 to 3.2 ms), which hides the amplifier's restart. The bias start-up senses a
+dead core from PG and restarts it, also after a brown-out with EN high.
+
+The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (input pair as a common-centroid
+quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim) and
+writes `build/gds/sw_amp.gds`, 15,042 um2. Every channel bench simulates its extraction.
+
+![sw_amp layout](doc/sw_amp_layout.png)
 
 ## 2. Pins
 
@@ -99,7 +107,35 @@ trim itself always runs at 27 C and 3.3 V on that corner's process.
 The planted fault (Miller capacitor sized for 2.4 fF) brought the phase margin to -4.6 to -2.6 deg over the
 nine corner and sensor points of the same run's faults check.
 
-## 4. Trim procedure
+## 4. Operating modes
+
+The records below come from `make modes` on the schematic of commit 766fb99 (every block on its schematic,
+abstol 10 fA), collected in `doc/modes.csv`. Times count from the event named. A probe is a 0.35 mV 1 Hz
+pulse, one every 10 s in the warm-up, 20 s after the idle move and 3 s otherwise. The stray time is the last
+alarm edge that no probe explains, and detection is the start of the first probe from which every later one
+is caught.
+
+| Case | Corner | Stray alarms end | Detection from |
+|---|---|---|---|
+| Power-up with C1 and C2 empty, sensor 0.3 V | tt / slow_cold | 42 / 63 s | 90 / 110 s |
+| Power-up with C1 and C2 empty, sensor 1.0 V | tt / slow_cold | 170 / 254 s | 220 / 300 s |
+| EN low for 1 s, sensor 0.6 V | tt, slow_cold, fast_hot | none | 0.5 s (first probe) |
+| EN low for 60 s, sensor 0.6 V | tt / slow_cold / fast_hot | 2.1 / 3.2 / 1.3 ms | 3.5 / 3.5 / 9.5 s |
+| Idle level moved from 1.0 to 0.3 V while EN is low | tt / slow_cold | 573 s / none | 620 / 800 s |
+| Brown-out to 0 V for 1 ms, sensor 0.6 V | tt, slow_cold, fast_hot | none | 0.5 s (first probe) |
+| 5 mV pulse at 1 Hz, sensor 0.3 and 1.0 V | tt, slow_cold | 0.49 s (own lobes) | 11.5 s (first probe) |
+| 20 mV pulse at 1 Hz, sensor 0.3 and 1.0 V | tt, slow_cold | 0.49 s (own lobes) | 11.5 s (first probe) |
+| 5 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V | tt | 2.7 / 6.3 s | 17.5 / 17.5 s |
+| 20 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V | tt | 16.8 / 10.1 s | 35.5 / 29.5 s |
+| 20 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V | slow_cold | 2.8 / 2.8 s | 35.5 / 29.5 s |
+
+No record showed chatter (edges closer than 1 ms). The host must mask the alarm for the warm-up after
+power-up (up to 300 s at slow_cold with the sensor at 1.0 V) and after an idle move while disabled (up to
+800 s). After EN has been low for 60 s, OUTH gives one false alarm of about 1 s, which stands in
+`signoff/pending`. The supply dip of 0.3 V for 20 ms and the EN rising edge after 20 ms low are project rows
+of the sign-off.
+
+## 5. Trim procedure
 
 The tester powers the die at 27 C and 3.3 V with the sensor input at 0.6 V, waits 200 s for C1 to charge, and
 then applies one-cycle 1 Hz test pulses with at least 30 s of idle time between them, because each pulse leaves
@@ -107,11 +143,11 @@ a tail of about 0.8 LSB that decays with a 7.6 s time constant (worked by hand f
 simulated). For each comparator it finds the code-0000
 threshold from one pulse (the chain is linear, so the threshold is the pulse amplitude times the CIN level at
 the output edge over the first-lobe peak), refines it with a pulse 3% above, and confirms it with pulses a
-quarter LSB either side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.275 mV,
+quarter LSB either side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.273 mV,
 checks it with one more pulse and moves one code if the neighbour lands nearer. The codes then hold at every
 corner. In simulation every pulse starts from the DC operating point, which stands for the tester's waits.
 
-## 5. Running it
+## 6. Running it
 
 The project needs `ngspice` (45, with the kit's OSDI models), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 and `signoff`, the sign-off command of this workplace. Only the last line `SIGNOFF PASS` of `signoff run` is a
@@ -130,15 +166,21 @@ All tests, then the sign-off of every configuration under `signoff/`:
 make setup test
 ```
 
-`.ci/run` runs the second command and prints `signoff/pending`.
+`.ci/run` runs the second command and prints `signoff/pending`. It also builds the core's GDS (`make gds`),
+runs the project's own LU.b measurement on it (`make lub`, every part of every N+ area within 20 um of a
+substrate tie) and prints each channel bench's longest run (`make bench-times`).
 
-## 6. Layout of the repository
+The operating-mode records, too long for CI, are run by `make modes` and collected in `doc/modes.csv`.
+
+## 7. Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | the four blocks and the top cell |
+| `layout/` | layout script of sw_amp, its picture script and the LU.b measurement |
 | `benches/` | channel testbenches (plain ngspice decks), with `board.inc` and `channel.inc` |
-| `benches/blocks/` | block testbenches used while sizing each block |
+| `benches/blocks/` | block testbenches used while sizing each block, with the crossing corners |
+| `benches/modes/` | operating-mode records (`make modes`) |
 | `saddle_watch/` | trim procedure (`tester.py`), its ngspice driver, the threshold bench and the alarm event count |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -147,8 +147,10 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        Newton iteration at such a node did not settle when a comparator edge elsewhere kicked it. The same
        pulse finished with 10 fF on ENB, with 50 fF on EN, or with abstol at 1 pA.
      - Every net that had no wire load now has an estimate: ENB, the leg drains, the start-up nodes, the
-       comparators' logic and trim nodes, the window's foot and input, and 50 fF on EN in the top cell. Row
-       ``threshold_reruns`` fails a CI run in which any pulse needs a shorter step.
+       comparators' logic and trim nodes, the window's foot and input, and 50 fF on EN in the top cell. ENB
+       also carries a 74 fF cap_cmim. One crossing run still stopped at ENB after that (section 6), so the
+       channel options set abstol to 1 pA. Row ``threshold_reruns`` fails a CI run in which any pulse needs
+       a shorter step.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.

@@ -147,7 +147,8 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Channel transients outside the threshold driver stopped with "timestep too small", and the
        threshold driver needed a rerun with a shorter step in 1 of 45 runs.
      - Serious
-     - See design notes, section 4. The bias lines NR and VCN of sw_bias carry cap_cmim decoupling.
+     - Near-empty nets (ENB, leg drains) with abstol at 10 fA (design notes, section 4). Every net has a
+       wire-load estimate, ENB a 74 fF cap_cmim, and abstol is 1 pA. NR and VCN carry cap_cmim decoupling.
      - Project row ``threshold_reruns`` (at most 0) at every corner, sample and sensor level. Every bench
        of ``signoff/saddle_watch.toml`` and ``make modes`` must finish, since signoff fails a run that
        stops.

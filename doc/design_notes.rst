@@ -148,9 +148,9 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        pulse finished with 10 fF on ENB, with 50 fF on EN, or with abstol at 1 pA.
      - Every net that had no wire load now has an estimate: ENB, the leg drains, the start-up nodes, the
        comparators' logic and trim nodes, the window's foot and input, and 50 fF on EN in the top cell. ENB
-       also carries a 74 fF cap_cmim. One crossing run still stopped at ENB after that (section 6), so the
-       channel options set abstol to 1 pA. Row ``threshold_reruns`` fails a CI run in which any pulse needs
-       a shorter step.
+       also carries a 74 fF cap_cmim. One crossing run still stopped at ENB after that (section 6). abstol at
+       1 pA let that run finish, but in a sign-off run it made 27 of 31 threshold runs rerun 1 to 8 pulses,
+       so abstol stays at 10 fA. Reruns stay open in ``signoff/pending``.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.
@@ -226,4 +226,4 @@ schematic. The table gives the figures in the order of the four crossings.
    * - ``alarm`` (channel), sensor 0.3 and 1.0 V
      - 0 errors in seven of eight runs, with abstol at 10 fA. slow_rc_fast at 1.0 V stopped with "timestep
        too small" at ENB, and finished with abstol at 100 fA or 1 pA.
-     - the channel options use 1 pA (section 4)
+     - open, see section 4

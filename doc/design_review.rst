@@ -148,10 +148,10 @@ The table below gives each finding with its severity, the fix, and the test, run
        threshold driver needed a rerun with a shorter step in 1 of 45 runs.
      - Serious
      - Near-empty nets (ENB, leg drains) with abstol at 10 fA (design notes, section 4). Every net has a
-       wire-load estimate, ENB a 74 fF cap_cmim, and abstol is 1 pA. NR and VCN carry cap_cmim decoupling.
-     - Project row ``threshold_reruns`` (at most 0) at every corner, sample and sensor level. Every bench
-       of ``signoff/saddle_watch.toml`` and ``make modes`` must finish, since signoff fails a run that
-       stops.
+       wire-load estimate and ENB a 74 fF cap_cmim. NR and VCN carry cap_cmim decoupling. Not yet enough,
+       see the pending row.
+     - ``threshold.reruns`` printed by every threshold run, pending row ``threshold_reruns``. Every bench of
+       ``signoff/saddle_watch.toml`` and ``make modes`` must finish, since signoff fails a run that stops.
    * - R18
      - A bias core that dies with EN high and the supply up restarted only through leakage (1.4 s at
        slow_cold).

@@ -9,14 +9,19 @@ CONFIG  := signoff/saddle_watch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: setup typical blocks modes gds layout-png pytest lub signoff bench-times test clean
+.PHONY: setup plots typical blocks modes population records trim-sequence gds layout-png model pytest lub signoff bench-times test clean
 
 # Tools
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; the project needs it" >&2; exit 1)
+	@command -v openvaf >/dev/null || (echo "openvaf is not installed; the model needs it" >&2; exit 1)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
+
+# Plotting, for the records only
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 # Channel at the typical corner
 typical:
@@ -51,14 +56,38 @@ build/modes/large.log:
 	@mkdir -p $(@D)
 	$(MODES_SIM) large --corner tt,slow_cold --at vsens=0.3,1.0 --at big_amp=5m,20m --at big_freq=0.15,1 -j 4 --out build/modes/large > $@
 
+# Trim population, 30 dice on the extracted amplifier, collected in doc/population.csv
+POPULATION_JOBS ?= 8
+population: gds plots
+	@mkdir -p build
+	$(SIGNOFF) sim benches/population/population.toml population -j $(POPULATION_JOBS) --out build/population > build/population.log || true
+	$(PYTHON) -m saddle_watch.population_table doc/population.csv build/population/spec/population > build/population.summary
+	cat build/population.summary
+	$(PYTHON) -m saddle_watch.population_plot doc/population.csv doc/population.png \
+		"30 dice, 27 C trim, sensor 0.6 V, tt, slow_cold and fast_hot (transistors, extracted amplifier)"
+
+# Trim sequence in one continuous model run, recorded in doc/trim_sequence.txt.
+# A missed row still writes the record, then fails the target.
+trim-sequence: gds model
+	@mkdir -p build
+	$(SIGNOFF) sim benches/trim_sequence/trim_sequence.toml trim_sequence --corner tt --out build/trim_sequence > build/trim_sequence.log; \
+	status=$$?; cat build/trim_sequence.log; \
+	$(PYTHON) -m saddle_watch.trim_sequence record build/trim_sequence.log doc/trim_sequence.txt && exit $$status
+
 # Layout of the drawn core
-PYTHON_EXE ?= $(PYTHON)
-export PDK_ROOT ?= /opt/pdk
 gds:
 	$(PYTHON_EXE) layout/sw_amp.py
 
 layout-png: gds
 	klayout -zz -r layout/render.py
+
+# Behavioural model, compiled for ngspice
+model: build/model/saddle_watch.osdi
+
+build/model/saddle_watch.osdi: model/saddle_watch.va
+	@command -v openvaf >/dev/null || (echo "openvaf is not installed; the model needs it" >&2; exit 1)
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Tests
 pytest:
@@ -68,7 +97,7 @@ pytest:
 lub: gds
 	$(PYTHON) layout/lu_b.py build/gds/sw_amp.gds sw_amp
 
-signoff: gds
+signoff: gds model
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # Wall time of each channel bench in the last sign-off run

@@ -8,10 +8,11 @@
 saddle-watch design notes
 =========================
 
-Every figure in these notes is from the schematic, simulated in ngspice while the design was sized.
-Sections 1 to 3 come from the block benches under ``benches/blocks`` (``make blocks``) with an ideal 50 nA
-bias, section 4 from the channel benches of ``signoff/saddle_watch.toml`` run with ``signoff sim``. None is
-extracted, and none comes from a model.
+Every figure in these notes is from ngspice runs made while the design was sized. Sections 1 to 3 come from
+the block benches under ``benches/blocks`` (``make blocks``) with an ideal 50 nA bias, section 4 from the
+channel benches of ``signoff/saddle_watch.toml`` run with ``signoff sim`` (on the schematic, and on the
+extracted amplifier from section 5 on), section 7 from the operating-mode records, and section 8 from the
+behavioural model.
 
 1. Amplifier (sw_amp)
 =====================
@@ -151,6 +152,26 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        also carries a 74 fF cap_cmim. One crossing run still stopped at ENB after that (section 6). abstol at
        1 pA let that run finish, but in a sign-off run it made 27 of 31 threshold runs rerun 1 to 8 pulses,
        so abstol stays at 10 fA. Reruns stay open in ``signoff/pending``.
+   * - On the extracted amplifier the hysteresis bench at slow_cold stopped at 3.81 s with "timestep too
+       small" at ENB. Trials of other option sets stopped the enable bench's EN edges, 26 of 34 threshold
+       runs (at ENB, PG or EN), and 1 pulse in about 550 of the population runs (at ENB, tt, sample 7).
+     - At the last accepted point no node moved faster than 110 V/s, and the step fell to 1 fs with any
+       iteration limit. ngspice stops on "timestep too small" both when Newton fails and when the
+       truncation-error test keeps rejecting the step, and in the second case the node it names is left
+       over from an ordinary iteration. ENB is among the first nodes made, so it is the node most often
+       left there. Loosening the truncation test (trtol 20) or tightening Newton's voltage tolerance
+       (vntol 0.1 uV) let every stopped case finish, while options that change neither (xmu, itl4, pivtol)
+       stopped at the same time point. The test rejects the step when a capacitor's charge moves by more
+       than its tolerance between steps, and a solution accepted within 1 uV of Newton's answer leaves that
+       much jitter on every node. Its size against the tolerance does not depend on the step, so once a
+       step is rejected for it, every shorter one is too. Other runs stopped or finished with the pivot
+       threshold, the solver and the line order, because each moves that jitter.
+     - ``vntol=1e-7`` in the channel options. It finished every stopped case (hysteresis at slow_cold,
+       enable at slow_cold 1.0 V, the population pulse), leaves the test pulse's trip and peak unchanged to
+       five digits and costs about 9% more time. The options keep backward Euler and ``pivrel=1e-2`` from
+       the trials. Test pulses stop at 0.38 s, after the first lobe's peak at 0.29 s and before the output
+       falls, which leaves every threshold unchanged to the printed digit and cuts each pulse from 0.65 to
+       0.38 s of simulated time.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.
@@ -227,3 +248,57 @@ schematic. The table gives the figures in the order of the four crossings.
      - 0 errors in seven of eight runs, with abstol at 10 fA. slow_rc_fast at 1.0 V stopped with "timestep
        too small" at ENB, and finished with abstol at 100 fA or 1 pA.
      - open, see section 4
+
+7. Operating modes
+==================
+
+The records of ``make modes`` run every block on its schematic. The row below comes from a rerun of the
+``enable_off`` case at tt with EN low for 60 s, saving the amplifier's and the window's nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After EN had been low for 60 s, OUTH rose when the output hold released and stayed high for about
+       1 s, and 0.35 mV probes were caught again only from 3.5 s.
+     - With the amplifier and the window off, VCTR drifted down 10 mV and CIN and AOUT followed through R3
+       and C2, so AOUT sat about 2.5 mV under CSET for the whole minute. C1 discharged toward AOUT through
+       R1 and R2 (14.5 MOhm), and CSET fell 0.6 mV. When EN rose, the loop put FB back at VIN, so 0.6 mV
+       across R1 became 87 mV at AOUT, which reached CIN through C2 and decayed with R1 C1 (3.3 s).
+     - Open. C1 must keep its charge while EN is low, for example with R1 cut from CSET by a switch in
+       the drawn core that opens with EN. Listed in ``signoff/pending``.
+
+8. Behavioural model
+====================
+
+The model is ``model/saddle_watch.va``. Its parameters come from the block runs of
+``saddle_watch/model_fit.py`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - OUTL fired when the supply returned after a brown-out with EN driven from its own source.
+     - EN still read high, so the model drove AOUT to VSS while VDD was low.
+     - The channel is enabled only with EN high and VDD above ``v_supply_on``.
+   * - The compiler refused a function named ``above``.
+     - It is a reserved word of Verilog-AMS.
+     - Renamed ``is_high``.
+   * - A parameter misspelt on the ``.model`` line was dropped with only a warning.
+     - ngspice ignores an unknown OSDI parameter.
+     - The model test fails on the warning and checks the card's names against the module's.
+   * - The LSB search at code +4 failed with no trip inside its bracket.
+     - The bracket was centred on the code-0 trip, and four codes move the trip by about 4 mV.
+     - The search at code +4 starts 4 mV above the code-0 trip.
+   * - The fitted second pole read 6% high against a known two-pole loop.
+     - The phase margin was taken as 90 degrees less the second pole's lag, ignoring the 0.12 degrees
+       that the first pole still takes at the crossover.
+     - Both poles and the gain-bandwidth are solved together from the phase margin, the crossover and the
+       gain at 1 Hz.
+

@@ -5,14 +5,19 @@ import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Optional
 
 from saddle_watch.tester import TRIM_TEMP_C, TRIM_VDD, TRIM_VSENS, Lobe
 from saddle_watch.waveform import WaveformError, crossings, read_table, value_at
 
-# Test pulse: one 1 Hz sine cycle; the record stops after the first lobe
+# Test pulse: one 1 Hz sine cycle. CIN's first lobe peaks 0.24 periods after
+# the start, so the record stops at 0.33 periods, before the output falls,
+# and the slowest part of each run is left out.
 PULSE_START = 0.05
 PULSE_FREQ = 1.0
-LOBE_MARGIN = 0.05
+LOBE_PERIODS = 0.33
+PEAK_GUARD_PERIODS = 0.05
+RECORD_TAIL = 2e-3
 
 # A comparator edge can stop the solver with "timestep too small". The
 # same pulse is then run again with a shorter step limit, a bounded number
@@ -28,7 +33,7 @@ DECK = """\
 * saddle_watch test pulse {number}: {side}, {amplitude_mv:.6f} mV, code {code}, {condition}
 .include {header}
 .include {netlist}
-.include {root}/cells/saddle_watch.spice
+{top}
 .include {root}/benches/channel.inc
 .include {root}/benches/board.inc
 .param th_code = {th_code}
@@ -73,12 +78,14 @@ def lobe_from_table(table, side, start, freq):
     output = "v(outh)" if side == "high" else "v(outl)"
     times, cin = table.time, table["v(cin)"]
     vdd = table["v(vdd)"][0]
-    lobe_end = start + 0.5 / freq + LOBE_MARGIN
+    lobe_end = start + LOBE_PERIODS / freq
     if times[-1] < lobe_end:
-        raise WaveformError(f"record ends at {times[-1]:.4f} s, before the first lobe ends at {lobe_end:.4f} s")
+        raise WaveformError(f"record ends at {times[-1]:.4f} s, before the first lobe's window ends at {lobe_end:.4f} s")
     idle = cin[0]
-    lobe = [sense * (value - idle) * 1e3 for t, value in zip(times, cin) if start <= t <= lobe_end]
-    peak = max(lobe)
+    lobe = [(sense * (value - idle) * 1e3, t) for t, value in zip(times, cin) if start <= t <= lobe_end]
+    peak, peak_time = max(lobe)
+    if peak_time > lobe_end - PEAK_GUARD_PERIODS / freq:
+        raise WaveformError(f"CIN still rises at {peak_time:.4f} s, near the end of the first lobe's window")
     out = table[output]
     if out[0] > vdd / 2:
         raise WaveformError(f"{output} is high before the pulse")
@@ -100,8 +107,15 @@ class SpiceDie:
     corner_temp: float
     corner_vdd: float
     corner_vsens: float
+    top: Optional[str] = None
     count: int = 0
     reruns: int = 0
+
+    def top_line(self):
+        """The project's top cell, unless the netlist brings its own (the model)."""
+        if self.top is None:
+            return f".include {self.root}/cells/saddle_watch.spice"
+        return f".include {self.top}" if self.top else ""
 
     def condition(self, name):
         if name in ("trim", "repeat"):
@@ -120,11 +134,11 @@ class SpiceDie:
         sign = 1 if side == "high" else -1
         fields = dict(
             number=self.count, side=side, amplitude_mv=amplitude_mv, code=code, condition=condition,
-            header=header, netlist=self.netlist, root=self.root,
+            header=header, netlist=self.netlist, root=self.root, top=self.top_line(),
             th_code=code if side == "high" else 0, tl_code=code if side == "low" else 0,
             amplitude_v=sign * amplitude_mv * 1e-3, freq=PULSE_FREQ, start=PULSE_START,
             stop_sine=PULSE_START + 1 / PULSE_FREQ,
-            stop=PULSE_START + 0.5 / PULSE_FREQ + 2 * LOBE_MARGIN,
+            stop=PULSE_START + LOBE_PERIODS / PULSE_FREQ + RECORD_TAIL,
             output="outh" if side == "high" else "outl", data=f"{name}.dat",
         )
         for attempt, step_limit in enumerate(STEP_LIMITS):

@@ -22,9 +22,10 @@ def ptat(temp_c):
     return (temp_c + 273.15) / (tester.TRIM_TEMP_C + 273.15)
 
 
-def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C):
+def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C, untrimmed_everywhere=False,
+        limit=tester.TRANSIENT_LIMIT):
     """Trim, then the corner figures. Returns (name, value) pairs to print."""
-    counted = tester.Counted(die)
+    counted = tester.Counted(die, limit)
     result = tester.trim(counted)
     figures = [("tester_s", tester.tester_seconds(counted.count))]
     for side, trim in result.sides.items():
@@ -43,10 +44,11 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C):
                               tester.NEAR_MARGIN * predicted, refine=False)
         figures.append((f"thr_{SHORT[side]}_mv", found.threshold_mv))
 
-    # Untrimmed threshold, at the typical corner only
-    if corner_is_trim:
+    # Untrimmed threshold, at the typical corner unless asked everywhere
+    if corner_is_trim or untrimmed_everywhere:
         for side, trim in result.sides.items():
-            untrimmed = tester.near(counted, side, 0, "corner", trim.untrimmed.threshold_mv)
+            predicted = trim.untrimmed.threshold_mv * ptat(corner_temp)
+            untrimmed = tester.near(counted, side, 0, "corner", predicted)
             figures.append((f"thr0_{SHORT[side]}_mv", untrimmed))
 
     # Same die, same draw: the code-0000 estimate again at 27 C
@@ -63,7 +65,7 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C):
     return figures
 
 
-def main():
+def main(untrimmed_everywhere=False, limit=tester.TRANSIENT_LIMIT):
     try:
         env = environment()
         temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
@@ -73,7 +75,7 @@ def main():
             corner_vsens=float(env["SIGNOFF_VSENS"]),
         )
         corner_is_trim = temp == tester.TRIM_TEMP_C and vdd == tester.TRIM_VDD
-        figures = run(die, corner_is_trim, temp)
+        figures = run(die, corner_is_trim, temp, untrimmed_everywhere, limit)
     except (SpiceError, tester.TrimError, ValueError) as problem:
         sys.stderr.write(f"threshold: {problem}\n")
         return 1

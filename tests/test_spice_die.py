@@ -68,6 +68,15 @@ def test_short_record_fails():
         lobe_from_table(short, "high", 0.05, 1.0)
 
 
+def test_lobe_still_rising_at_the_window_end_fails():
+    slow = pulse_table(1, 0.060, 0.036)
+    times = slow.time
+    cin = [0.5 + 0.060 * math.sin(2 * math.pi * 0.5 * (t - 0.05)) if t >= 0.05 else 0.5 for t in times]
+    table = Table({"time": times, "v(vdd)": slow["v(vdd)"], "v(cin)": cin, "v(outh)": slow["v(outh)"]})
+    with pytest.raises(WaveformError):
+        lobe_from_table(table, "high", 0.05, 1.0)
+
+
 def fake_ngspice(directory, script):
     path = directory / "ngspice"
     path.write_text("#!/bin/sh\n" + script)
@@ -108,7 +117,7 @@ def test_timestep_failure_is_rerun_with_a_shorter_step(tmp_path, cases, monkeypa
     fake_ngspice(bin_dir, f"""if [ "$2" = pulse01.sp ]; then
   echo 'doAnalyses: TRAN:  Timestep too small'; exit 1
 fi
-grep -q 'tran 0.25m 0.65 0 0.5m' "$2" || exit 3
+grep -q 'tran 0.25m 0.382 0 0.5m' "$2" || exit 3
 cp {tmp_path / 'good.dat'} pulse01.dat
 """)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")

@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------
+# model_bench.py  model against transistors on the trimmed threshold
+# ----------------------------------------------------------------
+import os
+import re
+import sys
+from pathlib import Path
+
+from saddle_watch import tester
+from saddle_watch.model_fit import FitError, Fitter, model_card
+from saddle_watch.spice_die import SpiceDie, SpiceError, header_for
+from saddle_watch.threshold import SHORT, ptat
+
+MODEL_CARD = "model/saddle_watch_model.spice"
+
+# The row has no sensor sweep, so both dice run at the tester's level
+SENSOR_V = tester.TRIM_VSENS
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"environment lacks {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def error_pct(model_mv, transistor_mv):
+    return abs(model_mv - transistor_mv) / transistor_mv * 100
+
+
+def corner_threshold(counted, side, code, lsb_mv, predicted_mv):
+    return tester.search(counted, side, code, "corner", lsb_mv, tester.NEAR_MARGIN * predicted_mv,
+                         refine=False).threshold_mv
+
+
+def run(env, root):
+    temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
+    work = Path(env["SIGNOFF_DIR"])
+
+    # The header gets the sensor level that the row does not sweep
+    header = work / "header_model.spice"
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    if not re.search(r"^\.param\s+vsens\s*=", text, re.MULTILINE | re.IGNORECASE):
+        text += f"\n.param vsens={SENSOR_V}\n"
+    header.write_text(header_for(text, temp, vdd, SENSOR_V))
+
+    # Model parameters from the blocks at this corner
+    fit_dir = work / "fit"
+    fit_dir.mkdir(exist_ok=True)
+    parameters, measured = Fitter(str(header), env["SIGNOFF_NETLIST"], root, fit_dir).fit()
+    card = work / "model_card.spice"
+    card.write_text(model_card((Path(root) / MODEL_CARD).read_text(), parameters))
+
+    # Transistors: trim at 27 C, then the corner
+    transistors = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
+                           workdir=str(work / "transistors"), corner_temp=temp, corner_vdd=vdd,
+                           corner_vsens=SENSOR_V)
+    model = SpiceDie(header=str(header), netlist=str(card), root=root, workdir=str(work / "model"),
+                     corner_temp=temp, corner_vdd=vdd, corner_vsens=SENSOR_V, top="")
+    for die in (transistors, model):
+        Path(die.workdir).mkdir(exist_ok=True)
+    counted = tester.Counted(transistors)
+    result = tester.trim(counted)
+
+    # Model at the transistors' codes; it is never trimmed on its own
+    model_counted = tester.Counted(model)
+    figures = [(name, value) for name, value in sorted(parameters.items())]
+    figures += [(f"fit_{name}", value) for name, value in sorted(measured.items())]
+    errors = []
+    for side, trim in result.sides.items():
+        short = SHORT[side]
+        predicted = trim.trimmed_mv * ptat(temp)
+        transistor_mv = corner_threshold(counted, side, trim.code, trim.lsb_mv, predicted)
+        model_mv = corner_threshold(model_counted, side, trim.code, trim.lsb_mv, transistor_mv)
+        errors.append(error_pct(model_mv, transistor_mv))
+        figures += [(f"code_{short}", trim.code), (f"transistor_{short}_mv", transistor_mv),
+                    (f"model_{short}_mv", model_mv), (f"err_{short}_pct", errors[-1])]
+    figures += [("transients", counted.count), ("model_transients", model_counted.count),
+                ("reruns", transistors.reruns + model.reruns), ("err_pct", max(errors))]
+    return figures
+
+
+def main():
+    try:
+        figures = run(environment(), os.getcwd())
+    except (SpiceError, FitError, tester.TrimError, ValueError, OSError) as problem:
+        sys.stderr.write(f"model: {problem}\n")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

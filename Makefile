@@ -66,6 +66,14 @@ population: gds plots
 	$(PYTHON) -m saddle_watch.population_plot doc/population.csv doc/population.png \
 		"30 dice, 27 C trim, sensor 0.6 V, tt, slow_cold and fast_hot (transistors, extracted amplifier)"
 
+# Model records across the band at every corner, collected in doc/records.csv
+RECORDS_JOBS ?= 2
+records: gds model plots
+	@mkdir -p build
+	$(SIGNOFF) sim benches/records/records.toml records records_noise -j $(RECORDS_JOBS) --out build/records > build/records.log || true
+	$(PYTHON) -m saddle_watch.records_table doc/records.csv doc/records.png build/records > build/records.summary
+	cat build/records.summary
+
 # Trim sequence in one continuous model run, recorded in doc/trim_sequence.txt.
 # A missed row still writes the record, then fails the target.
 trim-sequence: gds model

@@ -29,9 +29,10 @@ def error_pct(model_mv, transistor_mv):
     return abs(model_mv - transistor_mv) / transistor_mv * 100
 
 
+# Both dice get the refining pulse. The model's comparator reads a pulse 15%
+# over threshold slightly late, so its first estimate can sit above a quarter LSB.
 def corner_threshold(counted, side, code, lsb_mv, predicted_mv):
-    return tester.search(counted, side, code, "corner", lsb_mv, tester.NEAR_MARGIN * predicted_mv,
-                         refine=False).threshold_mv
+    return tester.search(counted, side, code, "corner", lsb_mv, tester.NEAR_MARGIN * predicted_mv).threshold_mv
 
 
 def run(env, root):

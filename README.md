@@ -48,6 +48,12 @@ The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (inp
 quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim) and
 writes `build/gds/sw_amp.gds`, 15,042 um2. Every channel bench simulates its extraction.
 
+The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA
+with R1 and R2, the window, and two comparators written as smooth functions whose hysteresis is an internal
+positive-feedback state. The model bench takes its parameters from block runs at each corner and compares it
+with the transistors at the codes that the transistors were trimmed to. The datasheet is
+`doc/datasheet.rst`.
+
 ![sw_amp layout](doc/sw_amp_layout.png)
 
 ## 2. Pins
@@ -170,7 +176,12 @@ make setup test
 runs the project's own LU.b measurement on it (`make lub`, every part of every N+ area within 20 um of a
 substrate tie) and prints each channel bench's longest run (`make bench-times`).
 
-The operating-mode records, too long for CI, are run by `make modes` and collected in `doc/modes.csv`.
+The records too long for CI are make targets whose results are committed: `make modes` (operating modes,
+`doc/modes.csv`), `make population` (30 dice trimmed at 27 C, thresholds before and after trim at every
+corner, `doc/population.csv` and `doc/population.png`), `make records` (the model's detection against
+amplitude from 0.15 to 12 Hz, `doc/records.csv` and `doc/records.png`) and `make trim-sequence` (the trim's
+pulse sequence in one continuous model run, `doc/trim_sequence.txt`). The model is compiled by `make model`
+with `openvaf`, which the sign-off needs too.
 
 ## 7. Layout of the repository
 
@@ -180,8 +191,9 @@ The operating-mode records, too long for CI, are run by `make modes` and collect
 | `layout/` | layout script of sw_amp, its picture script and the LU.b measurement |
 | `benches/` | channel testbenches (plain ngspice decks), with `board.inc` and `channel.inc` |
 | `benches/blocks/` | block testbenches used while sizing each block, with the crossing corners |
-| `benches/modes/` | operating-mode records (`make modes`) |
-| `saddle_watch/` | trim procedure (`tester.py`), its ngspice driver, the threshold bench and the alarm event count |
+| `benches/modes/`, `benches/population/`, `benches/records/`, `benches/trim_sequence/` | configurations of the records too long for CI |
+| `model/` | Verilog-A behavioural model and its SPICE wrapper |
+| `saddle_watch/` | trim procedure (`tester.py`), its ngspice driver, the threshold, model and record benches, the model's parameter fit and the alarm event count |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, design review table, design notes and the committed records |

@@ -166,16 +166,16 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        much jitter on every node. Its size against the tolerance does not depend on the step, so once a
        step is rejected for it, every shorter one is too. Other runs stopped or finished with the pivot
        threshold, the solver and the line order, because each moves that jitter.
-     - ``vntol=1e-7`` alone finished those cases but stopped the band record at tt at 30.4 s in a sign-off
-       run, and trtol 20 on top of it stopped that record at 2.7 s. The channel now holds Newton ten times
-       tighter than the truncation test (``reltol=1e-5`` with ``trtol=70``, so the test's tolerance stays
-       at 7e-4) and to 0.1 uV, with backward Euler and ``pivrel=1e-2`` kept from the trials. That set
-       finished the band record at tt, the hysteresis at slow_cold, the enable case and the population
-       pulse, left the test pulse's trip and peak unchanged to five digits, and ran the band record in 457 s
-       against 430 s. Test pulses stop at 0.38 s, after the first lobe's peak at 0.29 s and before the
-       output falls, which leaves every threshold unchanged to the printed digit and cuts each pulse from
-       0.65 to 0.38 s of simulated time. The trim driver keeps its rerun with a shorter step as a counted
-       fallback.
+     - Not fixed. Each set that finished the stopped cases stopped others in a sign-off run: ``vntol=1e-7``
+       with ``pivrel=1e-2`` stopped the band record at tt at 30.4 s, and Newton held ten times tighter than
+       the truncation test (``reltol=1e-5``, ``trtol=70``, ``vntol=1e-7``), which finished the band record,
+       the hysteresis and the population pulse in trials, stopped the alarm record at slow_cold, 1.0 V, and
+       made 15 of 45 threshold runs rerun one or two pulses. The channel keeps backward Euler at
+       ``reltol=1e-4``, the set of the last sign-off run whose binding rows all finished, in which only the
+       hysteresis ramp at slow_cold stopped. Test pulses stop at 0.38 s, after the first lobe's peak at
+       0.29 s and before the output falls, which left every threshold unchanged to the printed digit and
+       cuts each pulse from 0.65 to 0.38 s of simulated time. The trim driver keeps its rerun with a
+       shorter step as a counted fallback, and both stay open in ``signoff/pending``.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.

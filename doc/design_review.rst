@@ -149,9 +149,8 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Serious
      - Every net has a wire-load estimate, ENB a 74 fF cap_cmim, and NR and VCN cap_cmim decoupling.
        The stops that remained on the extracted amplifier followed the solver's options and the netlist's
-       order rather than a circuit event (design notes, section 4). The channel holds Newton ten times tighter
-       than the truncation test (``reltol=1e-5``, ``trtol=70``, ``vntol=1e-7``), and test pulses stop after
-       the first lobe's peak.
+       order rather than a circuit event (design notes, section 4). No option set tried finished every run, so
+       the channel keeps the set of the last sign-off run whose binding rows all finished. Open.
      - ``threshold.reruns`` printed by every threshold run and the model bench. Every bench of
        ``signoff/saddle_watch.toml`` must finish, since signoff fails a run that stops. ``make modes``
        was run with the options before this change.

@@ -305,4 +305,12 @@ The model is ``model/saddle_watch.va``. Its parameters come from the block runs 
        that the first pole still takes at the crossover.
      - Both poles and the gain-bandwidth are solved together from the phase margin, the crossover and the
        gain at 1 Hz.
+   * - In the sign-off run the model bench stopped at fast_hot: the tester's search on the model found a
+       quarter LSB under its estimate tripping, and a bracket from 0.85 times the transistors' threshold
+       tripped too.
+     - CIN drifted 8 mV between time zero and the pulse, because the operating point holds CSET only to
+       Newton's tolerance and the loop multiplies that error by 145 at AOUT. The estimate read the drift as
+       part of the lobe. The model's comparator also reads a pulse just over threshold late.
+     - The model's own runs solve with ``reltol=1e-6`` and ``vntol=1e-8``, and its threshold is found by
+       bisection on whether the first lobe trips. fast_hot then agreed within 2.7%.
 

@@ -12,6 +12,7 @@ from saddle_watch.spice_die import SpiceDie, SpiceError, header_for
 from saddle_watch.threshold import SHORT, ptat
 
 MODEL_CARD = "model/saddle_watch_model.spice"
+MODEL_OPTIONS = "\n.option reltol=1e-6 vntol=1e-8\n"
 
 # The row has no sensor sweep, so both dice run at the tester's level
 SENSOR_V = tester.TRIM_VSENS
@@ -29,10 +30,31 @@ def error_pct(model_mv, transistor_mv):
     return abs(model_mv - transistor_mv) / transistor_mv * 100
 
 
-# Both dice get the refining pulse. The model's comparator reads a pulse 15%
-# over threshold slightly late, so its first estimate can sit above a quarter LSB.
 def corner_threshold(counted, side, code, lsb_mv, predicted_mv):
-    return tester.search(counted, side, code, "corner", lsb_mv, tester.NEAR_MARGIN * predicted_mv).threshold_mv
+    return tester.search(counted, side, code, "corner", lsb_mv, tester.NEAR_MARGIN * predicted_mv,
+                         refine=False).threshold_mv
+
+
+# The model's comparator reads a pulse just over threshold late, so its
+# one-pulse estimate can miss by more than a quarter LSB. Its threshold is
+# found by bisection on whether the first lobe trips, which is the definition.
+BISECT_SPAN = (0.85, 1.15)
+BISECT_STEPS = 7
+
+
+def bisect_threshold(counted, side, code, predicted_mv):
+    low, high = (factor * predicted_mv for factor in BISECT_SPAN)
+    if counted.pulse(side, low, code, "corner").tripped:
+        raise tester.TrimError(f"model {side} code {code}: trips at {low:.4f} mV, under the bracket")
+    if not counted.pulse(side, high, code, "corner").tripped:
+        raise tester.TrimError(f"model {side} code {code}: no trip at {high:.4f} mV, over the bracket")
+    for _ in range(BISECT_STEPS):
+        middle = (low + high) / 2
+        if counted.pulse(side, middle, code, "corner").tripped:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
 def run(env, root):
@@ -51,7 +73,10 @@ def run(env, root):
     fit_dir.mkdir(exist_ok=True)
     parameters, measured = Fitter(str(header), env["SIGNOFF_NETLIST"], root, fit_dir).fit()
     card = work / "model_card.spice"
-    card.write_text(model_card((Path(root) / MODEL_CARD).read_text(), parameters))
+    # The loop turns CSET's operating-point error into 145 times as much at AOUT,
+    # which at reltol 1e-4 moved CIN by 8 mV after time zero at fast_hot, so the
+    # model's own runs solve 100 times tighter.
+    card.write_text(model_card((Path(root) / MODEL_CARD).read_text(), parameters) + MODEL_OPTIONS)
 
     # Transistors: trim at 27 C, then the corner
     transistors = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
@@ -65,7 +90,7 @@ def run(env, root):
     result = tester.trim(counted)
 
     # Model at the transistors' codes; it is never trimmed on its own
-    model_counted = tester.Counted(model)
+    model_counted = tester.Counted(model, 2 * (BISECT_STEPS + 2))
     figures = [(name, value) for name, value in sorted(parameters.items())]
     figures += [(f"fit_{name}", value) for name, value in sorted(measured.items())]
     errors = []
@@ -73,7 +98,7 @@ def run(env, root):
         short = SHORT[side]
         predicted = trim.trimmed_mv * ptat(temp)
         transistor_mv = corner_threshold(counted, side, trim.code, trim.lsb_mv, predicted)
-        model_mv = corner_threshold(model_counted, side, trim.code, trim.lsb_mv, transistor_mv)
+        model_mv = bisect_threshold(model_counted, side, trim.code, transistor_mv)
         errors.append(error_pct(model_mv, transistor_mv))
         figures += [(f"code_{short}", trim.code), (f"transistor_{short}_mv", transistor_mv),
                     (f"model_{short}_mv", model_mv), (f"err_{short}_pct", errors[-1])]

@@ -92,3 +92,30 @@ def test_model_card_unknown_parameter_fails():
 def test_error_is_relative_to_the_transistors():
     assert error_pct(0.27, 0.30) == pytest.approx(10.0)
     assert error_pct(0.30, 0.27) == pytest.approx(11.111, rel=1e-4)
+
+
+class Step:
+    """A die whose first lobe trips from a fixed amplitude."""
+
+    def __init__(self, threshold_mv):
+        self.threshold_mv = threshold_mv
+
+    def pulse(self, side, amplitude_mv, code, condition):
+        from saddle_watch.tester import Lobe
+        return Lobe(amplitude_mv >= self.threshold_mv, 40.0, 36.0)
+
+
+def test_bisection_finds_the_step():
+    from saddle_watch.model_bench import bisect_threshold
+    from saddle_watch.tester import Counted
+    found = bisect_threshold(Counted(Step(0.2731), 20), "high", 0, 0.27)
+    assert found == pytest.approx(0.2731, abs=0.0003)
+
+
+def test_bisection_outside_its_bracket_fails():
+    from saddle_watch.model_bench import bisect_threshold
+    from saddle_watch.tester import Counted, TrimError
+    with pytest.raises(TrimError):
+        bisect_threshold(Counted(Step(0.40), 20), "low", 0, 0.27)
+    with pytest.raises(TrimError):
+        bisect_threshold(Counted(Step(0.10), 20), "low", 0, 0.27)

@@ -1,0 +1,424 @@
+..
+   datasheet.rst
+   ------------------------------------------------------------
+   saddle-watch datasheet
+   ------------------------------------------------------------
+
+======================================================
+saddle-watch: trimmed PIR detection channel, datasheet
+======================================================
+
+1. Description
+==============
+
+saddle-watch is a passive-infrared detection channel, a hard macro on IHP SG13G2 for a battery-powered
+intrusion-sensor chip. It amplifies a pyroelectric sensor's pulses by 145 and compares the result with a
+window of about 30 mV either side of its centre, so a pulse of 0.35 mV or more at 0.15 to 12 Hz raises one of
+two alarm bits (OUTH for a rising first lobe, OUTL for a falling one). The channel draws 0.83 uA at 3.3 V and
+27 C. Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
+production procedure in section 7, and then holds at every corner.
+
+The amplifier (sw_amp) is a Miller OTA with a class-AB second stage whose pull-up is driven from the first
+stage through stacked gate-source voltages, so it sources and sinks far more than its 100 nA idle current
+into the feedback network. R1 and R2 are 145 equal rhigh units and C1 is external, so at DC the amplifier is
+a follower and the sensor's idle level (0.3 to 1.0 V) does not reach the window. An external C2 and R3
+couple the amplified pulse onto the centre tap VCTR of an rhigh string (sw_window). Two OTA comparators
+(sw_cmp) with about 10 mV of hysteresis compare CIN with VH and VL. A weak-inversion beta multiplier
+(sw_bias) feeds every block with a 50 nA PTAT unit, so the window step, the hysteresis and the trim step
+follow the thermal voltage and the trimmed threshold is PTAT by construction.
+
+2. Pins
+=======
+
+The macro has the pins below. Levels are relative to VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+   * - EN
+     - in
+     - bias enable, high active. Low forces OUTH and OUTL low and leaves AOUT and the string floating.
+   * - VIN
+     - in
+     - sensor, driven from a 100 kOhm source, idle level 0.3 to 1.0 V
+   * - CSET
+     - analog
+     - foot of R1, external C1 (33 uF) to VSS
+   * - AOUT
+     - analog
+     - amplifier output, external C2 (330 nF) to CIN
+   * - CIN
+     - analog
+     - comparator input, external R3 (22 MOhm) to VCTR
+   * - VCTR
+     - analog
+     - window centre tap
+   * - TH[3:0], TL[3:0]
+     - in
+     - trim words, two's complement from -8 to +7; a positive code raises the threshold
+   * - OUTH, OUTL
+     - out
+     - alarm bits, high active, rail to rail, loaded by an sg13_hv inverter and 50 fF in every bench
+
+3. Operating conditions
+=======================
+
+Every figure in this datasheet holds under the conditions below. The board network is part of every
+channel testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range or value
+   * - Supply
+     - 3.0 to 3.6 V
+   * - Temperature
+     - 0 to 70 C
+   * - Sensor idle level
+     - 0.3 to 1.0 V, through 100 kOhm (10 pF at VIN)
+   * - Board network
+     - C1 33 uF, C2 330 nF, R3 22 MOhm, 10 pF on AOUT and on CIN
+   * - Corners
+     - tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, passives wcs), fast_hot (ff, 3.6 V, 70 C,
+       passives bcs)
+
+4. Electrical characteristics
+=============================
+
+The table gives every row of the specification with its limit and the worst figure over the corners, sensor
+levels and mismatch samples that the row asks for. Figures marked CI come from ``signoff run
+signoff/saddle_watch.toml`` in the CI run named in section 10. The source says whether the figure comes from
+the schematic, from the channel with the extracted amplifier, or from the model. Every channel row simulates
+the extracted amplifier with the other three blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 13 20 22
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Trimmed threshold, 1 Hz pulse, OUTH, sensor 0.3, 0.6 and 1.0 V, 5 draws
+     - 0.22 to 0.35 mV
+     - 0.242 mV
+     - slow_cold, 1.0 V, draw 1 (range 0.242 to 0.315 mV)
+     - extracted amplifier, CI
+   * - Trimmed threshold, 1 Hz pulse, OUTL, as above
+     - 0.22 to 0.35 mV
+     - 0.245 mV
+     - slow_cold, 1.0 V, draw 1 (range 0.245 to 0.317 mV)
+     - extracted amplifier, CI
+   * - Closed-loop gain at 1 Hz
+     - 42.2 to 44.2 dB
+     - 43.215 dB
+     - slow_cold, 1.0 V (range 43.201 to 43.215 dB)
+     - extracted amplifier, CI
+   * - Upper -3 dB corner
+     - 100 Hz or more
+     - 503 Hz
+     - slow_cold, 1.0 V (range 503 to 1229 Hz)
+     - extracted amplifier, CI
+   * - Loop phase margin at a gain of 145
+     - 60 deg or more
+     - 87.4 deg
+     - fast_hot, 0.3 V (range 87.4 to 88.1 deg)
+     - extracted amplifier, CI
+   * - Quiescent supply current, 3.3 V, 27 C
+     - 3.5 uA at most
+     - 0.825 uA
+     - tt
+     - extracted amplifier, CI
+   * - Bias within 5% of final after a 100 us supply ramp, and after a brown-out
+     - 5 ms at most
+     - 76.6 us
+     - slow_cold (range 11.5 to 76.6 us)
+     - extracted amplifier, CI
+   * - Input noise, 0.15 to 12 Hz, estimate from .noise
+     - 20 uV rms at most
+     - 5.94 uV rms
+     - fast_hot (range 5.83 to 5.94 uV)
+     - extracted amplifier, CI
+   * - Model against transistors, trimmed threshold, worse of OUTH and OUTL
+     - 10% at most
+     - 3.1%
+     - slow_cold (tt 1.6%, fast_hot 2.7%), sensor 0.6 V, nominal draw
+     - model and extracted amplifier, CI for tt and slow_cold; fast_hot from ``signoff sim`` after the model bench was mended (section 10)
+   * - Alarm errors, 0.35 mV 1 Hz pulses of both polarities, code 0000
+     - 0
+     - 0
+     - every corner, 0.3 and 1.0 V
+     - extracted amplifier, CI
+   * - Alarm errors, 0.35 mV pulses at 0.15 and 12 Hz under 20 uV rms noise, 0.15 mV pulses
+     - 0
+     - 0
+     - tt
+     - extracted amplifier, CI
+   * - No edge within 50 ms of EN rising after 20 ms low
+     - 0 edges
+     - 0
+     - every corner, 0.3 and 1.0 V
+     - extracted amplifier, CI
+   * - No edge after a 0.3 V supply dip of 20 ms
+     - 0 edges
+     - 0
+     - every corner, 0.3 and 1.0 V
+     - extracted amplifier, CI
+   * - Untrimmed threshold over mismatch, OUTH / OUTL (stretch)
+     - 0.24 to 0.33 mV
+     - 0.269 / 0.260 mV
+     - tt, 1.0 V (ranges 0.269 to 0.276 and 0.260 to 0.276 mV)
+     - extracted amplifier, CI
+   * - Hysteresis at the comparator input, OUTH / OUTL (stretch)
+     - 5 to 15 mV
+     - 10.9 / 10.9 mV
+     - fast_hot (ranges 9.2 to 10.9 mV)
+     - extracted amplifier, CI of commit a0e4b10; not measured at slow_cold in the CI of section 10
+
+5. Thresholds before and after trim
+===================================
+
+The threshold is the least amplitude of one full cycle of a 1 Hz sine at the sensor, through its 100 kOhm
+source, that makes the comparator of the first lobe give a pulse. The tables below give it before trim (code
+0000) and after trim (the codes picked at 27 C) for each corner.
+
+The first table comes from ``make population``: 30 mismatch draws, each trimmed at 27 C and 3.3 V on its
+corner's process and then measured at the corner with the sensor at 0.6 V (transistors, extracted
+amplifier, ``doc/population.csv``). The tt draws ran in one ``signoff sim`` call and the slow_cold and
+fast_hot draws in a second call of the same configuration and seeds, both on commit a0e4b10 with the channel
+options before Newton's tolerance was tightened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Corner
+     - OUTH before trim
+     - OUTH after trim
+     - OUTL before trim
+     - OUTL after trim
+   * - tt
+     - 0.249 to 0.289 mV
+     - 0.269 to 0.277 mV
+     - 0.241 to 0.280 mV
+     - 0.269 to 0.276 mV
+   * - slow_cold
+     - 0.223 to 0.264 mV
+     - 0.242 to 0.253 mV
+     - 0.214 to 0.253 mV
+     - 0.242 to 0.252 mV
+   * - fast_hot
+     - 0.293 to 0.334 mV
+     - 0.309 to 0.320 mV
+     - 0.287 to 0.325 mV
+     - 0.310 to 0.320 mV
+
+All 30 draws lie inside 0.22 to 0.35 mV after trim at every corner, and 29 before trim (one draw reads
+0.214 mV on OUTL at slow_cold untrimmed). The codes picked run from -3 to +4. The trimmed spread over the
+three corners is 0.242 to 0.320 mV, which leaves 9.8% to the lower limit and 8.6% to the upper one.
+
+.. image:: population.png
+   :alt: threshold histograms before and after trim
+
+The sign-off rows measure the same figures at sensor levels of 0.3, 0.6 and 1.0 V on 5 draws
+(``threshold`` bench). Its figures are in the rows of section 4.
+
+6. Operating modes
+==================
+
+The records below come from ``make modes`` with every block on its schematic, on commit 766fb99
+(``doc/modes.csv``). A probe is a 0.35 mV 1 Hz pulse. The stray time is the last alarm edge that no probe
+explains, and detection is the start of the first probe from which every later one is caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - Corner
+     - Stray alarms end
+     - Detection from
+   * - Power-up with C1 and C2 empty, sensor 0.3 V
+     - tt / slow_cold
+     - 42 / 63 s
+     - 90 / 110 s
+   * - Power-up with C1 and C2 empty, sensor 1.0 V
+     - tt / slow_cold
+     - 170 / 254 s
+     - 220 / 300 s
+   * - EN low for 1 s, sensor 0.6 V
+     - all three
+     - none
+     - first probe (0.5 s)
+   * - EN low for 60 s, sensor 0.6 V
+     - tt / slow_cold / fast_hot
+     - one alarm of about 1 s
+     - 3.5 / 3.5 / 9.5 s
+   * - Idle level moved from 1.0 to 0.3 V while EN is low
+     - tt / slow_cold
+     - 573 s / none
+     - 620 / 800 s
+   * - Brown-out to 0 V for 1 ms, sensor 0.6 V
+     - all three
+     - none
+     - first probe (0.5 s)
+   * - 5 or 20 mV pulse at 1 Hz, sensor 0.3 and 1.0 V
+     - tt, slow_cold
+     - 0.49 s (own lobes)
+     - 11.5 s
+   * - 5 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V
+     - tt
+     - 2.7 / 6.3 s
+     - 17.5 s
+   * - 20 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V
+     - tt / slow_cold
+     - 16.8 and 10.1 s / 2.8 s
+     - 35.5 / 29.5 s
+
+The host must mask the alarm for 300 s after power-up and for 800 s after the idle level has moved while EN
+was low. After EN has been low for 60 s, OUTH gives one false alarm of about 1 s, because C1 discharges
+toward the floating AOUT through R1 and R2; this is not met and stands in the project's pending list. The
+EN rising edge after 20 ms low, the brown-out and the supply dip of 0.3 V for 20 ms are sign-off rows at every
+corner (section 4).
+
+7. Trim procedure
+=================
+
+The tester powers the die at 27 C and 3.3 V with the sensor at 0.6 V and waits 200 s for C1 to charge. It
+then applies one-cycle 1 Hz test pulses with 30 s of idle before each, because each pulse leaves a tail of
+about 0.8 LSB that decays with 7.6 s. For each comparator it estimates the code-0000 threshold from one
+pulse (the chain is linear, so the threshold is the pulse amplitude times the CIN level at the output edge
+over the first-lobe peak), refines it with a pulse 3% above, and confirms it with pulses a quarter LSB either
+side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.273 mV, checks it with
+one more pulse and moves one code if the neighbour lands nearer. The procedure is ``saddle_watch/tester.py``.
+
+A die takes 12 to 14 pulses, so the tester time is 572 to 634 s (population runs). In simulation each pulse
+starts from the DC operating point. ``make trim-sequence`` ran the whole sequence of one die as one
+continuous model transient from power-up, with the 200 s warm-up and 30 s idle spans (572 s simulated). It
+picked the same codes (OUTH +1, OUTL +1) as the model's per-pulse runs, and no estimate moved by more than
+0.019 uV (``doc/trim_sequence.txt``). The transistors of the same die picked OUTH 0 and OUTL +1.
+
+8. Detection across the band (model)
+====================================
+
+``make records`` fits the model at each corner from block runs and records, for one-cycle pulses of both
+polarities from 0.15 to 0.6 mV at 0.15, 0.3, 1, 3 and 12 Hz and sensor levels of 0.3 and 1.0 V, whether the
+comparator of the first lobe caught the pulse and whether either output raised an alarm
+(``doc/records.csv``, code 0000, channel options before Newton's tolerance was tightened). The table gives
+the least amplitude caught by the first-lobe comparator. Both sensor levels gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 15 15 15 15 18
+
+   * - Corner
+     - 0.15 Hz
+     - 0.3 Hz
+     - 1 Hz
+     - 3 Hz
+     - 12 Hz
+   * - tt
+     - 0.375 mV
+     - 0.325 mV
+     - 0.275 mV
+     - 0.275 mV
+     - 0.275 mV
+   * - slow_cold
+     - 0.350 mV
+     - 0.300 mV
+     - 0.250 mV
+     - 0.250 mV
+     - 0.250 mV
+   * - fast_hot
+     - 0.425 mV
+     - 0.375 mV
+     - 0.325 mV
+     - 0.300 mV
+     - 0.300 mV
+
+Every 0.35 mV pulse raises an alarm at every corner and frequency, but at 0.15 Hz (tt, fast_hot) and 0.3 Hz
+(fast_hot) it does so on its second lobe, through the other comparator, because the high-pass corners of C1
+(near 0.05 Hz) and of C2 with R3 (near 0.02 Hz) shrink a slow first lobe. No record raised a false alarm in 195 pulse-free spans. With 20
+uV rms of input noise at tt, a 0.35 mV pulse was caught on its first lobe in every one of 20 tries at 0.15, 1
+and 12 Hz, and there were no false alarms in 1170 spans.
+
+.. image:: records.png
+   :alt: probability of a first-lobe alarm against pulse amplitude
+
+9. Layout
+=========
+
+sw_amp is drawn by ``layout/sw_amp.py``, which places the kit's PCells one at a time: the input pair as a
+common-centroid quad with dummies, the mirror and class-AB devices beside it, Cc as one cap_cmim, and 149
+rhigh units in one array with R1's unit at the centre and dummies at both ends. The core is 15,042 um2.
+
+.. image:: sw_amp_layout.png
+   :alt: sw_amp layout
+
+10. Verification
+================
+
+The figures of section 4 come from ``.ci/run`` in a clean clone of commit 26499e1 with an empty HOME on
+2026-12-24, which ran 163 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
+compiled the model, ran ``signoff run`` on ``signoff/saddle_watch.toml`` and ``signoff/sw_amp.toml``, and
+printed each bench's wall time. The whole run took 2138 s (35.6 min), over the 30 minutes aimed at on 8 cores. Its verdicts and checks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - Tests
+     - 163 pytest tests passed
+   * - Project's LU.b measurement on the built core
+     - 0 N+ parts beyond 20 um of a tie
+   * - ``signoff/saddle_watch.toml``, rows
+     - every row met except ``model_agreement`` at fast_hot, where the model's threshold search stopped;
+       the hysteresis rows (stretch) were not measured at slow_cold, where the ramp stopped
+   * - ``signoff/saddle_watch.toml``, planted faults
+     - Miller capacitor in femtofarads fails ``phase_margin``, R1's tap one unit off fails
+       ``closed_loop_gain``; the model fault could not be judged, because its row failed without it
+   * - ``signoff/sw_amp.toml``
+     - not reached in that run, because the first configuration failed; its last full run gave zero DRC
+       errors, an LVS match and a phase margin of 87.7 to 87.9 deg at every corner
+   * - Verdict
+     - SIGNOFF FAIL
+
+What was not run in CI, and why:
+
+* The operating modes (section 6), the trim population (section 5), the model's records (section 8) and the
+  continuous trim sequence (section 7) are too long for CI. They are make targets whose results are
+  committed, each named with its run. The modes ran every block on its schematic, and the population, the
+  records and the trim sequence ran with the channel options of their own configurations, which differ from
+  the sign-off's in the solver settings only.
+* The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are run by the kit's deck that signoff runs,
+  as the kit words them. The specification asks for a second measurement in a script of the project's own,
+  which was not written; it stays on the pending list.
+* The kit's LU.b rule keeps an N+ area that touches the 20 um zone around a tie anywhere, so the project's
+  own klayout.db measurement (``layout/lu_b.py``, every part of every N+ area against the nearest substrate
+  tie) stands in for it on the built core.
+* The input noise is an estimate from .noise, because ngspice's devices are silent in transient. The model
+  has no noise sources; its noise case adds noise at the sensor.
+* Not every channel transient finishes: with the sign-off's options the hysteresis ramp at slow_cold stops
+  with "timestep too small", and the threshold bench reruns the odd test pulse with a shorter step. Both stand
+  open in the pending list, with the trials in the design notes.
+
+The project's pending list also holds the false alarm after EN has been low for 60 s (section 6), the bias
+block's current share at fast_hot (265 nA against 0.2 uA, block bench), and the first-lobe detection of
+0.35 mV pulses at 0.15 and 0.3 Hz (section 8).
+
+After that run the model bench was mended: the model's own runs solve 100 times tighter, because the loop
+turned CSET's operating-point error into an 8 mV drift of CIN at fast_hot, and the model's threshold is found
+by bisection. ``signoff sim signoff/saddle_watch.toml model --corner fast_hot`` then gave 2.7%. The
+verdict of the sign-off on the mended bench comes from the next CI run.

@@ -74,44 +74,13 @@ The macro has the pins below. Levels are relative to VSS.
 
 ## 3. Results
 
-The figures below come from `.ci/run` in a clean clone on 2026-12-24 (`signoff run
-signoff/saddle_watch.toml`, 5 mismatch samples where the row asks for them). Every figure is from the
-schematic, simulated in ngspice with the kit's junction areas and estimated wire loads. No layout has been
-drawn yet, so no figure is extracted, although the specification asks for the extracted amplifier on the
-threshold and phase-margin rows. The model row has no bench yet.
-
-| Row | Limit | Worst | Range | Corner of the worst | Source |
-|---|---|---|---|---|---|
-| Trimmed threshold, OUTH, 1 Hz | 0.22 to 0.35 mV | 0.246 mV | 0.246 to 0.320 mV | slow_cold, sensor 1.0 V | schematic, `threshold` |
-| Trimmed threshold, OUTL, 1 Hz | 0.22 to 0.35 mV | 0.244 mV | 0.244 to 0.320 mV | slow_cold, sensor 1.0 V | schematic, `threshold` |
-| Closed-loop gain at 1 Hz | 43.2 dB within 1 dB | 43.195 dB | 43.195 to 43.204 dB | fast_hot, sensor 0.3 V | schematic, `closed_loop` |
-| Upper -3 dB corner | 100 Hz or above | 509 Hz | 509 to 1244 Hz | slow_cold, sensor 1.0 V | schematic, `closed_loop` |
-| Loop phase margin at a gain of 145 | 60 deg or more | 87.5 deg | 87.5 to 88.2 deg | fast_hot, sensor 0.3 V | schematic, `loop` |
-| Quiescent supply current, 3.3 V, 27 C | 3.5 uA at most | 0.82 uA | | tt | schematic, `quiescent` |
-| Bias start-up after a 100 us supply ramp | 5 ms at most | 75 us | 46 to 75 us | slow_cold | schematic, `startup` |
-| Input noise, 0.15 to 12 Hz (.noise estimate) | 20 uV rms at most | 5.94 uV | 5.83 to 5.94 uV | fast_hot | schematic, `noise` |
-| Model against transistors | 10% at most | not built | | | pending |
-| Alarm errors, 0.35 mV 1 Hz pulses, code 0000 | 0 | 0 | | every corner, sensor 0.3 and 1.0 V | schematic, `alarm` |
-| Alarm errors, 0.15 and 12 Hz, 20 uV noise | 0 | 0 | | tt | schematic, `band` |
-| Untrimmed threshold, OUTH (stretch) | 0.24 to 0.33 mV | 0.259 mV | 0.259 to 0.276 mV | tt | schematic, `threshold` |
-| Untrimmed threshold, OUTL (stretch) | 0.24 to 0.33 mV | 0.251 mV | 0.251 to 0.277 mV | tt | schematic, `threshold` |
-| Hysteresis, OUTH comparator (stretch) | 5 to 15 mV | 10.9 mV | 9.2 to 10.9 mV | fast_hot | schematic, `hysteresis` |
-| Hysteresis, OUTL comparator (stretch) | 5 to 15 mV | 10.9 mV | 9.2 to 10.9 mV | fast_hot | schematic, `hysteresis` |
-
-The same run printed the trim figures below for each die (5 draws, 3 sensor levels, at each corner). The
-trim itself always runs at 27 C and 3.3 V on that corner's process.
-
-| Figure | tt | slow_cold die | fast_hot die |
-|---|---|---|---|
-| Code-0000 threshold at 27 C, OUTH / OUTL | 0.258 to 0.275 / 0.250 to 0.277 mV | 0.257 to 0.274 / 0.248 to 0.274 mV | 0.262 to 0.279 / 0.255 to 0.282 mV |
-| Measured LSB at the input, OUTH / OUTL | 7.2 to 8.2 / 7.3 to 7.9 uV | 7.9 to 8.3 / 7.4 to 8.0 uV | 7.2 to 8.3 / 6.5 to 8.0 uV |
-| Codes picked, OUTH / OUTL | 0 to +2 / 0 to +3 | 0 to +2 / 0 to +4 | -1 to +2 / -1 to +2 |
-| Trimmed threshold at 27 C | 0.272 to 0.278 mV | 0.271 to 0.279 mV | 0.271 to 0.278 mV |
-| Code-0000 repeat at 27 C, difference from the trim run | 0 uV | 0 uV | 0 uV |
-| Transients a run | 22 to 23 | 20 to 23 | 20 to 21 |
-
-The planted fault (Miller capacitor sized for 2.4 fF) brought the phase margin to -4.6 to -2.6 deg over the
-nine corner and sensor points of the same run's faults check.
+Every row of the specification, with its limit, worst figure, corner and source, is in section 4 of
+`doc/datasheet.rst`, and the thresholds before and after trim are in its section 5. The figures there come
+from `.ci/run` in a clean clone of commit 26499e1 (see the datasheet's section 10 for the exact run), where
+every channel row simulates the extracted amplifier with the other blocks on their schematics. In that run
+the trimmed thresholds spanned 0.242 to 0.317 mV over the corners, sensor levels and 5 mismatch draws, the
+closed-loop gain 43.20 to 43.22 dB, the phase margin 87.4 to 88.1 deg and the quiescent current 0.825 uA.
+The 30-die population of `make population` is inside 0.22 to 0.35 mV after trim at every corner.
 
 ## 4. Operating modes
 

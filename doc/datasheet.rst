@@ -151,9 +151,9 @@ the extracted amplifier with the other three blocks on their schematics.
      - extracted amplifier, CI
    * - Model against transistors, trimmed threshold, worse of OUTH and OUTL
      - 10% at most
-     - 3.1%
-     - slow_cold (tt 1.6%, fast_hot 2.7%), sensor 0.6 V, nominal draw
-     - model and extracted amplifier, CI for tt and slow_cold; fast_hot from ``signoff sim`` after the model bench was mended (section 10)
+     - 2.7%
+     - slow_cold and fast_hot (tt 1.3%), sensor 0.6 V, nominal draw
+     - model and extracted amplifier, ``signoff sim`` at each corner on the mended model bench (section 10)
    * - Alarm errors, 0.35 mV 1 Hz pulses of both polarities, code 0000
      - 0
      - 0
@@ -420,5 +420,6 @@ block's current share at fast_hot (265 nA against 0.2 uA, block bench), and the 
 
 After that run the model bench was mended: the model's own runs solve 100 times tighter, because the loop
 turned CSET's operating-point error into an 8 mV drift of CIN at fast_hot, and the model's threshold is found
-by bisection. ``signoff sim signoff/saddle_watch.toml model --corner fast_hot`` then gave 2.7%. The
-verdict of the sign-off on the mended bench comes from the next CI run.
+by bisection. ``signoff sim signoff/saddle_watch.toml model`` then gave 1.3% at tt, 2.7% at slow_cold and
+2.7% at fast_hot (the CI run had given 1.6% and 3.1% at tt and slow_cold before the change). The verdict of
+the sign-off on the mended bench comes from the next CI run.

@@ -2,13 +2,12 @@
 # model_bench.py  model against transistors on the trimmed threshold
 # ----------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
 
 from saddle_watch import tester
 from saddle_watch.model_fit import FitError, Fitter, model_card
-from saddle_watch.spice_die import SpiceDie, SpiceError, header_for
+from saddle_watch.spice_die import SpiceDie, SpiceError, header_with_sensor
 from saddle_watch.threshold import SHORT, ptat
 
 MODEL_CARD = "model/saddle_watch_model.spice"
@@ -63,10 +62,7 @@ def run(env, root):
 
     # The header gets the sensor level that the row does not sweep
     header = work / "header_model.spice"
-    text = Path(env["SIGNOFF_HEADER"]).read_text()
-    if not re.search(r"^\.param\s+vsens\s*=", text, re.MULTILINE | re.IGNORECASE):
-        text += f"\n.param vsens={SENSOR_V}\n"
-    header.write_text(header_for(text, temp, vdd, SENSOR_V))
+    header.write_text(header_with_sensor(Path(env["SIGNOFF_HEADER"]).read_text(), temp, vdd, SENSOR_V))
 
     # Model parameters from the blocks at this corner
     fit_dir = work / "fit"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from saddle_watch import events
 from saddle_watch.model_fit import FitError, Fitter, figures, model_card
-from saddle_watch.spice_die import FAILURE, TIMESTEP, SpiceDie, SpiceError, header_for
+from saddle_watch.spice_die import FAILURE, TIMESTEP, SpiceDie, SpiceError, header_with_sensor
 from saddle_watch.waveform import WaveformError, crossings, read_table, value_at
 
 MODEL_CARD = "model/saddle_watch_model.spice"
@@ -217,10 +217,8 @@ class Recorder:
 
     def fit(self):
         header = self.work / "header_records.spice"
-        text = Path(self.env["SIGNOFF_HEADER"]).read_text()
-        if not re.search(r"^\.param\s+vsens\s*=", text, re.MULTILINE | re.IGNORECASE):
-            text += f"\n.param vsens={self.vsens}\n"
-        header.write_text(header_for(text, self.temp, self.vdd, self.vsens))
+        header.write_text(header_with_sensor(Path(self.env["SIGNOFF_HEADER"]).read_text(),
+                                             self.temp, self.vdd, self.vsens))
 
         fit_dir = self.work / "fit"
         fit_dir.mkdir(exist_ok=True)

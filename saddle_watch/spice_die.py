@@ -72,6 +72,13 @@ def header_for(text, temp, vdd, vsens):
     return replaced
 
 
+def header_with_sensor(text, temp, vdd, vsens):
+    """As header_for, adding the sensor level first where a row does not sweep it."""
+    if not re.search(r"^\.param\s+vsens\s*=", text, re.MULTILINE | re.IGNORECASE):
+        text += f"\n.param vsens={vsens}\n"
+    return header_for(text, temp, vdd, vsens)
+
+
 def lobe_from_table(table, side, start, freq):
     """Peak of the first lobe at CIN and the CIN level at the output's rising edge."""
     sense = 1 if side == "high" else -1

@@ -11,7 +11,7 @@ from pathlib import Path
 from saddle_watch import tester
 from saddle_watch.model_fit import FitError, Fitter, model_card
 from saddle_watch.spice_die import (FAILURE, LOBE_PERIODS, PULSE_FREQ, PULSE_START, RECORD_TAIL, STEP_LIMITS,
-                                    TIMESTEP, SpiceDie, SpiceError, header_for, lobe_from_table)
+                                    TIMESTEP, SpiceDie, SpiceError, header_with_sensor, lobe_from_table)
 from saddle_watch.waveform import Table, WaveformError, read_table, value_at
 
 MODEL_CARD = "model/saddle_watch_model.spice"
@@ -407,10 +407,8 @@ def run(env, root):
 
     # Header at the trim condition, with the sensor level
     header = work / "header_trim.spice"
-    text = Path(env["SIGNOFF_HEADER"]).read_text()
-    if not re.search(r"^\.param\s+vsens\s*=", text, re.MULTILINE | re.IGNORECASE):
-        text += f"\n.param vsens={SENSOR_V}\n"
-    header.write_text(header_for(text, tester.TRIM_TEMP_C, tester.TRIM_VDD, SENSOR_V))
+    header.write_text(header_with_sensor(Path(env["SIGNOFF_HEADER"]).read_text(),
+                                         tester.TRIM_TEMP_C, tester.TRIM_VDD, SENSOR_V))
 
     # Model parameters from the blocks
     fit_dir = work / "fit"

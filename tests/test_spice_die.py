@@ -128,3 +128,15 @@ cp {tmp_path / 'good.dat'} pulse01.dat
     lobe = die.pulse("high", 0.5, 0, "trim")
     assert lobe.tripped and lobe.peak_mv == pytest.approx(60, rel=1e-3)
     assert die.reruns == 1
+
+
+def test_header_gets_a_sensor_level_only_where_missing(cases):
+    from saddle_watch.spice_die import header_with_sensor
+    text = (cases / "header_ok.spice").read_text()
+    without = "\n".join(line for line in text.splitlines() if not line.lower().startswith(".param vsens"))
+    added = header_with_sensor(without, 70, 3.6, 0.6)
+    assert added.count(".param vsens=0.6") == 1 and ".temp 70" in added
+    kept = header_with_sensor(text, 27, 3.3, 1.0)
+    assert kept.count(".param vsens") == 1 and ".param vsens=1.0" in kept
+    with pytest.raises(SpiceError):
+        header_with_sensor((cases / "header_no_temp.spice").read_text(), 27, 3.3, 0.6)

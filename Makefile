@@ -82,9 +82,12 @@ trim-sequence: gds model
 	status=$$?; cat build/trim_sequence.log; \
 	$(PYTHON) -m saddle_watch.trim_sequence record build/trim_sequence.log doc/trim_sequence.txt && exit $$status
 
-# Layout of the drawn core
+# Layout of the drawn core. The kit's PCell library writes preprocessed
+# modules under the temporary folder by fixed names and removes them, so two
+# builds at once (planted faults) need a folder each.
 gds:
-	$(PYTHON_EXE) layout/sw_amp.py
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/sw_amp.py
 
 layout-png: gds
 	klayout -zz -r layout/render.py
@@ -105,14 +108,18 @@ pytest:
 lub: gds
 	$(PYTHON) layout/lu_b.py build/gds/sw_amp.gds sw_amp
 
+# Every configuration runs, whatever the verdict of the one before.
 signoff: gds model
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # Wall time of each channel bench in the last sign-off run
 bench-times:
 	$(PYTHON) -m saddle_watch.bench_times $(CONFIG) build/signoff/saddle_watch/spec
 
-test: pytest lub signoff bench-times
+# The bench times are printed whatever the verdict, and the verdict is kept.
+test: pytest lub
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory bench-times || status=1; exit $$status
 
 clean:
 	rm -rf build

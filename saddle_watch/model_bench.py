@@ -37,16 +37,27 @@ def corner_threshold(counted, side, code, lsb_mv, predicted_mv):
 # The model's comparator reads a pulse just over threshold late, so its
 # one-pulse estimate can miss by more than a quarter LSB. Its threshold is
 # found by bisection on whether the first lobe trips, which is the definition.
-BISECT_SPAN = (0.85, 1.15)
+# The bracket starts at 15 % either side of the transistors' figure and is
+# widened (30 %, 60 %) where the model lies outside, so a model far off still
+# gives its figure.
+BISECT_SPAN = 0.15
+BISECT_WIDENINGS = 2
 BISECT_STEPS = 7
+BISECT_PULSES = 2 * (BISECT_WIDENINGS + 1) + BISECT_STEPS
 
 
 def bisect_threshold(counted, side, code, predicted_mv):
-    low, high = (factor * predicted_mv for factor in BISECT_SPAN)
-    if counted.pulse(side, low, code, "corner").tripped:
-        raise tester.TrimError(f"model {side} code {code}: trips at {low:.4f} mV, under the bracket")
-    if not counted.pulse(side, high, code, "corner").tripped:
-        raise tester.TrimError(f"model {side} code {code}: no trip at {high:.4f} mV, over the bracket")
+    span = BISECT_SPAN
+    for widening in range(BISECT_WIDENINGS + 1):
+        low, high = predicted_mv * (1 - span), predicted_mv * (1 + span)
+        trips_low = counted.pulse(side, low, code, "corner").tripped
+        trips_high = counted.pulse(side, high, code, "corner").tripped
+        if not trips_low and trips_high:
+            break
+        if widening == BISECT_WIDENINGS:
+            where = f"trips at {low:.4f} mV" if trips_low else f"no trip at {high:.4f} mV"
+            raise tester.TrimError(f"model {side} code {code}: {where}, outside the widest bracket")
+        span *= 2
     for _ in range(BISECT_STEPS):
         middle = (low + high) / 2
         if counted.pulse(side, middle, code, "corner").tripped:
@@ -86,7 +97,7 @@ def run(env, root):
     result = tester.trim(counted)
 
     # Model at the transistors' codes; it is never trimmed on its own
-    model_counted = tester.Counted(model, 2 * (BISECT_STEPS + 2))
+    model_counted = tester.Counted(model, 2 * BISECT_PULSES)
     figures = [(name, value) for name, value in sorted(parameters.items())]
     figures += [(f"fit_{name}", value) for name, value in sorted(measured.items())]
     errors = []

@@ -112,10 +112,17 @@ def test_bisection_finds_the_step():
     assert found == pytest.approx(0.2731, abs=0.0003)
 
 
-def test_bisection_outside_its_bracket_fails():
+def test_bisection_widens_its_bracket_both_ways():
+    from saddle_watch.model_bench import bisect_threshold
+    from saddle_watch.tester import Counted
+    assert bisect_threshold(Counted(Step(0.40), 40), "low", 0, 0.27) == pytest.approx(0.40, abs=0.003)
+    assert bisect_threshold(Counted(Step(0.20), 40), "low", 0, 0.27) == pytest.approx(0.20, abs=0.003)
+
+
+def test_bisection_outside_its_widest_bracket_fails():
     from saddle_watch.model_bench import bisect_threshold
     from saddle_watch.tester import Counted, TrimError
     with pytest.raises(TrimError):
-        bisect_threshold(Counted(Step(0.40), 20), "low", 0, 0.27)
+        bisect_threshold(Counted(Step(0.50), 40), "low", 0, 0.27)
     with pytest.raises(TrimError):
-        bisect_threshold(Counted(Step(0.10), 20), "low", 0, 0.27)
+        bisect_threshold(Counted(Step(0.10), 40), "low", 0, 0.27)

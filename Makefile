@@ -33,7 +33,9 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 blocks:
 	@set -e; for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner tt; done
 
-# Operating modes, records too long for CI (schematic), collected in doc/modes.csv
+# Operating modes, records too long for CI (schematic), collected in doc/modes.csv.
+# A record that ngspice stops stays in the table as a listed miss, and the
+# table step then fails the target; any other failure fails the table step.
 MODES      := warmup enable_off idle_move brownout large
 MODES_SIM  := $(SIGNOFF) sim benches/modes/modes.toml
 modes: $(MODES:%=build/modes/%.log)
@@ -42,19 +44,19 @@ modes: $(MODES:%=build/modes/%.log)
 
 build/modes/warmup.log:
 	@mkdir -p $(@D)
-	$(MODES_SIM) warmup --corner tt,slow_cold --at vsens=0.3,1.0 -j 4 --out build/modes/warmup > $@
+	$(MODES_SIM) warmup --corner tt,slow_cold --at vsens=0.3,1.0 -j 4 --out build/modes/warmup > $@ || true
 build/modes/enable_off.log:
 	@mkdir -p $(@D)
-	$(MODES_SIM) enable_off --corner tt,slow_cold,fast_hot --at vsens=0.6 --at t_off=1,60 -j 6 --out build/modes/enable_off > $@
+	$(MODES_SIM) enable_off --corner tt,slow_cold,fast_hot --at vsens=0.6 --at t_off=1,60 -j 6 --out build/modes/enable_off > $@ || true
 build/modes/idle_move.log:
 	@mkdir -p $(@D)
-	$(MODES_SIM) idle_move --corner tt,slow_cold -j 2 --out build/modes/idle_move > $@
+	$(MODES_SIM) idle_move --corner tt,slow_cold -j 2 --out build/modes/idle_move > $@ || true
 build/modes/brownout.log:
 	@mkdir -p $(@D)
-	$(MODES_SIM) brownout --corner tt,slow_cold,fast_hot --at vsens=0.6 -j 3 --out build/modes/brownout > $@
+	$(MODES_SIM) brownout --corner tt,slow_cold,fast_hot --at vsens=0.6 -j 3 --out build/modes/brownout > $@ || true
 build/modes/large.log:
 	@mkdir -p $(@D)
-	$(MODES_SIM) large --corner tt,slow_cold --at vsens=0.3,1.0 --at big_amp=5m,20m --at big_freq=0.15,1 -j 4 --out build/modes/large > $@
+	$(MODES_SIM) large --corner tt,slow_cold --at vsens=0.3,1.0 --at big_amp=5m,20m --at big_freq=0.15,1 -j 4 --out build/modes/large > $@ || true
 
 # Trim population, 30 dice on the extracted amplifier, collected in doc/population.csv
 POPULATION_JOBS ?= 8

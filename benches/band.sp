@@ -36,9 +36,11 @@ BSENS emf_clean 0 V = vsens
 * from 0.15 to 12 Hz is 0.87 of its rms, so 23 uV gives 20 uV.
 VNOISE emf emf_clean dc 0 trrandom(2 41.67m 0 23u 0)
 
+* A step limit of 5 ms in place of 2 ms gave the same errors and noise figure
+* at tt and cut the record from 465 s to 350 s, the tail of the sign-off run.
 .control
 save v(vdd) v(outh) v(outl) v(emf) v(emf_clean)
-tran 1m 113 0 2m
+tran 1m 113 0 5m
 set wr_singlescale
 set wr_vecnames
 wrdata band.dat v(vdd) v(outh) v(outl)

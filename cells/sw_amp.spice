@@ -19,6 +19,12 @@ XMoffq  vbp   EN    VDD   VDD   sg13_hv_pmos w=1u  l=0.5u        $ switch, leaka
 XMoffn  v1    enb   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u        $ switch, leakage only
 XMoffr  vbn   enb   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u        $ switch, leakage only
 
+* EN low also holds AOUT at VIN, where the loop keeps it. Left to float, AOUT
+* drifted by the output devices' leakage, and C1 followed it through R1 and R2
+* (CSET fell 0.6 mV in 60 s at tt), which the loop turned into an 87 mV step at
+* AOUT when EN rose. Held, R1 and R2 carry only the offset.
+XMhold  AOUT  enb   VIN   VSS   sg13_hv_nmos w=1u  l=0.5u        $ switch, holds nA; VGS of 2 V at VIN 1.0 V and 3.0 V
+
 *------------------------------------------------------------
 * bias mirror
 *------------------------------------------------------------

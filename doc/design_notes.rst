@@ -71,6 +71,12 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        returned from a brown-out.
      - ENB held almost no charge (section 4), and the supply's return kicked it through the new capacitor.
      - PG has no capacitor of its own. NR (3.2 pF) and VCN (2.2 pF) are decoupled to VSS.
+   * - The pending list carried the block's 265 nA at fast_hot as a miss of its 0.2 uA share.
+     - The architecture gives each block's budget at tt, where the block draws 150.6 nA at 3.3 V. The unit
+       current is PTAT and the rhigh resistor falls with heat, so the block draws 102.6 nA at slow_cold and
+       258 nA at fast_hot, 3.3 V (266 nA at 3.6 V); ``signoff sim benches/blocks/blocks.toml sw_bias_op``
+       at each corner.
+     - No circuit change. The row left the pending list, and the datasheet gives the corner figures.
 
 3. Comparator (sw_cmp)
 ======================
@@ -176,6 +182,24 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        0.29 s and before the output falls, which left every threshold unchanged to the printed digit and
        cuts each pulse from 0.65 to 0.38 s of simulated time. The trim driver keeps its rerun with a
        shorter step as a counted fallback, and both stay open in ``signoff/pending``.
+   * - Test pulses spent about 45% of their run time on the DC operating point: about 2100 Newton
+       iterations, against 2600 for the whole transient.
+     - Newton from the netlist's few nodesets failed after its 1000 iterations (``itl1``), and gmin
+       stepping then took about 1100 more, in every pulse.
+     - The trim driver solves the operating point once for each condition and trim code of a die and gives
+       every node to that die's later pulses as a nodeset (``SpiceDie.operating_point``); a pulse's own
+       operating point then takes about 15 iterations, and one tt pulse ran in 8.2 s against 13.8 s side by
+       side. Thresholds moved by under 0.01 uV (tt, sensor 0.3 V, samples 1 and 2). ``noopiter`` (gmin
+       stepping first) halved the iterations too, but a model-fit pulse at slow_cold then stopped with
+       "timestep too small", so it was not kept.
+   * - Further trials on the stop of the hysteresis ramp at slow_cold (3.81 s) and of one model-fit pulse
+       at slow_cold (0.281 s).
+     - The fit pulse stopped as the comparator's latch began to regenerate after steps of the full 1 ms,
+       and pulses 0.1 uV apart either stopped or finished. ``chgtol=1e-13``, ``trtol=20``, ``vntol=1e-7``
+       and ``noopiter`` each let the hysteresis ramp finish, and ``chgtol=1e-12`` stopped it at the other
+       comparator's release (1.81 s) instead. The stops follow the step sequence rather than a circuit
+       event.
+     - Not fixed; the options stay as they were, and ``transients_finish`` stays open.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.
@@ -205,6 +229,12 @@ channel benches run with ``signoff sim`` on its extraction at tt.
    * - The Miller capacitor's wiring was tied to fixed track heights, so a resized Cc would float.
      - Found by reading the script before any run.
      - The strap and the AOUT drop follow the capacitor's size.
+   * - A planted fault's ``make gds`` failed in one CI run and passed alone.
+     - The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name
+       and deletes it after the import, so two layout builds at once (the faults run side by side) deleted
+       each other's files. Six builds at once failed four times out of six.
+     - ``make gds`` gives the script a temporary folder of its own, ``build/tmp``. Six builds at once then
+       all passed.
    * - On the extracted amplifier the channel's operating point failed (gmin and source stepping) in the
        alarm bench at tt, sensor 0.3 V, and threshold pulses took 65 s each instead of 11 s.
      - Magic leaves each of the 149 rhigh bodies as a net that only capacitors reach (2.4 fF to VSS and
@@ -272,8 +302,18 @@ The records of ``make modes`` run every block on its schematic. The row below co
        and C2, so AOUT sat about 2.5 mV under CSET for the whole minute. C1 discharged toward AOUT through
        R1 and R2 (14.5 MOhm), and CSET fell 0.6 mV. When EN rose, the loop put FB back at VIN, so 0.6 mV
        across R1 became 87 mV at AOUT, which reached CIN through C2 and decayed with R1 C1 (3.3 s).
-     - Open. C1 must keep its charge while EN is low, for example with R1 cut from CSET by a switch in
-       the drawn core that opens with EN. Listed in ``signoff/pending``.
+     - XMhold in sw_amp (1u/0.5u NMOS, gate ENB) ties AOUT to VIN while EN is low, where the loop holds it,
+       so R1 and R2 carry only the amplifier's offset. It is drawn beside the other EN switches, with VIN
+       on Metal4 to the upper channel (DRC clean, LVS 179 devices).
+   * - With XMhold, OUTH still rose at the hold's release after 60 s and fell 50 ms later at tt (283 ms at
+       slow_cold); probes were caught from 0.5 s.
+     - CSET still fell 0.22 mV. The records carried the channel's ``rshunt=1e12``, 1 TOhm from every node to
+       ground, which is there for the extracted rhigh bodies. On the schematic the 145 nodes of R1 and R2
+       drew about 0.1 nA through it, a leakage that a poly resistor does not have, and half of it came out
+       of C1.
+     - ``benches/modes/modes.toml`` runs the schematic without ``rshunt``. CSET then moved by 4 uV at tt,
+       3 uV at slow_cold and 6 uV at fast_hot in 60 s, no edge followed EN, and the first probe at 0.5 s was
+       caught at every corner (``signoff sim benches/modes/modes.toml enable_off``, EN low 60 s).
 
 8. Behavioural model
 ====================

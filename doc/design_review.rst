@@ -44,8 +44,8 @@ The table below gives each finding with its severity, the fix, and the test, run
      - First power-up with C1 empty rails AOUT for about 90 s (190 s at slow_cold), and C2 carries the swing
        to CIN, so both bits give false alarms. A disable that pulls AOUT or the string to a rail repeats it.
      - Serious
-     - EN low leaves AOUT and the string floating (see R13), so C1 and C2 keep their charge. The warm-up is
-       stated for the host to mask.
+     - EN low holds AOUT at VIN (XMhold, see R13) and leaves the string floating, so C1 and C2 keep their
+       charge. The warm-up is stated for the host to mask.
      - Pending ``modes_bench`` (power-up from empty C1 and C2, EN low for 1 s and 60 s).
    * - R3
      - From 6 mV at 1 Hz (3.75 mV with the sensor at 0.3 V) the tail lobe trips the first-lobe comparator
@@ -118,9 +118,12 @@ The table below gives each finding with its severity, the fix, and the test, run
        diode foot on the string keeps conducting, so C1 and C2 lose charge while EN is low.
      - Serious
      - EN was added to both. EN low ties the output PMOS gate to VDD and the output NMOS gate to VSS, pulls
-       the string source's gate to VDD and opens the string's foot.
+       the string source's gate to VDD and opens the string's foot. AOUT, left to float, drifted and drew C1
+       with it through R1 and R2, which gave a false alarm after EN had been low for 60 s, so EN low now
+       also ties AOUT to VIN through XMhold (design notes, section 7).
      - Block benches ``benches/blocks/sw_amp_tran.sp`` (AOUT leakage with EN low, at most 41 pA at
-       fast_hot) and ``benches/blocks/sw_window_op.sp`` (VCTR leakage with EN low, 14 pA at fast_hot, which
+       fast_hot before the block options took ``rshunt=1e12``; 131 pA at tt since, most of it the string's
+       1 TOhm shunts, with or without XMhold) and ``benches/blocks/sw_window_op.sp`` (VCTR leakage with EN low, 14 pA at fast_hot, which
        moves C2 by 2.5 mV in 60 s), both schematic with an ideal 50 nA bias. The channel-level hold waits for the pending ``modes_bench``.
    * - R14
      - The plan left LU.b and the wide-line spacing to the sign-off deck alone, so a deck that omits part of

@@ -103,8 +103,10 @@ ROWS = {                    # channel, channel-side edge, toward it, rail, riser
 # ----------------------------------------------------------------
 # Each device gets a poly bar with contacts on the side of its channel. Strips
 # on the row's rail net run straight to the rail, the others rise to tracks.
-def mos(row, x, w, l, s, g, d, ng=1, gate=None, turned=False):
+def mos(row, x, w, l, s, g, d, ng=1, gate=None, turned=False, far=None):
+    """far: nets whose strips rise past the row's channel to the other one."""
     tracks, edge, toward, rail, metal = ROWS[row]
+    far = far or {}
     rail_net, rail_low, rail_high, _ = RAILS[rail]
     finger, pitch = w / ng, l + 0.38
     if turned:
@@ -140,7 +142,7 @@ def mos(row, x, w, l, s, g, d, ng=1, gate=None, turned=False):
             rect("M1", box.left, min(box.bottom, rail_y), box.right, max(box.top, rail_y))
         else:
             pin = trans * db.DPoint(centre, finger / 2)
-            riser(tracks, net, pin.x, pin.y, metal)
+            riser(far.get(net, tracks), net, pin.x, pin.y, metal)
 
 
 # Input pair: a common-centroid quad, ABBA under BAAB, with dummies at the row ends
@@ -171,6 +173,7 @@ mos("n1", X0, 6, 40, "VSS", "mir", "v1", ng=3)
 mos("n1", 131.1, 1, 1, "VSS", "EN", "enb")
 mos("n1", 134.2, 1, 0.5, "VSS", "enb", "v1", gate=-0.5)
 mos("n1", 136.6, 1, 0.5, "VSS", "enb", "vbn", gate=-0.5)
+mos("n1", 139.0, 1, 0.5, "VIN", "enb", "AOUT", gate=-0.5, far={"VIN": C2})   # XMhold, VIN on Metal4 to C2
 
 mos("n2", X0, 4, 8, "VSS", "nref", "nref")
 mos("n2", 18.38, 4, 8, "nref", "vbn", "vbn")
@@ -180,7 +183,7 @@ mos("n2", 120.83, 2, 8, "v1", "vbn", "pg")
 mos("n2", 130.71, 8, 4, "VSS", "v1", "AOUT", ng=4)
 
 # Implants and oxide over each row, so that the gaps between devices close
-for x2, low, high in ((138.5, 34.9, 38.1), (149.2, 44.7, 49.9), (97.0, 55.2, 60.5), (115.4, 70.0, 91.9)):
+for x2, low, high in ((140.9, 34.9, 38.1), (149.2, 44.7, 49.9), (97.0, 55.2, 60.5), (115.4, 70.0, 91.9)):
     rect("ThickGateOx", X0 - 1.3, low, x2, high)
 for low, high in ((55.4, 60.4), (70.1, 91.7)):
     rect("pSD", X0 - 0.3, low, 115.2, high)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from saddle_watch import tester
@@ -75,26 +76,30 @@ def run(env, root):
     header = work / "header_model.spice"
     header.write_text(header_with_sensor(Path(env["SIGNOFF_HEADER"]).read_text(), temp, vdd, SENSOR_V))
 
-    # Model parameters from the blocks at this corner
+    # The block runs for the model's parameters and the transistors' trim at
+    # 27 C do not depend on each other, so they run side by side, one ngspice
+    # process each, which takes the fit's time off the bench's wall time.
     fit_dir = work / "fit"
     fit_dir.mkdir(exist_ok=True)
-    parameters, measured = Fitter(str(header), env["SIGNOFF_NETLIST"], root, fit_dir).fit()
+    transistors = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
+                           workdir=str(work / "transistors"), corner_temp=temp, corner_vdd=vdd,
+                           corner_vsens=SENSOR_V)
+    Path(transistors.workdir).mkdir(exist_ok=True)
+    counted = tester.Counted(transistors)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fitting = pool.submit(Fitter(str(header), env["SIGNOFF_NETLIST"], root, fit_dir).fit)
+        trimming = pool.submit(tester.trim, counted)
+        parameters, measured = fitting.result()
+        result = trimming.result()
+
     card = work / "model_card.spice"
     # The loop turns CSET's operating-point error into 145 times as much at AOUT,
     # which at reltol 1e-4 moved CIN by 8 mV after time zero at fast_hot, so the
     # model's own runs solve 100 times tighter.
     card.write_text(model_card((Path(root) / MODEL_CARD).read_text(), parameters) + MODEL_OPTIONS)
-
-    # Transistors: trim at 27 C, then the corner
-    transistors = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
-                           workdir=str(work / "transistors"), corner_temp=temp, corner_vdd=vdd,
-                           corner_vsens=SENSOR_V)
     model = SpiceDie(header=str(header), netlist=str(card), root=root, workdir=str(work / "model"),
                      corner_temp=temp, corner_vdd=vdd, corner_vsens=SENSOR_V, top="")
-    for die in (transistors, model):
-        Path(die.workdir).mkdir(exist_ok=True)
-    counted = tester.Counted(transistors)
-    result = tester.trim(counted)
+    Path(model.workdir).mkdir(exist_ok=True)
 
     # Model at the transistors' codes; it is never trimmed on its own
     model_counted = tester.Counted(model, 2 * BISECT_PULSES)

@@ -7,6 +7,8 @@ import sys
 
 FIGURES = ("quiet_s", "caught_s", "missed", "chatter")
 SUMMARY = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.+)$")
+# signoff's line for a run that ngspice stopped, in place of its figures
+STOPPED = re.compile(r"^ngspice: .*(timestep too small; time = \S+)", re.IGNORECASE)
 
 
 class TableError(Exception):
@@ -21,6 +23,10 @@ def parse(lines, benches):
         if not match or match.group(1) not in benches:
             continue
         bench, corner, swept, printed = match.groups()
+        stopped = STOPPED.match(printed)
+        if stopped:
+            rows.append((bench, corner, swept.strip(), stopped.group(1).rstrip(",")))
+            continue
         figures = dict(item.split("=", 1) for item in printed.split(", ") if "=" in item)
         missing = [name for name in FIGURES if name not in figures]
         if missing:
@@ -36,6 +42,10 @@ def parse(lines, benches):
     return rows
 
 
+def stopped_rows(rows):
+    return [row for row in rows if isinstance(row[3], str)]
+
+
 def main(argv):
     if len(argv) < 4:
         sys.stderr.write("usage: python3 -m saddle_watch.modes_table OUT.csv LOG BENCH [BENCH ...]\n")
@@ -49,10 +59,16 @@ def main(argv):
         return 1
     with open(out, "w", newline="") as file:
         writer = csv.writer(file)
-        writer.writerow(["bench", "corner", "parameters", *FIGURES])
+        writer.writerow(["bench", "corner", "parameters", *FIGURES, "stopped"])
         for bench, corner, swept, values in rows:
-            writer.writerow([bench, corner, swept, *(f"{values[name]:g}" for name in FIGURES)])
-    return 0
+            if isinstance(values, str):
+                writer.writerow([bench, corner, swept, *([""] * len(FIGURES)), values])
+            else:
+                writer.writerow([bench, corner, swept, *(f"{values[name]:g}" for name in FIGURES), ""])
+    # A stopped record stays in the table as a listed miss, and fails the target
+    for bench, corner, swept, reason in stopped_rows(rows):
+        sys.stderr.write(f"modes_table: {bench} {corner} {swept}: {reason}\n")
+    return 1 if stopped_rows(rows) else 0
 
 
 if __name__ == "__main__":

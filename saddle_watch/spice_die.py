@@ -25,6 +25,35 @@ RECORD_TAIL = 2e-3
 STEP_LIMITS = ("1m", "0.5m", "0.25m")
 TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
 
+# The DC operating point of the channel takes about 2000 Newton iterations
+# from the netlist's few nodesets (Newton alone fails, then gmin stepping),
+# which was 45% of a test pulse's run time. Pulses of one die at one
+# condition and trim code share one operating point, so it is solved once in
+# a run of its own, and every node's value becomes a nodeset for those pulses.
+# A nodeset only starts Newton: the pulse still solves its own operating
+# point, which then takes about 15 iterations.
+OP_DECK = """\
+* saddle_watch operating point: code {th_code}/{tl_code}, {condition}
+.include {header}
+.include {netlist}
+{top}
+.include {root}/benches/channel.inc
+.include {root}/benches/board.inc
+.param th_code = {th_code}
+.param tl_code = {tl_code}
+
+VDD   vdd    0 {{vdd}}
+VEN   en_drv 0 {{vdd}}
+BSENS emf    0 V = vsens
+
+.control
+op
+set wr_vecnames
+wrdata {data} all
+.endc
+.end
+"""
+
 # A DC operating point that fails falls back to a transient one, which
 # leaves the comparators unsettled, so that counts as a failed run too.
 FAILURE = re.compile(r"error|timestep too small|source stepping failed|transient op|aborted|fatal", re.IGNORECASE)
@@ -38,7 +67,7 @@ DECK = """\
 .include {root}/benches/board.inc
 .param th_code = {th_code}
 .param tl_code = {tl_code}
-
+{nodesets}
 VDD   vdd    0 {{vdd}}
 VEN   en_drv 0 {{vdd}}
 BSENS emf    0 V = vsens + {amplitude_v:.9e} * sin(2 * pi * {freq} * (time - {start})) * u(time - {start}) * u({stop_sine} - time)
@@ -79,6 +108,34 @@ def header_with_sensor(text, temp, vdd, vsens):
     return header_for(text, temp, vdd, vsens)
 
 
+def nodesets_from_op(text):
+    """.nodeset lines for every circuit node of a one-point wrdata table of all vectors.
+    Branch currents and the nodes inside a device model (their names hold '#') are left out."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise SpiceError(f"operating point table has {len(lines)} lines, a header and one row expected")
+    names, values = lines
+    # wrdata gives each vector a column pair: the scale, then the vector
+    if len(names) != len(values) or len(names) % 2 or len(set(names[0::2])) != 1:
+        raise SpiceError(f"operating point table has {len(names)} names and {len(values)} values, "
+                         "not scale and vector pairs")
+    # An operating point's scale is its first vector, so it joins the others
+    names, values = names[:1] + names[1::2], values[:1] + values[1::2]
+    out = []
+    for name, value in zip(names, values):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or node.startswith("i(") or node.endswith("branch") or node == "frequency":
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise SpiceError(f"operating point of {node} reads {value!r}") from None
+        out.append(f".nodeset v({node})={number:.10g}")
+    if not out:
+        raise SpiceError("operating point table holds no node")
+    return "\n".join(out) + "\n"
+
+
 def lobe_from_table(table, side, start, freq):
     """Peak of the first lobe at CIN and the CIN level at the output's rising edge."""
     sense = 1 if side == "high" else -1
@@ -117,6 +174,10 @@ class SpiceDie:
     top: Optional[str] = None
     count: int = 0
     reruns: int = 0
+    operating_points: int = 0
+
+    def __post_init__(self):
+        self.nodesets = {}
 
     def top_line(self):
         """The project's top cell, unless the netlist brings its own (the model)."""
@@ -139,10 +200,12 @@ class SpiceDie:
         header.write_text(header_for(Path(self.header).read_text(), temp, vdd, vsens))
         name = f"pulse{self.count:02d}"
         sign = 1 if side == "high" else -1
+        th_code, tl_code = (code, 0) if side == "high" else (0, code)
+        common = dict(header=header, netlist=self.netlist, root=self.root, top=self.top_line(),
+                      th_code=th_code, tl_code=tl_code, condition=condition)
         fields = dict(
-            number=self.count, side=side, amplitude_mv=amplitude_mv, code=code, condition=condition,
-            header=header, netlist=self.netlist, root=self.root, top=self.top_line(),
-            th_code=code if side == "high" else 0, tl_code=code if side == "low" else 0,
+            common, number=self.count, side=side, amplitude_mv=amplitude_mv, code=code,
+            nodesets=self.operating_point(work, common),
             amplitude_v=sign * amplitude_mv * 1e-3, freq=PULSE_FREQ, start=PULSE_START,
             stop_sine=PULSE_START + 1 / PULSE_FREQ,
             stop=PULSE_START + LOBE_PERIODS / PULSE_FREQ + RECORD_TAIL,
@@ -161,6 +224,28 @@ class SpiceDie:
             return lobe_from_table(read_table(work / f"{name}.dat"), side, PULSE_START, PULSE_FREQ)
         except (WaveformError, KeyError) as problem:
             raise SpiceError(f"{name}: {problem}") from None
+
+    def operating_point(self, work, common):
+        """An .include of nodesets for this condition and code, solved once."""
+        key = (common["condition"], common["th_code"], common["tl_code"])
+        if key not in self.nodesets:
+            self.operating_points += 1
+            name = f"op{self.operating_points:02d}"
+            log = self.simulate(work, name, OP_DECK.format(data=f"{name}.dat", **common))
+            failure = FAILURE.search(log)
+            if failure:
+                raise SpiceError(f"{name}: ngspice says {failure.group(0)!r}")
+            path = work / f"{name}.inc"
+            path.write_text(nodesets_from_op(self._read(work / f"{name}.dat", name)))
+            self.nodesets[key] = f".include {path}"
+        return self.nodesets[key]
+
+    @staticmethod
+    def _read(path, name):
+        try:
+            return path.read_text()
+        except OSError:
+            raise SpiceError(f"{name}: no operating point table") from None
 
     @staticmethod
     def simulate(work, name, deck):

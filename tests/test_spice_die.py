@@ -7,7 +7,7 @@ import stat
 
 import pytest
 
-from saddle_watch.spice_die import SpiceDie, SpiceError, header_for, lobe_from_table
+from saddle_watch.spice_die import SpiceDie, SpiceError, header_for, lobe_from_table, nodesets_from_op
 from saddle_watch.waveform import Table, WaveformError
 
 VDD = 3.3
@@ -77,10 +77,61 @@ def test_lobe_still_rising_at_the_window_end_fails():
         lobe_from_table(table, "high", 0.05, 1.0)
 
 
-def fake_ngspice(directory, script):
+OP_TABLE = " vdd aout vdd cin\n 3.3 0.6 3.3 0.48\n"
+
+
+def fake_ngspice(directory, script, op=True):
+    """A stand-in for ngspice; unless op is False, operating-point decks get a good table."""
     path = directory / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
+    preamble = f"""case "$2" in op*) printf '{OP_TABLE}' > "${{2%.sp}}.dat"; exit 0;; esac\n""" if op else ""
+    path.write_text("#!/bin/sh\n" + preamble + script)
     path.chmod(path.stat().st_mode | stat.S_IEXEC)
+
+
+def test_nodesets_from_an_operating_point(cases):
+    lines = nodesets_from_op((cases / "op_ok.dat").read_text()).splitlines()
+    # the scale (vdd) joins the nodes; branch currents and model-internal nodes are left out
+    assert lines == [".nodeset v(vdd)=3.3", ".nodeset v(aout)=0.6022148", ".nodeset v(cin)=0.4826266"]
+
+
+@pytest.mark.parametrize("name", ["op_short_row.dat", "op_garbled.dat", "table_ok.dat"])
+def test_garbled_operating_point_fails(cases, name):
+    with pytest.raises(SpiceError):
+        nodesets_from_op((cases / name).read_text())
+
+
+def test_operating_point_is_solved_once_a_condition_and_code(tmp_path, cases, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    # every pulse stops, so only the runs and their decks are looked at
+    fake_ngspice(bin_dir, "echo 'Error: stop here'\nexit 0\n")
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 0, 3.0, 1.0)
+    for side, code, condition in (("high", 0, "trim"), ("high", 0, "trim"), ("high", 3, "trim"),
+                                  ("low", 3, "trim"), ("high", 0, "corner")):
+        with pytest.raises(SpiceError):
+            die.pulse(side, 0.5, code, condition)
+    assert die.operating_points == 4
+    deck = (work / "pulse02.sp").read_text()
+    assert f".include {work / 'op01.inc'}" in deck
+    assert ".nodeset v(cin)=0.48" in (work / "op01.inc").read_text()
+    assert f".include {work / 'op03.inc'}" in (work / "pulse04.sp").read_text()
+
+
+def test_failed_operating_point_fails(tmp_path, cases, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, "echo 'Warning: gmin stepping failed'\necho 'Error: no convergence'\nexit 0\n", op=False)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 0, 3.0, 1.0)
+    with pytest.raises(SpiceError, match="op01"):
+        die.pulse("high", 0.5, 0, "trim")
 
 
 @pytest.mark.parametrize("script", [

@@ -44,7 +44,7 @@ The macro has the pins below. Levels are relative to VSS.
      - 3.0 to 3.6 V
    * - EN
      - in
-     - bias enable, high active. Low forces OUTH and OUTL low and leaves AOUT and the string floating.
+     - bias enable, high active. Low forces OUTH and OUTL low, holds AOUT at VIN and leaves the string floating.
    * - VIN
      - in
      - sensor, driven from a 100 kOhm source, idle level 0.3 to 1.0 V

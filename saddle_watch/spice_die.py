@@ -32,8 +32,8 @@ TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
 # a run of its own, and every node's value becomes a nodeset for those pulses.
 # A nodeset only starts Newton: the pulse still solves its own operating
 # point, which then takes about 15 iterations.
-OP_DECK = """\
-* saddle_watch operating point: code {th_code}/{tl_code}, {condition}
+# The channel and its supplies, shared by the operating-point and pulse decks
+CHANNEL = """\
 .include {header}
 .include {netlist}
 {top}
@@ -41,9 +41,14 @@ OP_DECK = """\
 .include {root}/benches/board.inc
 .param th_code = {th_code}
 .param tl_code = {tl_code}
-
+{nodesets}
 VDD   vdd    0 {{vdd}}
 VEN   en_drv 0 {{vdd}}
+"""
+
+OP_DECK = """\
+* saddle_watch operating point: code {th_code}/{tl_code}, {condition}
+""" + CHANNEL + """\
 BSENS emf    0 V = vsens
 
 .control
@@ -60,16 +65,7 @@ FAILURE = re.compile(r"error|timestep too small|source stepping failed|transient
 
 DECK = """\
 * saddle_watch test pulse {number}: {side}, {amplitude_mv:.6f} mV, code {code}, {condition}
-.include {header}
-.include {netlist}
-{top}
-.include {root}/benches/channel.inc
-.include {root}/benches/board.inc
-.param th_code = {th_code}
-.param tl_code = {tl_code}
-{nodesets}
-VDD   vdd    0 {{vdd}}
-VEN   en_drv 0 {{vdd}}
+""" + CHANNEL + """\
 BSENS emf    0 V = vsens + {amplitude_v:.9e} * sin(2 * pi * {freq} * (time - {start})) * u(time - {start}) * u({stop_sine} - time)
 
 .control
@@ -231,7 +227,7 @@ class SpiceDie:
         if key not in self.nodesets:
             self.operating_points += 1
             name = f"op{self.operating_points:02d}"
-            log = self.simulate(work, name, OP_DECK.format(data=f"{name}.dat", **common))
+            log = self.simulate(work, name, OP_DECK.format(data=f"{name}.dat", nodesets="", **common))
             failure = FAILURE.search(log)
             if failure:
                 raise SpiceError(f"{name}: ngspice says {failure.group(0)!r}")

@@ -46,7 +46,8 @@ dead core from PG and restarts it, also after a brown-out with EN high.
 
 The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (input pair as a common-centroid
 quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim) and
-writes `build/gds/sw_amp.gds`, 15,042 um2. Every channel bench simulates its extraction.
+writes `build/gds/sw_amp.gds`, 15,042 um2. Every channel bench simulates its extraction. While EN is low a
+small switch (XMhold) ties AOUT to VIN, where the loop keeps it, so C1 holds its charge.
 
 The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA
 with R1 and R2, the window, and two comparators written as smooth functions whose hysteresis is an internal
@@ -63,7 +64,7 @@ The macro has the pins below. Levels are relative to VSS.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| EN | in | bias enable, high active. Low forces OUTH and OUTL low and leaves AOUT and the string floating, so C1 and C2 keep their charge |
+| EN | in | bias enable, high active. Low forces OUTH and OUTL low, holds AOUT at VIN and leaves the string floating, so C1 and C2 keep their charge |
 | VIN | in | sensor, 100 kOhm source, 0.3 to 1.0 V idle |
 | CSET | analog | foot of R1, external C1 (33 uF) to VSS |
 | AOUT | analog | amplifier output, external C2 (330 nF) |

@@ -115,6 +115,7 @@ def run(env, root):
         figures += [(f"code_{short}", trim.code), (f"transistor_{short}_mv", transistor_mv),
                     (f"model_{short}_mv", model_mv), (f"err_{short}_pct", errors[-1])]
     figures += [("transients", counted.count), ("model_transients", model_counted.count),
+                ("operating_points", transistors.operating_points + model.operating_points),
                 ("reruns", transistors.reruns + model.reruns), ("err_pct", max(errors))]
     return figures
 

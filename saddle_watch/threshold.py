@@ -61,6 +61,7 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C, untrimmed_everywher
         figures.append((f"redo_{SHORT[side]}_uv", difference * 1e3))
 
     figures.append(("transients", counted.count))
+    figures.append(("operating_points", getattr(die, "operating_points", 0)))
     figures.append(("reruns", getattr(die, "reruns", 0)))
     return figures
 

@@ -286,8 +286,8 @@ schematic. The table gives the figures in the order of the four crossings.
 7. Operating modes
 ==================
 
-The records of ``make modes`` run every block on its schematic. The row below comes from a rerun of the
-``enable_off`` case at tt with EN low for 60 s, saving the amplifier's and the window's nodes.
+The records of ``make modes`` run every block on its schematic. The rows below come from reruns of the
+``enable_off`` case with EN low for 60 s, saving the amplifier's and the window's nodes.
 
 .. list-table::
    :header-rows: 1
@@ -311,9 +311,12 @@ The records of ``make modes`` run every block on its schematic. The row below co
        ground, which is there for the extracted rhigh bodies. On the schematic the 145 nodes of R1 and R2
        drew about 0.1 nA through it, a leakage that a poly resistor does not have, and half of it came out
        of C1.
-     - ``benches/modes/modes.toml`` runs the schematic without ``rshunt``. CSET then moved by 4 uV at tt,
-       3 uV at slow_cold and 6 uV at fast_hot in 60 s, no edge followed EN, and the first probe at 0.5 s was
-       caught at every corner (``signoff sim benches/modes/modes.toml enable_off``, EN low 60 s).
+     - Run without ``rshunt`` (``signoff sim benches/modes/modes.toml enable_off`` on a copy of the
+       configuration, EN low 60 s), CSET moved by 4 uV at tt, 3 uV at slow_cold and 6 uV at fast_hot, no
+       edge followed EN, and the first probe at 0.5 s was caught at every corner. A whole ``make modes``
+       without it stopped 6 of its 31 records with "timestep too small" (enable_off at slow_cold after 1 s
+       low, idle_move at tt, 4 of the 16 large-pulse records), so the records keep the channel's options, and
+       the short OUTH pulse after 60 s of EN low in ``doc/modes.csv`` comes from the shunts.
 
 8. Behavioural model
 ====================

@@ -36,11 +36,12 @@ BSENS emf_clean 0 V = vsens
 * from 0.15 to 12 Hz is 0.87 of its rms, so 23 uV gives 20 uV.
 VNOISE emf emf_clean dc 0 trrandom(2 41.67m 0 23u 0)
 
-* A step limit of 5 ms in place of 2 ms gave the same errors and noise figure
-* at tt and cut the record from 465 s to 350 s, the tail of the sign-off run.
+* A step limit of 3 ms in place of 2 ms gives the same errors and noise figure
+* at tt and cuts the record, the tail of the sign-off run, from 474 s to 409 s.
+* At 5 ms it stopped with "timestep too small" at 32.5 s.
 .control
 save v(vdd) v(outh) v(outl) v(emf) v(emf_clean)
-tran 1m 113 0 5m
+tran 1m 113 0 3m
 set wr_singlescale
 set wr_vecnames
 wrdata band.dat v(vdd) v(outh) v(outl)

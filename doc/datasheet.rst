@@ -360,7 +360,8 @@ and 12 Hz, and there were no false alarms in 1170 spans.
 
 sw_amp is drawn by ``layout/sw_amp.py``, which places the kit's PCells one at a time: the input pair as a
 common-centroid quad with dummies, the mirror and class-AB devices beside it, Cc as one cap_cmim, and 149
-rhigh units in one array with R1's unit at the centre and dummies at both ends. The core is 15,042 um2.
+rhigh units in one array with R1's unit at the centre and dummies at both ends. The EN switches, XMhold
+among them, sit at the right end of the lower NMOS row. The core is 15,042 um2.
 
 .. image:: sw_amp_layout.png
    :alt: sw_amp layout

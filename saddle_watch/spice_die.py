@@ -174,6 +174,7 @@ class SpiceDie:
 
     def __post_init__(self):
         self.nodesets = {}
+        self.latest_nodesets = ""
 
     def top_line(self):
         """The project's top cell, unless the netlist brings its own (the model)."""
@@ -225,15 +226,19 @@ class SpiceDie:
         """An .include of nodesets for this condition and code, solved once."""
         key = (common["condition"], common["th_code"], common["tl_code"])
         if key not in self.nodesets:
+            # Newton starts from the die's latest operating point, because from
+            # the netlist's few nodesets gmin and source stepping both failed on
+            # one draw at slow_cold. The idle channel has one stable state.
+            start = self.latest_nodesets
             self.operating_points += 1
             name = f"op{self.operating_points:02d}"
-            log = self.simulate(work, name, OP_DECK.format(data=f"{name}.dat", nodesets="", **common))
+            log = self.simulate(work, name, OP_DECK.format(data=f"{name}.dat", nodesets=start, **common))
             failure = FAILURE.search(log)
             if failure:
                 raise SpiceError(f"{name}: ngspice says {failure.group(0)!r}")
             path = work / f"{name}.inc"
             path.write_text(nodesets_from_op(self._read(work / f"{name}.dat", name)))
-            self.nodesets[key] = f".include {path}"
+            self.nodesets[key] = self.latest_nodesets = f".include {path}"
         return self.nodesets[key]
 
     @staticmethod

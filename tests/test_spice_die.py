@@ -119,6 +119,9 @@ def test_operating_point_is_solved_once_a_condition_and_code(tmp_path, cases, mo
     assert f".include {work / 'op01.inc'}" in deck
     assert ".nodeset v(cin)=0.48" in (work / "op01.inc").read_text()
     assert f".include {work / 'op03.inc'}" in (work / "pulse04.sp").read_text()
+    # each new operating point starts from the one before
+    assert ".include" not in (work / "op01.sp").read_text().split("board.inc")[1]
+    assert f".include {work / 'op03.inc'}" in (work / "op04.sp").read_text()
 
 
 def test_failed_operating_point_fails(tmp_path, cases, monkeypatch):

@@ -111,13 +111,13 @@ the extracted amplifier with the other three blocks on their schematics.
      - Source
    * - Trimmed threshold, 1 Hz pulse, OUTH, sensor 0.3, 0.6 and 1.0 V, 5 draws
      - 0.22 to 0.35 mV
-     - 0.242 mV
-     - slow_cold, 1.0 V, draw 1 (range 0.242 to 0.315 mV)
+     - 0.245 mV
+     - slow_cold, 1.0 V, draw 4 (range 0.245 to 0.319 mV)
      - extracted amplifier, CI
    * - Trimmed threshold, 1 Hz pulse, OUTL, as above
      - 0.22 to 0.35 mV
-     - 0.245 mV
-     - slow_cold, 1.0 V, draw 1 (range 0.245 to 0.317 mV)
+     - 0.244 mV
+     - slow_cold, 1.0 V, draw 3 (range 0.244 to 0.317 mV)
      - extracted amplifier, CI
    * - Closed-loop gain at 1 Hz
      - 42.2 to 44.2 dB
@@ -153,7 +153,7 @@ the extracted amplifier with the other three blocks on their schematics.
      - 10% at most
      - 2.7%
      - slow_cold and fast_hot (tt 1.3%), sensor 0.6 V, nominal draw
-     - model and extracted amplifier, ``signoff sim`` at each corner on the mended model bench (section 10)
+     - model and extracted amplifier, CI
    * - Alarm errors, 0.35 mV 1 Hz pulses of both polarities, code 0000
      - 0
      - 0
@@ -176,14 +176,14 @@ the extracted amplifier with the other three blocks on their schematics.
      - extracted amplifier, CI
    * - Untrimmed threshold over mismatch, OUTH / OUTL (stretch)
      - 0.24 to 0.33 mV
-     - 0.269 / 0.260 mV
-     - tt, 1.0 V (ranges 0.269 to 0.276 and 0.260 to 0.276 mV)
+     - 0.257 / 0.249 mV
+     - tt, 1.0 V, draw 3 (ranges 0.257 to 0.280 and 0.249 to 0.273 mV)
      - extracted amplifier, CI
    * - Hysteresis at the comparator input, OUTH / OUTL (stretch)
      - 5 to 15 mV
      - 10.9 / 10.9 mV
      - fast_hot (ranges 9.2 to 10.9 mV)
-     - extracted amplifier, CI of commit a0e4b10; not measured at slow_cold in the CI of section 10
+     - extracted amplifier, CI
 
 5. Thresholds before and after trim
 ===================================
@@ -369,10 +369,11 @@ among them, sit at the right end of the lower NMOS row. The core is 15,042 um2.
 10. Verification
 ================
 
-The figures of section 4 come from ``.ci/run`` in a clean clone of commit 26499e1 with an empty HOME on
-2026-12-24, which ran 163 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
+The figures of section 4 come from ``.ci/run`` in a clean clone of commit 677c738 with an empty HOME on
+2026-12-24, which ran 173 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
 compiled the model, ran ``signoff run`` on ``signoff/saddle_watch.toml`` and ``signoff/sw_amp.toml``, and
-printed each bench's wall time. The whole run took 2138 s (35.6 min), over the 30 minutes aimed at on 8 cores. Its verdicts and checks:
+printed each bench's wall time. The whole run took 1524 s (25.4 min) on 8 cores. Its verdicts and checks are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -381,20 +382,25 @@ printed each bench's wall time. The whole run took 2138 s (35.6 min), over the 3
    * - Check
      - Result
    * - Tests
-     - 163 pytest tests passed
+     - 173 pytest tests passed
    * - Project's LU.b measurement on the built core
      - 0 N+ parts beyond 20 um of a tie
    * - ``signoff/saddle_watch.toml``, rows
-     - every row met except ``model_agreement`` at fast_hot, where the model's threshold search stopped;
-       the hysteresis rows (stretch) were not measured at slow_cold, where the ramp stopped
+     - every row met at every corner, the stretch rows too, in 1246 s; every channel transient finished, and
+       7 of the 45 threshold runs reran one test pulse with a shorter step
    * - ``signoff/saddle_watch.toml``, planted faults
-     - Miller capacitor in femtofarads fails ``phase_margin``, R1's tap one unit off fails
-       ``closed_loop_gain``; the model fault could not be judged, because its row failed without it
+     - Miller capacitor in femtofarads fails ``phase_margin`` (7.5 to 10.3 deg), R1's tap one unit off fails
+       ``closed_loop_gain``, the whole hysteresis in the model fails ``model_agreement`` (11.6 to 16.6%);
+       261 s
    * - ``signoff/sw_amp.toml``
-     - not reached in that run, because the first configuration failed; its last full run gave zero DRC
-       errors, an LVS match and a phase margin of 87.7 to 87.9 deg at every corner
+     - zero DRC errors, LVS match (179 devices, 9 ports), phase margin 87.4 to 88.1 deg at every corner and
+       sensor level on the extraction
    * - Verdict
-     - SIGNOFF FAIL
+     - SIGNOFF PASS on both configurations (the comparison with the locked limits is made where the lock
+       folder sits beside the project)
+
+The longest run of each bench was 159 s (threshold), 165 s (model) and 360 s (band record); every time-out is
+more than twice that.
 
 What was not run in CI, and why:
 
@@ -402,7 +408,8 @@ What was not run in CI, and why:
   continuous trim sequence (section 7) are too long for CI. They are make targets whose results are
   committed, each named with its run. The modes ran every block on its schematic, and the population, the
   records and the trim sequence ran with the channel options of their own configurations, which differ from
-  the sign-off's in the solver settings only.
+  the sign-off's in the solver settings only. The population, the records and the trim sequence ran before
+  XMhold was added, which only acts while EN is low.
 * The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are run by the kit's deck that signoff runs,
   as the kit words them. The specification asks for a second measurement in a script of the project's own,
   which was not written; it stays on the pending list.
@@ -411,16 +418,7 @@ What was not run in CI, and why:
   tie) stands in for it on the built core.
 * The input noise is an estimate from .noise, because ngspice's devices are silent in transient. The model
   has no noise sources; its noise case adds noise at the sensor.
-* Not every channel transient finishes: with the sign-off's options the hysteresis ramp at slow_cold stops
-  with "timestep too small", and the threshold bench reruns the odd test pulse with a shorter step. Both stand
-  open in the pending list, with the trials in the design notes.
-
-The project's pending list also holds the false alarm after EN has been low for 60 s (section 6), the bias
-block's current share at fast_hot (265 nA against 0.2 uA, block bench), and the first-lobe detection of
-0.35 mV pulses at 0.15 and 0.3 Hz (section 8).
-
-After that run the model bench was mended: the model's own runs solve 100 times tighter, because the loop
-turned CSET's operating-point error into an 8 mV drift of CIN at fast_hot, and the model's threshold is found
-by bisection. ``signoff sim signoff/saddle_watch.toml model`` then gave 1.3% at tt, 2.7% at slow_cold and
-2.7% at fast_hot (the CI run had given 1.6% and 3.1% at tt and slow_cold before the change). The verdict of
-the sign-off on the mended bench comes from the next CI run.
+* A channel transient can still stop with "timestep too small" at a comparator edge. None did in the run
+  above, but earlier runs stopped the band record or the hysteresis ramp, some mode records stop (section 6),
+  and the threshold bench reruns the odd test pulse with a shorter step. Both stand open in the pending list,
+  with the trials in the design notes.

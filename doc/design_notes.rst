@@ -192,6 +192,18 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        side. Thresholds moved by under 0.01 uV (tt, sensor 0.3 V, samples 1 and 2). ``noopiter`` (gmin
        stepping first) halved the iterations too, but a model-fit pulse at slow_cold then stopped with
        "timestep too small", so it was not kept.
+   * - In the first CI run with shared operating points, the operating point of one draw (slow_cold,
+       sensor 0.6 V, sample 4, OUTH code +1 at the corner) failed gmin and source stepping and fell back to
+       a transient one.
+     - Newton started from the netlist's few nodesets, as every pulse had before. Adding XMhold had given
+       every draw new mismatch values, since the kit draws them in device order.
+     - Each new operating point of a die starts from that die's latest one. The five draws at slow_cold,
+       sensor 0.6 V, then all finished with no rerun.
+   * - The band record at tt stopped with "timestep too small" at 32.5 s after its step limit went from 2 to
+       5 ms.
+     - As in the rows above, the stop followed the step sequence: at 2 and 3 ms the same record finished
+       with the same figures (no error, 23.089 uV rms of noise).
+     - Step limit 3 ms (409 s against 474 s at 2 ms).
    * - Further trials on the stop of the hysteresis ramp at slow_cold (3.81 s) and of one model-fit pulse
        at slow_cold (0.281 s).
      - The fit pulse stopped as the comparator's latch began to regenerate after steps of the full 1 ms,

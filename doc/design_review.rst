@@ -38,15 +38,16 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Serious
      - C1 is 33 uF and C2 is 330 nF. The alarm is OUTH or OUTL, and a 0.15 Hz pulse is caught on its second
        lobe (0.92 to 0.96 of the 1 Hz threshold).
-     - ``band`` bench, row ``band_typical`` at tt. The model's long records at the other corners are pending
-       (``long_records``).
+     - ``band`` bench, row ``band_typical`` at tt. ``make records`` on the model at every corner
+       (``doc/records.csv``).
    * - R2
      - First power-up with C1 empty rails AOUT for about 90 s (190 s at slow_cold), and C2 carries the swing
        to CIN, so both bits give false alarms. A disable that pulls AOUT or the string to a rail repeats it.
      - Serious
      - EN low holds AOUT at VIN (XMhold, see R13) and leaves the string floating, so C1 and C2 keep their
        charge. The warm-up is stated for the host to mask.
-     - Pending ``modes_bench`` (power-up from empty C1 and C2, EN low for 1 s and 60 s).
+     - ``make modes`` (``warmup`` from empty C1 and C2, ``enable_off`` with EN low for 1 s and 60 s),
+       ``doc/modes.csv``.
    * - R3
      - From 6 mV at 1 Hz (3.75 mV with the sensor at 0.3 V) the tail lobe trips the first-lobe comparator
        again, which the old wording called an error.
@@ -54,14 +55,15 @@ The table below gives each finding with its severity, the fix, and the test, run
      - One edge per threshold crossing is clean. A tail-lobe trip is a true decision. Edges closer than
        1 ms are chatter.
      - ``saddle_watch.events`` counts chatter at 1 ms and accepts a second alarm inside a pulse window
-       (``tests/test_events.py``). Large pulses wait for the pending ``modes_bench``.
+       (``tests/test_events.py``). ``make modes`` (``large``, 5 and 20 mV at 0.15 and 1 Hz).
    * - R4
      - Three CPU-minutes a threshold run puts CI at 32 to 37 minutes on 8 cores.
      - Serious
      - One transient estimates the threshold from the first-lobe peak and the switching level, and two
        pulses a quarter LSB either side confirm it. A run is capped at 24 transients.
-     - ``threshold.transients`` printed by every run (20 to 23 in the CI run of 2026-12-24, schematic), and
-       the threshold command fails a run that needs more than 24; the CI log's wall time.
+     - ``threshold.transients`` printed by every run (20 to 23 test pulses and 5 to 10 operating-point runs in
+       the CI run of commit 677c738, extracted amplifier), and the threshold command fails a run that needs
+       more than 24 pulses; the CI log's wall time.
    * - R5
      - A Miller capacitor at a tenth of its value leaves 63 to 80 degrees of margin, so that planted fault
        would not fail ``phase_margin``.
@@ -85,25 +87,26 @@ The table below gives each finding with its severity, the fix, and the test, run
      - A model trimmed on its own absorbs a model slip of up to 8 LSB.
      - Minor
      - The model is evaluated at the codes the transistors were trimmed to.
-     - Pending ``model`` and ``model_fault``.
+     - ``model`` bench (row ``model_agreement``) and the ``[[fault]]``
+       ``tests/faults/model_whole_hysteresis.patch``.
    * - R9
      - "The idle level never saturates AOUT" is false at power-up.
      - Minor
      - The datasheet says "in steady state" and gives the warm-up.
-     - Pending ``modes_bench`` and ``datasheet``.
+     - ``make modes`` (``warmup``) and ``doc/datasheet.rst`` section 6.
    * - R10
      - A supply dip from a radio on the same battery moves CIN through the window's supply rejection.
      - Minor
      - A dip from 3.3 to 3.0 V with 10 us edges for 20 ms must raise no alarm. The string source and the
        bias mirrors use long channels.
-     - Pending ``modes_bench`` (supply dip).
+     - Project row ``dip_quiet`` (``benches/dip.sp``) at every corner.
    * - R11
      - The idle level moves from 1.0 to 0.3 V while EN is low. After EN rises, AOUT sits at a rail until C1
        discharges through R1 and R2 (about 575 s), so valid pulses are missed for minutes.
      - Serious
      - "Valid within milliseconds" holds only for an unchanged idle level. Otherwise the host masks the
        alarm for the warm-up time after EN rises, taken from a bench that moves the idle level while EN is low.
-     - Pending ``modes_bench`` (idle level moved from 1.0 to 0.3 V while EN is low).
+     - ``make modes`` (``idle_move``, idle level moved from 1.0 to 0.3 V while EN is low).
    * - R12
      - On a tester C1 needs about 90 s to charge, and each 1 Hz pulse leaves a tail of about 0.8 LSB with
        time constants of 3.3 s and 7.6 s. Back-to-back pulses read the threshold 6% low.
@@ -111,8 +114,8 @@ The table below gives each finding with its severity, the fix, and the test, run
      - The tester steps wait 200 s after power-up and leave 30 s between test pulses
        (``saddle_watch.tester``). Simulated pulses start from the DC operating point, which stands for that
        idle time.
-     - Pending ``trim_sequence_run`` (the procedure's pulse sequence in one continuous transient, codes
-       compared).
+     - ``make trim-sequence`` (the procedure's pulse sequence in one continuous model transient, codes
+       compared, ``doc/trim_sequence.txt``).
    * - R13
      - sw_amp and sw_window had no EN port. With the bias gone the amplifier's output gates float, and a
        diode foot on the string keeps conducting, so C1 and C2 lose charge while EN is low.
@@ -124,14 +127,16 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Block benches ``benches/blocks/sw_amp_tran.sp`` (AOUT leakage with EN low, at most 41 pA at
        fast_hot before the block options took ``rshunt=1e12``; 131 pA at tt since, most of it the string's
        1 TOhm shunts, with or without XMhold) and ``benches/blocks/sw_window_op.sp`` (VCTR leakage with EN low, 14 pA at fast_hot, which
-       moves C2 by 2.5 mV in 60 s), both schematic with an ideal 50 nA bias. The channel-level hold waits for the pending ``modes_bench``.
+       moves C2 by 2.5 mV in 60 s), both schematic with an ideal 50 nA bias. ``make modes``
+       (``enable_off``, EN low for 60 s).
    * - R14
      - The plan left LU.b and the wide-line spacing to the sign-off deck alone, so a deck that omits part of
        a rule would let a latch-up fault ship.
      - Serious
      - A short klayout.db script of the project measures both rules on the built GDS of the core, tested on
        one violating and one clean shape each.
-     - Pending ``own_rule_script`` with the drawn core.
+     - ``make lub`` in CI (see R21). The wide-line spacing is left to the kit's deck, pending
+       ``wide_line_script``.
    * - R15
      - The loop bench must break the loop at the amplifier's inverting input, which is the tap of R1 and R2
        inside sw_amp.
@@ -153,7 +158,8 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Every net has a wire-load estimate, ENB a 74 fF cap_cmim, and NR and VCN cap_cmim decoupling.
        The stops that remained on the extracted amplifier followed the solver's options and the netlist's
        order rather than a circuit event (design notes, section 4). No option set tried finished every run, so
-       the channel keeps the set of the last sign-off run whose binding rows all finished. Open.
+       the channel keeps the set of the last sign-off run whose binding rows all finished. In the CI run of
+       commit 677c738 every channel transient finished and 7 of 45 threshold runs reran one pulse. Open.
      - ``threshold.reruns`` printed by every threshold run and the model bench. Every bench of
        ``signoff/saddle_watch.toml`` must finish, since signoff fails a run that stops. ``make modes``
        was run with the options before this change.
@@ -168,15 +174,20 @@ The table below gives each finding with its severity, the fix, and the test, run
      - CI took 24.5 min on 8 cores before the drawn core was added, and the band bench's time-out cut off a
        run on a loaded machine.
      - Minor
-     - ``make bench-times`` prints the longest run and the total of each channel bench after the sign-off
-       and fails where a bench's time-out is under twice its longest run.
+     - ``make bench-times`` prints the longest run and the total of each channel bench after the sign-off,
+       whatever its verdict, and fails where a bench's time-out is under twice its longest run; ``.ci/run``
+       prints its total. Test pulses share one operating point for each condition and trim code, the model
+       bench fits and trims side by side, and the band record steps at up to 3 ms, so the clean-clone run of
+       commit 677c738 took 25.4 min on 8 cores (sign-off rows 1246 s, planted faults 261 s).
      - CI log (``saddle_watch.bench_times``, ``tests/test_bench_times.py``).
    * - R20
      - Trimmed thresholds spanned 0.244 to 0.320 mV, so the margin was 10.9% at the bottom and 8.6% at the
        top.
      - Minor
      - The trim target is 0.273 mV, where the corner extremes leave equal ratio margins.
-     - Rows ``threshold_high`` and ``threshold_low``. The 30-die population is pending (``population``).
+     - Rows ``threshold_high`` and ``threshold_low``: 0.244 to 0.319 mV in the CI run of commit 677c738,
+       11.0% above 0.22 mV and 8.9% under 0.35 mV. ``make population`` (30 draws, 0.242 to 0.320 mV after
+       trim).
    * - R21
      - The PDK's LU.b keeps an N+ area that touches the 20 um zone around a tie anywhere, so a long N+
        strip with one end near a tie passes it.

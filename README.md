@@ -77,11 +77,13 @@ The macro has the pins below. Levels are relative to VSS.
 
 Every row of the specification, with its limit, worst figure, corner and source, is in section 4 of
 `doc/datasheet.rst`, and the thresholds before and after trim are in its section 5. The figures there come
-from `.ci/run` in a clean clone of commit 26499e1 (see the datasheet's section 10 for the exact run), where
+from `.ci/run` in a clean clone of commit 677c738 (see the datasheet's section 10 for the exact run), where
 every channel row simulates the extracted amplifier with the other blocks on their schematics. In that run
-the trimmed thresholds spanned 0.242 to 0.317 mV over the corners, sensor levels and 5 mismatch draws, the
-closed-loop gain 43.20 to 43.22 dB, the phase margin 87.4 to 88.1 deg and the quiescent current 0.825 uA.
-The 30-die population of `make population` is inside 0.22 to 0.35 mV after trim at every corner.
+every row was met at every corner and both configurations gave SIGNOFF PASS in 25.4 min on 8 cores. The
+trimmed thresholds spanned 0.244 to 0.319 mV over the corners, sensor levels and 5 mismatch draws (extracted
+amplifier), the closed-loop gain 43.20 to 43.22 dB, the phase margin 87.4 to 88.1 deg, the quiescent current
+0.825 uA, and the model agreed with the transistors within 2.7%. The 30-die population of `make population`
+is inside 0.22 to 0.35 mV after trim at every corner.
 
 ## 4. Operating modes
 

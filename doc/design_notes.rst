@@ -326,9 +326,10 @@ The records of ``make modes`` run every block on its schematic. The rows below c
      - Run without ``rshunt`` (``signoff sim benches/modes/modes.toml enable_off`` on a copy of the
        configuration, EN low 60 s), CSET moved by 4 uV at tt, 3 uV at slow_cold and 6 uV at fast_hot, no
        edge followed EN, and the first probe at 0.5 s was caught at every corner. A whole ``make modes``
-       without it stopped 6 of its 31 records with "timestep too small" (enable_off at slow_cold after 1 s
-       low, idle_move at tt, 4 of the 16 large-pulse records), so the records keep the channel's options, and
-       the short OUTH pulse after 60 s of EN low in ``doc/modes.csv`` comes from the shunts.
+       without it stopped 6 of its 31 records with "timestep too small", and with it 5 (commit 9e28f12:
+       warm-up at tt, 0.3 V, idle_move at tt, 3 of the 16 large-pulse records). The records keep the
+       channel's options, the stopped ones stay in ``doc/modes.csv`` as listed misses, and the short OUTH
+       pulse there after 60 s of EN low comes from the shunts.
 
 8. Behavioural model
 ====================

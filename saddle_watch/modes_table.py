@@ -66,9 +66,10 @@ def main(argv):
             else:
                 writer.writerow([bench, corner, swept, *(f"{values[name]:g}" for name in FIGURES), ""])
     # A stopped record stays in the table as a listed miss, and fails the target
-    for bench, corner, swept, reason in stopped_rows(rows):
+    stopped = stopped_rows(rows)
+    for bench, corner, swept, reason in stopped:
         sys.stderr.write(f"modes_table: {bench} {corner} {swept}: {reason}\n")
-    return 1 if stopped_rows(rows) else 0
+    return 1 if stopped else 0
 
 
 if __name__ == "__main__":

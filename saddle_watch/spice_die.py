@@ -25,13 +25,6 @@ RECORD_TAIL = 2e-3
 STEP_LIMITS = ("1m", "0.5m", "0.25m")
 TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
 
-# The DC operating point of the channel takes about 2000 Newton iterations
-# from the netlist's few nodesets (Newton alone fails, then gmin stepping),
-# which was 45% of a test pulse's run time. Pulses of one die at one
-# condition and trim code share one operating point, so it is solved once in
-# a run of its own, and every node's value becomes a nodeset for those pulses.
-# A nodeset only starts Newton: the pulse still solves its own operating
-# point, which then takes about 15 iterations.
 # The channel and its supplies, shared by the operating-point and pulse decks
 CHANNEL = """\
 .include {header}
@@ -46,6 +39,13 @@ VDD   vdd    0 {{vdd}}
 VEN   en_drv 0 {{vdd}}
 """
 
+# The DC operating point of the channel takes about 2000 Newton iterations
+# from the netlist's few nodesets (Newton alone fails, then gmin stepping),
+# which was 45% of a test pulse's run time. Pulses of one die at one
+# condition and trim code share one operating point, so it is solved once in
+# a run of its own, and every node's value becomes a nodeset for those pulses.
+# A nodeset only starts Newton: the pulse still solves its own operating
+# point, which then takes about 15 iterations.
 OP_DECK = """\
 * saddle_watch operating point: code {th_code}/{tl_code}, {condition}
 """ + CHANNEL + """\
@@ -174,7 +174,6 @@ class SpiceDie:
 
     def __post_init__(self):
         self.nodesets = {}
-        self.latest_nodesets = ""
 
     def top_line(self):
         """The project's top cell, unless the netlist brings its own (the model)."""
@@ -229,7 +228,7 @@ class SpiceDie:
             # Newton starts from the die's latest operating point, because from
             # the netlist's few nodesets gmin and source stepping both failed on
             # one draw at slow_cold. The idle channel has one stable state.
-            start = self.latest_nodesets
+            start = next(reversed(self.nodesets.values()), "")
             self.operating_points += 1
             name = f"op{self.operating_points:02d}"
             log = self.simulate(work, name, OP_DECK.format(data=f"{name}.dat", nodesets=start, **common))
@@ -238,7 +237,7 @@ class SpiceDie:
                 raise SpiceError(f"{name}: ngspice says {failure.group(0)!r}")
             path = work / f"{name}.inc"
             path.write_text(nodesets_from_op(self._read(work / f"{name}.dat", name)))
-            self.nodesets[key] = self.latest_nodesets = f".include {path}"
+            self.nodesets[key] = f".include {path}"
         return self.nodesets[key]
 
     @staticmethod

@@ -15,7 +15,7 @@ saddle-watch is a passive-infrared detection channel, a hard macro on IHP SG13G2
 intrusion-sensor chip. It amplifies a pyroelectric sensor's pulses by 145 and compares the result with a
 window of about 30 mV either side of its centre, so a pulse of 0.35 mV or more at 0.15 to 12 Hz raises one of
 two alarm bits (OUTH for a rising first lobe, OUTL for a falling one). The channel draws 0.83 uA at 3.3 V and
-27 C. Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
+27 C (extracted amplifier, CI run of commit 677c738). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
 production procedure in section 7, and then holds at every corner.
 
 The amplifier (sw_amp) is a Miller OTA with a class-AB second stage whose pull-up is driven from the first
@@ -187,7 +187,8 @@ the extracted amplifier with the other three blocks on their schematics.
 
 The bias block draws 150.6 nA at tt and 3.3 V, within its 0.2 uA share of the budget there. Its PTAT unit
 current and the falling rhigh resistance take it to 102.6 nA at slow_cold and 258 nA at fast_hot, 3.3 V (266 nA
-at 3.6 V), from ``signoff sim benches/blocks/blocks.toml sw_bias_op`` on the schematic at each corner.
+at 3.6 V), from ``signoff sim benches/blocks/blocks.toml sw_bias_op`` on the schematic at each corner (commit 8951549, whose
+sw_bias is unchanged since).
 
 5. Thresholds before and after trim
 ===================================
@@ -310,11 +311,12 @@ over the first-lobe peak), refines it with a pulse 3% above, and confirms it wit
 side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.273 mV, checks it with
 one more pulse and moves one code if the neighbour lands nearer. The procedure is ``saddle_watch/tester.py``.
 
-A die takes 12 to 14 pulses, so the tester time is 572 to 634 s (population runs). In simulation each pulse
+A die takes 12 to 14 pulses, so the tester time is 572 to 634 s (population runs of section 5, transistors). In simulation each pulse
 starts from the DC operating point. ``make trim-sequence`` ran the whole sequence of one die as one
 continuous model transient from power-up, with the 200 s warm-up and 30 s idle spans (572 s simulated). It
 picked the same codes (OUTH +1, OUTL +1) as the model's per-pulse runs, and no estimate moved by more than
-0.019 uV (``doc/trim_sequence.txt``). The transistors of the same die picked OUTH 0 and OUTL +1.
+0.019 uV (``doc/trim_sequence.txt``, model, committed with commit a0e4b10). The transistors of the same die
+picked OUTH 0 and OUTL +1 (extracted amplifier, same run).
 
 8. Detection across the band (model)
 ====================================
@@ -322,7 +324,8 @@ picked the same codes (OUTH +1, OUTL +1) as the model's per-pulse runs, and no e
 ``make records`` fits the model at each corner from block runs and records, for one-cycle pulses of both
 polarities from 0.15 to 0.6 mV at 0.15, 0.3, 1, 3 and 12 Hz and sensor levels of 0.3 and 1.0 V, whether the
 comparator of the first lobe caught the pulse and whether either output raised an alarm
-(``doc/records.csv``, code 0000, channel options before Newton's tolerance was tightened). The table gives
+(``doc/records.csv``, model, committed with commit 7188746, code 0000, channel options before Newton's
+tolerance was tightened). The table gives
 the least amplitude caught by the first-lobe comparator. Both sensor levels gave the same figures.
 
 .. list-table::
@@ -369,7 +372,8 @@ and 12 Hz, and there were no false alarms in 1170 spans.
 sw_amp is drawn by ``layout/sw_amp.py``, which places the kit's PCells one at a time: the input pair as a
 common-centroid quad with dummies, the mirror and class-AB devices beside it, Cc as one cap_cmim, and 149
 rhigh units in one array with R1's unit at the centre and dummies at both ends. The EN switches, XMhold
-among them, sit at the right end of the lower NMOS row. The core is 15,042 um2.
+among them, sit at the right end of the lower NMOS row. The core is 15,042 um2 (drawn layout, sw_amp sign-off in the CI
+run of commit 677c738).
 
 .. image:: sw_amp_layout.png
    :alt: sw_amp layout

@@ -75,7 +75,7 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
      - The architecture gives each block's budget at tt, where the block draws 150.6 nA at 3.3 V. The unit
        current is PTAT and the rhigh resistor falls with heat, so the block draws 102.6 nA at slow_cold and
        258 nA at fast_hot, 3.3 V (266 nA at 3.6 V); ``signoff sim benches/blocks/blocks.toml sw_bias_op``
-       at each corner.
+       at each corner, schematic, commit 8951549.
      - No circuit change. The row left the pending list, and the datasheet gives the corner figures.
 
 3. Comparator (sw_cmp)
@@ -189,7 +189,8 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
      - The trim driver solves the operating point once for each condition and trim code of a die and gives
        every node to that die's later pulses as a nodeset (``SpiceDie.operating_point``); a pulse's own
        operating point then takes about 15 iterations, and one tt pulse ran in 8.2 s against 13.8 s side by
-       side. Thresholds moved by under 0.01 uV (tt, sensor 0.3 V, samples 1 and 2). ``noopiter`` (gmin
+       side. Thresholds moved by under 0.01 uV (tt, sensor 0.3 V, samples 1 and 2; extracted amplifier,
+       ``signoff sim`` on commit 8951549). ``noopiter`` (gmin
        stepping first) halved the iterations too, but a model-fit pulse at slow_cold then stopped with
        "timestep too small", so it was not kept.
    * - In the first CI run with shared operating points, the operating point of one draw (slow_cold,
@@ -202,7 +203,8 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
    * - The band record at tt stopped with "timestep too small" at 32.5 s after its step limit went from 2 to
        5 ms.
      - As in the rows above, the stop followed the step sequence: at 2 and 3 ms the same record finished
-       with the same figures (no error, 23.089 uV rms of noise).
+       with the same figures (no error, 23.089 uV rms of noise; extracted amplifier, ``signoff sim`` on
+       commit 1500e6a).
      - Step limit 3 ms (409 s against 474 s at 2 ms).
    * - Further trials on the stop of the hysteresis ramp at slow_cold (3.81 s) and of one model-fit pulse
        at slow_cold (0.281 s).
@@ -210,7 +212,7 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        and pulses 0.1 uV apart either stopped or finished. ``chgtol=1e-13``, ``trtol=20``, ``vntol=1e-7``
        and ``noopiter`` each let the hysteresis ramp finish, and ``chgtol=1e-12`` stopped it at the other
        comparator's release (1.81 s) instead. The stops follow the step sequence rather than a circuit
-       event.
+       event (extracted amplifier, ``signoff sim`` on commit 8951549).
      - Not fixed; the options stay as they were, and ``transients_finish`` stays open.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
@@ -299,7 +301,8 @@ schematic. The table gives the figures in the order of the four crossings.
 ==================
 
 The records of ``make modes`` run every block on its schematic. The rows below come from reruns of the
-``enable_off`` case with EN low for 60 s, saving the amplifier's and the window's nodes.
+``enable_off`` case with EN low for 60 s, saving the amplifier's and the window's nodes (before XMhold on
+commit 766fb99, with it on the circuit of commit 3f2e897).
 
 .. list-table::
    :header-rows: 1

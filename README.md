@@ -41,12 +41,12 @@ construction. Every device is sg13_hv, every resistor rhigh and every capacitor 
 The alarm is OUTH or OUTL. A 1 Hz pulse is caught by the comparator of its first lobe, a 0.15 Hz pulse by its
 second lobe. The blocks are hand-written SPICE under `cells/`, one file each, and `cells/saddle_watch.spice`
 joins them. After EN rises each comparator holds its output low until 1/32 of its own bias current has
-charged a 2.9 pF ready node (1.3 to 3.2 ms), which hides the amplifier's restart. The bias start-up senses a
+charged a 2.9 pF ready node (1.3 to 3.2 ms in the mode records, schematic), which hides the amplifier's restart. The bias start-up senses a
 dead core from PG and restarts it, also after a brown-out with EN high.
 
 The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (input pair as a common-centroid
 quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim) and
-writes `build/gds/sw_amp.gds`, 15,042 um2. Every channel bench simulates its extraction. While EN is low a
+writes `build/gds/sw_amp.gds`, 15,042 um2 (drawn layout, sw_amp sign-off in the CI run of commit 677c738). Every channel bench simulates its extraction. While EN is low a
 small switch (XMhold) ties AOUT to VIN, where the loop keeps it, so C1 holds its charge.
 
 The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA

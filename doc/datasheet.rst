@@ -296,7 +296,8 @@ EN is low, so it does not take part in those records except the idle move.
 The host must mask the alarm for 300 s after power-up and for 800 s after the idle level has moved while EN
 was low. After EN has been low for 60 s, the records show one OUTH pulse of 50 ms at tt and 283 ms at
 slow_cold. It comes from the 1 TOhm shunts that the simulation puts on every node, which draw about 0.1 nA
-from R1 and R2; without them no edge followed EN at any corner (design notes, section 7). The EN rising edge
+from R1 and R2; without them no edge followed EN at any corner (design notes, section 7). Since no
+committed record shows the case clean, it stays on the pending list. The EN rising edge
 after 20 ms low, the brown-out and the supply dip of 0.3 V for 20 ms are sign-off rows at every corner
 (section 4).
 

@@ -106,7 +106,8 @@ the datasheet's section 6 gives every case, with the figure of commit 766fb99 wh
 No record showed chatter (edges closer than 1 ms). The host must mask the alarm for the warm-up after
 power-up (up to 300 s at slow_cold with the sensor at 1.0 V) and after an idle move while disabled (up to
 800 s). The OUTH pulse after 60 s of EN low comes from the 1 TOhm shunts that the simulation puts on every
-node; without them no edge followed EN. The supply dip of 0.3 V for 20 ms and the EN rising edge after 20 ms
+node; without them no edge followed EN. It stays in `signoff/pending` until a committed record shows the
+case clean. The supply dip of 0.3 V for 20 ms and the EN rising edge after 20 ms
 low are project rows of the sign-off.
 
 ## 5. Trim procedure

@@ -24,13 +24,13 @@ plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 # Channel at the typical corner
-typical:
+typical: gds model
 	$(SIGNOFF) sim $(CONFIG) alarm --corner tt --at vsens=0.3
 	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --at vsens=0.6
 
 # Block testbenches at the typical corner
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
-blocks:
+blocks: model
 	@set -e; for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner tt; done
 
 # Operating modes, records too long for CI (schematic), collected in doc/modes.csv.
@@ -42,25 +42,20 @@ modes: $(MODES:%=build/modes/%.log)
 	cat $^ > build/modes/all.log
 	$(PYTHON) -m saddle_watch.modes_table doc/modes.csv build/modes/all.log $(MODES)
 
-build/modes/warmup.log:
+# Each record's corners and sweeps
+MODES_ARGS_warmup     := --corner tt,slow_cold --at vsens=0.3,1.0 -j 4
+MODES_ARGS_enable_off := --corner tt,slow_cold,fast_hot --at vsens=0.6 --at t_off=1,60 -j 6
+MODES_ARGS_idle_move  := --corner tt,slow_cold -j 2
+MODES_ARGS_brownout   := --corner tt,slow_cold,fast_hot --at vsens=0.6 -j 3
+MODES_ARGS_large      := --corner tt,slow_cold --at vsens=0.3,1.0 --at big_amp=5m,20m --at big_freq=0.15,1 -j 4
+
+build/modes/%.log: build/model/newton_clamp.osdi
 	@mkdir -p $(@D)
-	$(MODES_SIM) warmup --corner tt,slow_cold --at vsens=0.3,1.0 -j 4 --out build/modes/warmup > $@ || true
-build/modes/enable_off.log:
-	@mkdir -p $(@D)
-	$(MODES_SIM) enable_off --corner tt,slow_cold,fast_hot --at vsens=0.6 --at t_off=1,60 -j 6 --out build/modes/enable_off > $@ || true
-build/modes/idle_move.log:
-	@mkdir -p $(@D)
-	$(MODES_SIM) idle_move --corner tt,slow_cold -j 2 --out build/modes/idle_move > $@ || true
-build/modes/brownout.log:
-	@mkdir -p $(@D)
-	$(MODES_SIM) brownout --corner tt,slow_cold,fast_hot --at vsens=0.6 -j 3 --out build/modes/brownout > $@ || true
-build/modes/large.log:
-	@mkdir -p $(@D)
-	$(MODES_SIM) large --corner tt,slow_cold --at vsens=0.3,1.0 --at big_amp=5m,20m --at big_freq=0.15,1 -j 4 --out build/modes/large > $@ || true
+	$(MODES_SIM) $* $(MODES_ARGS_$*) --out build/modes/$* > $@ || true
 
 # Trim population, 30 dice on the extracted amplifier, collected in doc/population.csv
 POPULATION_JOBS ?= 8
-population: gds plots
+population: gds model plots
 	@mkdir -p build
 	$(SIGNOFF) sim benches/population/population.toml population -j $(POPULATION_JOBS) --out build/population > build/population.log || true
 	$(PYTHON) -m saddle_watch.population_table doc/population.csv build/population/spec/population > build/population.summary
@@ -94,11 +89,16 @@ gds:
 layout-png: gds
 	klayout -zz -r layout/render.py
 
-# Behavioural model, compiled for ngspice
-model: build/model/saddle_watch.osdi
+# Behavioural model and the benches' Newton clamp, compiled for ngspice
+model: build/model/saddle_watch.osdi build/model/newton_clamp.osdi
 
 build/model/saddle_watch.osdi: model/saddle_watch.va
 	@command -v openvaf >/dev/null || (echo "openvaf is not installed; the model needs it" >&2; exit 1)
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+build/model/newton_clamp.osdi: benches/newton_clamp.va
+	@command -v openvaf >/dev/null || (echo "openvaf is not installed; the benches need it" >&2; exit 1)
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 

@@ -7,6 +7,7 @@ alarm across the band under input noise, 0.15 and 12 Hz
 * each tail has decayed before the next.
 .include cells/saddle_watch.spice
 .include benches/channel.inc
+.include benches/newton_channel.inc
 .include benches/board.inc
 .param vsens = 0.6
 
@@ -38,7 +39,11 @@ VNOISE emf emf_clean dc 0 trrandom(2 41.67m 0 23u 0)
 
 * A step limit of 3 ms in place of 2 ms gives the same errors and noise figure
 * at tt and cuts the record, the tail of the sign-off run, from 474 s to 409 s.
-* At 5 ms it stopped with "timestep too small" at 32.5 s.
+* At 5 ms it stopped with "timestep too small" at 32.5 s. Each noise stair
+* sets the truncation test to work; with trtol 20 in place of 7 every alarm
+* edge of the record stays within 0.1 ms and the record runs in 403 s against
+* 538 s side by side.
+.option trtol=20
 .control
 save v(vdd) v(outh) v(outl) v(emf) v(emf_clean)
 tran 1m 113 0 3m

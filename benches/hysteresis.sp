@@ -6,6 +6,7 @@ hysteresis of both comparators from a slow ramp at CIN
 * board's C2 and R3, so the ramp rides on the real centre level.
 .include cells/saddle_watch.spice
 .include benches/channel.inc
+.include benches/newton_channel.inc
 .param vsens = 0.6
 
 VDD   vdd    0 {vdd}

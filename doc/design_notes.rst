@@ -214,6 +214,30 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        comparator's release (1.81 s) instead. The stops follow the step sequence rather than a circuit
        event (extracted amplifier, ``signoff sim`` on commit 8951549).
      - Not fixed; the options stay as they were, and ``transients_finish`` stays open.
+   * - Stops with "timestep too small" went on (threshold pulses rerun, mode records, one model-fit
+       pulse), always naming ENB, EN, PG or NR, and raising the iteration limit ``itl4`` to 1000 only moved
+       them: a threshold pulse still stopped, and 14 of 20 mode records without the shunts stopped.
+     - The failing step had failed Newton at every length from 1 ms down to 10 fs, each time with all
+       101 iterations (ngspice's ``rusage``: 1414 iterations on the last time point; ``itl4`` under 100
+       acts as 100). With ``set ngdebug`` ngspice reported the iterate as NaN. A Verilog-A probe on every
+       node that printed each iterate outside -1.5 to 5 V showed where it began: in the step across a
+       comparator's latch flip Newton threw the comparator's TAIL to -22 V and STAGE2 to -107 V, then the
+       bench's load inverter, and within a few iterations nodes all over the channel reached 1e8 V and
+       NaN. The latch's Jacobian is close to singular at its flip when the step is long, the kit's PSP
+       models (loaded through OSDI) have no voltage limiting, and ngspice starts the retry of a shorter
+       step from the last iterate of the failed one, so every retry started from NaN. ngspice names the
+       first node of its list whose iterate fails the test, and ENB, EN and PG are the netlist's first
+       nodes, so the reading of the truncation test two rows above was wrong. No bias line left its band
+       before the comparator did, so the bias lines were not decoupled further. (Probe runs on the
+       threshold pulse at tt, sensor 0.3 V, sample 1, pulse 2, extracted amplifier, and on the warm-up
+       record at tt, sensor 0.3 V, schematic.)
+     - Every channel deck clamps every node of both comparators and the benches' load inverters for
+       Newton with ``benches/newton_clamp.va`` (``benches/newton.inc``): no current from -1 to 4.6 V, 1 kS
+       outside. A node that Newton throws out is back at the band's edge on the next iteration, and a retry
+       starts from a bounded iterate. The clamp is inactive until Newton leaves the band, so a run takes
+       the same steps up to the old stop: the warm-up record that had stopped at 90.19 s ran on with a
+       1 kS clamp and stopped with a 1 mS one. The mode records drop the channel's 1 TOhm shunts, which
+       only the extracted amplifier needs.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.
@@ -330,9 +354,10 @@ commit 766fb99, with it on the circuit of commit 3f2e897).
        configuration, EN low 60 s), CSET moved by 4 uV at tt, 3 uV at slow_cold and 6 uV at fast_hot, no
        edge followed EN, and the first probe at 0.5 s was caught at every corner. A whole ``make modes``
        without it stopped 6 of its 31 records with "timestep too small", and with it 5 (commit 9e28f12:
-       warm-up at tt, 0.3 V, idle_move at tt, 3 of the 16 large-pulse records). The records keep the
-       channel's options, the stopped ones stay in ``doc/modes.csv`` as listed misses, and the short OUTH
-       pulse there after 60 s of EN low comes from the shunts.
+       warm-up at tt, 0.3 V, idle_move at tt, 3 of the 16 large-pulse records). Once the comparators were
+       clamped for Newton (section 4), ``benches/modes/modes.toml`` dropped the shunts, and in ``make
+       modes`` every one of the 31 records finished; after 60 s of EN low no edge followed EN at any
+       corner and the first probe was caught (``doc/modes.csv``).
 
 8. Behavioural model
 ====================

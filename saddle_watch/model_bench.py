@@ -76,21 +76,25 @@ def run(env, root):
     header = work / "header_model.spice"
     header.write_text(header_with_sensor(Path(env["SIGNOFF_HEADER"]).read_text(), temp, vdd, SENSOR_V))
 
-    # The block runs for the model's parameters and the transistors' trim at
-    # 27 C do not depend on each other, so they run side by side, one ngspice
-    # process each, which takes the fit's time off the bench's wall time.
+    # The block runs for the model's parameters and the transistors' trim of
+    # each comparator at 27 C do not depend on each other, so they run side by
+    # side, one ngspice process each, which takes the fit's time and one
+    # side's trim off the bench's wall time. Each side has a die of its own
+    # (same header, same draw) with its own folder and counts.
     fit_dir = work / "fit"
     fit_dir.mkdir(exist_ok=True)
-    transistors = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
-                           workdir=str(work / "transistors"), corner_temp=temp, corner_vdd=vdd,
-                           corner_vsens=SENSOR_V)
-    Path(transistors.workdir).mkdir(exist_ok=True)
-    counted = tester.Counted(transistors)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    dice = {}
+    for side in tester.SIDES:
+        dice[side] = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
+                              workdir=str(work / f"transistors_{SHORT[side]}"), corner_temp=temp,
+                              corner_vdd=vdd, corner_vsens=SENSOR_V)
+        Path(dice[side].workdir).mkdir(exist_ok=True)
+    counted = {side: tester.Counted(die) for side, die in dice.items()}
+    with ThreadPoolExecutor(max_workers=1 + len(dice)) as pool:
         fitting = pool.submit(Fitter(str(header), env["SIGNOFF_NETLIST"], root, fit_dir).fit)
-        trimming = pool.submit(tester.trim, counted)
+        trimming = {side: pool.submit(tester.trim_side, counted[side], side) for side in dice}
         parameters, measured = fitting.result()
-        result = trimming.result()
+        result = tester.TrimResult({side: trimming[side].result() for side in tester.SIDES})
 
     card = work / "model_card.spice"
     # The loop turns CSET's operating-point error into 145 times as much at AOUT,
@@ -109,14 +113,17 @@ def run(env, root):
     for side, trim in result.sides.items():
         short = SHORT[side]
         predicted = trim.trimmed_mv * ptat(temp)
-        transistor_mv = corner_threshold(counted, side, trim.code, trim.lsb_mv, predicted)
+        transistor_mv = corner_threshold(counted[side], side, trim.code, trim.lsb_mv, predicted)
         model_mv = bisect_threshold(model_counted, side, trim.code, transistor_mv)
         errors.append(error_pct(model_mv, transistor_mv))
         figures += [(f"code_{short}", trim.code), (f"transistor_{short}_mv", transistor_mv),
                     (f"model_{short}_mv", model_mv), (f"err_{short}_pct", errors[-1])]
-    figures += [("transients", counted.count), ("model_transients", model_counted.count),
-                ("operating_points", transistors.operating_points + model.operating_points),
-                ("reruns", transistors.reruns + model.reruns), ("err_pct", max(errors))]
+    transients = sum(count.count for count in counted.values())
+    if transients > tester.TRANSIENT_LIMIT:
+        raise tester.TrimError(f"{transients} transistor transients, more than {tester.TRANSIENT_LIMIT}")
+    figures += [("transients", transients), ("model_transients", model_counted.count),
+                ("operating_points", sum(die.operating_points for die in dice.values()) + model.operating_points),
+                ("reruns", sum(die.reruns for die in dice.values()) + model.reruns), ("err_pct", max(errors))]
     return figures
 
 

@@ -88,6 +88,7 @@ Cw_VL    vl    0 15f
 Cw_CIN   cin   0 20f
 Cw_EN    en    0 50f
 .include {root}/benches/pins.inc
+.include {root}/benches/newton_pair.inc
 .nodeset v(vctr)=0.45 v(cin)=0.45
 
 BDRIVE drive vctr V = {drive}

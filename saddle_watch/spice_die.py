@@ -19,9 +19,10 @@ LOBE_PERIODS = 0.33
 PEAK_GUARD_PERIODS = 0.05
 RECORD_TAIL = 2e-3
 
-# A comparator edge can stop the solver with "timestep too small". The
-# same pulse is then run again with a shorter step limit, a bounded number
-# of times, and each rerun is counted.
+# A pulse that stops with "timestep too small" is run again with a shorter
+# step limit, a bounded number of times, and each rerun is counted and
+# printed. Since the comparators are clamped for Newton (benches/newton.inc)
+# none has been needed; the count shows it.
 STEP_LIMITS = ("1m", "0.5m", "0.25m")
 TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
 
@@ -32,6 +33,7 @@ CHANNEL = """\
 {top}
 .include {root}/benches/channel.inc
 .include {root}/benches/board.inc
+{newton}
 .param th_code = {th_code}
 .param tl_code = {tl_code}
 {nodesets}
@@ -181,6 +183,10 @@ class SpiceDie:
             return f".include {self.root}/cells/saddle_watch.spice"
         return f".include {self.top}" if self.top else ""
 
+    def newton_line(self):
+        """Newton clamps on the comparators, which only the transistor macro has."""
+        return f".include {self.root}/benches/newton_channel.inc" if self.top is None else ""
+
     def condition(self, name):
         if name in ("trim", "repeat"):
             return TRIM_TEMP_C, TRIM_VDD, TRIM_VSENS
@@ -198,6 +204,7 @@ class SpiceDie:
         sign = 1 if side == "high" else -1
         th_code, tl_code = (code, 0) if side == "high" else (0, code)
         common = dict(header=header, netlist=self.netlist, root=self.root, top=self.top_line(),
+                      newton=self.newton_line(),
                       th_code=th_code, tl_code=tl_code, condition=condition)
         fields = dict(
             common, number=self.count, side=side, amplitude_mv=amplitude_mv, code=code,

@@ -120,8 +120,17 @@ def test_operating_point_is_solved_once_a_condition_and_code(tmp_path, cases, mo
     assert ".nodeset v(cin)=0.48" in (work / "op01.inc").read_text()
     assert f".include {work / 'op03.inc'}" in (work / "pulse04.sp").read_text()
     # each new operating point starts from the one before
-    assert ".include" not in (work / "op01.sp").read_text().split("board.inc")[1]
+    assert ".inc" not in (work / "op01.sp").read_text().split("newton_channel.inc")[1]
     assert f".include {work / 'op03.inc'}" in (work / "op04.sp").read_text()
+    # the transistor macro's decks clamp its comparators for Newton
+    assert f".include {tmp_path}/benches/newton_channel.inc" in deck
+    assert f".include {tmp_path}/benches/newton_channel.inc" in (work / "op01.sp").read_text()
+
+
+def test_a_die_with_a_model_of_its_own_has_no_newton_clamps(tmp_path, cases):
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(tmp_path), 0, 3.0, 1.0, top="")
+    assert die.newton_line() == ""
 
 
 def test_failed_operating_point_fails(tmp_path, cases, monkeypatch):

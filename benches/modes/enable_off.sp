@@ -6,6 +6,7 @@ channel enabled again after EN low for t_off
 * case shares one probe schedule.
 .include cells/saddle_watch.spice
 .include benches/channel.inc
+.include benches/newton_channel.inc
 .include benches/board.inc
 .include benches/modes/probes.inc
 

@@ -4,6 +4,7 @@ warm-up from empty C1 and C2 after power-up
 *------------------------------------------------------------
 .include cells/saddle_watch.spice
 .include benches/channel.inc
+.include benches/newton_channel.inc
 .include benches/board.inc
 .include benches/modes/probes.inc
 

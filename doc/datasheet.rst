@@ -241,12 +241,10 @@ The sign-off rows measure the same figures at sensor levels of 0.3, 0.6 and 1.0 
 6. Operating modes
 ==================
 
-The records below come from ``make modes`` with every block on its schematic, run on commit 9e28f12
-(``doc/modes.csv``). A probe is a 0.35 mV 1 Hz pulse. The stray time is the last alarm edge that no probe
-explains, and detection is the start of the first probe from which every later one is caught. Five of the 31
-records stopped with "timestep too small" and stand in the table as listed misses; where one did, the figure
-of the same record on commit 766fb99, before XMhold was added, is given in brackets. XMhold acts only while
-EN is low, so it does not take part in those records except the idle move.
+The records below come from ``make modes`` with every block on its schematic, run on the tree of commit
+e80094e (``doc/modes.csv``). A probe is a 0.35 mV 1 Hz pulse. The stray time is the last alarm edge that no
+probe explains, and detection is the start of the first probe from which every later one is caught. All 31
+records ran to their end.
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +256,8 @@ EN is low, so it does not take part in those records except the idle move.
      - Detection from
    * - Power-up with C1 and C2 empty, sensor 0.3 V
      - tt / slow_cold
-     - stopped at 310.9 s (42 s) / 63 s
-     - stopped (90 s) / 110 s
+     - 42 / 63 s
+     - 90 / 110 s
    * - Power-up with C1 and C2 empty, sensor 1.0 V
      - tt / slow_cold
      - 170 / 254 s
@@ -269,37 +267,36 @@ EN is low, so it does not take part in those records except the idle move.
      - none
      - first probe (0.5 s)
    * - EN low for 60 s, sensor 0.6 V
-     - tt / slow_cold / fast_hot
-     - one OUTH pulse of 50 / 283 ms / none
+     - all three
+     - none
      - first probe (0.5 s)
    * - Idle level moved from 1.0 to 0.3 V while EN is low
      - tt / slow_cold
-     - stopped at 825 s / 758 s
-     - stopped / 800 s
+     - 572 s / 3 ms
+     - 600 / 800 s
    * - Brown-out to 0 V for 1 ms, sensor 0.6 V
      - all three
      - none
      - first probe (0.5 s)
    * - 5 or 20 mV pulse at 1 Hz, sensor 0.3 and 1.0 V
      - tt, slow_cold
-     - 0.49 s (own lobes); 20 mV at tt, 1.0 V stopped (0.48 s)
+     - 0.49 s (own lobes)
      - 11.5 s
    * - 5 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V
      - tt / slow_cold
-     - 2.7 s and stopped (6.3 s) / 2.8 and 6.4 s
-     - 17.5 s and stopped (17.5 s) / 11.5 and 17.5 s
+     - 2.7 and 6.3 s / 2.8 and 6.4 s
+     - 17.5 and 17.5 s / 11.5 and 17.5 s
    * - 20 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V
      - tt / slow_cold
-     - 16.8 and 10.1 s / stopped (2.8 s) and 2.8 s
-     - 35.5 and 29.5 s / stopped (35.5 s) and 29.5 s
+     - 16.8 and 10.1 s / 2.8 and 2.8 s
+     - 35.5 and 29.5 s / 35.5 and 29.5 s
 
 The host must mask the alarm for 300 s after power-up and for 800 s after the idle level has moved while EN
-was low. After EN has been low for 60 s, the records show one OUTH pulse of 50 ms at tt and 283 ms at
-slow_cold. It comes from the 1 TOhm shunts that the simulation puts on every node, which draw about 0.1 nA
-from R1 and R2; without them no edge followed EN at any corner (design notes, section 7). Since no
-committed record shows the case clean, it stays on the pending list. The EN rising edge
-after 20 ms low, the brown-out and the supply dip of 0.3 V for 20 ms are sign-off rows at every corner
-(section 4).
+was low. After EN has been low for 1 s or 60 s no edge follows EN at any corner. These records run without
+the 1 TOhm shunts that the sign-off puts on every node for the extracted amplifier: on the schematic they drew
+about 0.1 nA from R1 and R2, which no poly resistor does, and gave an OUTH pulse of 50 to 283 ms after 60 s of
+EN low in earlier records (design notes, section 7). The EN rising edge after 20 ms low, the brown-out and the
+supply dip of 0.3 V for 20 ms are sign-off rows at every corner (section 4).
 
 7. Trim procedure
 =================

@@ -10,6 +10,7 @@ from saddle_watch import tester
 from saddle_watch.model_fit import FitError, Fitter, model_card
 from saddle_watch.spice_die import SpiceDie, SpiceError, header_with_sensor
 from saddle_watch.threshold import SHORT, ptat
+from saddle_watch.command import environment, print_figures
 
 MODEL_CARD = "model/saddle_watch_model.spice"
 MODEL_OPTIONS = "\n.option reltol=1e-6 vntol=1e-8\n"
@@ -18,12 +19,7 @@ MODEL_OPTIONS = "\n.option reltol=1e-6 vntol=1e-8\n"
 SENSOR_V = tester.TRIM_VSENS
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SpiceError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 
 
 def error_pct(model_mv, transistor_mv):
@@ -76,25 +72,21 @@ def run(env, root):
     header = work / "header_model.spice"
     header.write_text(header_with_sensor(Path(env["SIGNOFF_HEADER"]).read_text(), temp, vdd, SENSOR_V))
 
-    # The block runs for the model's parameters and the transistors' trim of
-    # each comparator at 27 C do not depend on each other, so they run side by
-    # side, one ngspice process each, which takes the fit's time and one
-    # side's trim off the bench's wall time. Each side has a die of its own
-    # (same header, same draw) with its own folder and counts.
+    # The block runs for the model's parameters and the transistors' trim at
+    # 27 C do not depend on each other, so they run side by side, one ngspice
+    # process each, which takes the fit's time off the bench's wall time.
     fit_dir = work / "fit"
     fit_dir.mkdir(exist_ok=True)
-    dice = {}
-    for side in tester.SIDES:
-        dice[side] = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
-                              workdir=str(work / f"transistors_{SHORT[side]}"), corner_temp=temp,
-                              corner_vdd=vdd, corner_vsens=SENSOR_V)
-        Path(dice[side].workdir).mkdir(exist_ok=True)
-    counted = {side: tester.Counted(die) for side, die in dice.items()}
-    with ThreadPoolExecutor(max_workers=1 + len(dice)) as pool:
+    transistors = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
+                           workdir=str(work / "transistors"), corner_temp=temp, corner_vdd=vdd,
+                           corner_vsens=SENSOR_V)
+    Path(transistors.workdir).mkdir(exist_ok=True)
+    counted = tester.Counted(transistors)
+    with ThreadPoolExecutor(max_workers=2) as pool:
         fitting = pool.submit(Fitter(str(header), env["SIGNOFF_NETLIST"], root, fit_dir).fit)
-        trimming = {side: pool.submit(tester.trim_side, counted[side], side) for side in dice}
+        trimming = pool.submit(tester.trim, counted)
         parameters, measured = fitting.result()
-        result = tester.TrimResult({side: trimming[side].result() for side in tester.SIDES})
+        result = trimming.result()
 
     card = work / "model_card.spice"
     # The loop turns CSET's operating-point error into 145 times as much at AOUT,
@@ -113,28 +105,24 @@ def run(env, root):
     for side, trim in result.sides.items():
         short = SHORT[side]
         predicted = trim.trimmed_mv * ptat(temp)
-        transistor_mv = corner_threshold(counted[side], side, trim.code, trim.lsb_mv, predicted)
+        transistor_mv = corner_threshold(counted, side, trim.code, trim.lsb_mv, predicted)
         model_mv = bisect_threshold(model_counted, side, trim.code, transistor_mv)
         errors.append(error_pct(model_mv, transistor_mv))
         figures += [(f"code_{short}", trim.code), (f"transistor_{short}_mv", transistor_mv),
                     (f"model_{short}_mv", model_mv), (f"err_{short}_pct", errors[-1])]
-    transients = sum(count.count for count in counted.values())
-    if transients > tester.TRANSIENT_LIMIT:
-        raise tester.TrimError(f"{transients} transistor transients, more than {tester.TRANSIENT_LIMIT}")
-    figures += [("transients", transients), ("model_transients", model_counted.count),
-                ("operating_points", sum(die.operating_points for die in dice.values()) + model.operating_points),
-                ("reruns", sum(die.reruns for die in dice.values()) + model.reruns), ("err_pct", max(errors))]
+    figures += [("transients", counted.count), ("model_transients", model_counted.count),
+                ("operating_points", transistors.operating_points + model.operating_points),
+                ("reruns", transistors.reruns + model.reruns), ("err_pct", max(errors))]
     return figures
 
 
 def main():
     try:
-        figures = run(environment(), os.getcwd())
+        figures = run(environment(NAMES), os.getcwd())
     except (SpiceError, FitError, tester.TrimError, ValueError, OSError) as problem:
         sys.stderr.write(f"model: {problem}\n")
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

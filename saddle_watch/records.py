@@ -12,6 +12,7 @@ from saddle_watch import events
 from saddle_watch.model_fit import FitError, Fitter, figures, model_card
 from saddle_watch.spice_die import FAILURE, TIMESTEP, SpiceDie, SpiceError, header_with_sensor
 from saddle_watch.waveform import WaveformError, crossings, read_table, value_at
+from saddle_watch.command import environment, print_figures
 
 MODEL_CARD = "model/saddle_watch_model.spice"
 
@@ -44,7 +45,7 @@ STEP_DIVISORS = (1, 2, 4)
 # ----------------------------------------------------------------
 # Noise case
 # ----------------------------------------------------------------
-# The staircase of benches/band.sp: 23 uV at 24 Hz is 20 uV rms from
+# The staircase of the band bench (benches/band_valid.sp): 23 uV at 24 Hz is 20 uV rms from
 # 0.15 to 12 Hz. Each repeat of the train is its own run with its own
 # seed, so no two repeats of one amplitude see the same noise.
 NOISE_RMS_UV = 20
@@ -196,13 +197,8 @@ def probability(rows, amplitude_mv):
     return sum(chosen) / len(chosen) if chosen else None
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD",
+NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD",
              "SIGNOFF_CORNER", "SIGNOFF_VSENS")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SpiceError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
 
 
 class Recorder:
@@ -318,7 +314,7 @@ def main(argv):
         sys.stderr.write("usage: python3 -m saddle_watch.records [noise]\n")
         return 2
     try:
-        recorder = Recorder(environment(), os.getcwd())
+        recorder = Recorder(environment(NAMES), os.getcwd())
         measured = recorder.fit()
         if noise:
             rows, noise_rms = recorder.noisy()
@@ -332,8 +328,7 @@ def main(argv):
         return 1
     found += [("trip_h_mv", measured["trip_h_mv"]), ("trip_l_mv", measured["trip_l_mv"]),
               ("transients", recorder.transients), ("reruns", recorder.reruns)]
-    for name, value in found:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(found)
     return 0
 
 

@@ -6,16 +6,12 @@ import sys
 
 from saddle_watch import tester
 from saddle_watch.spice_die import SpiceDie, SpiceError
+from saddle_watch.command import environment, print_figures
 
 SHORT = {"high": "hi", "low": "lo"}
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VSENS")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SpiceError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VSENS")
 
 
 def ptat(temp_c):
@@ -68,7 +64,7 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C, untrimmed_everywher
 
 def main(untrimmed_everywhere=False, limit=tester.TRANSIENT_LIMIT):
     try:
-        env = environment()
+        env = environment(NAMES)
         temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
         die = SpiceDie(
             header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=os.getcwd(),
@@ -80,8 +76,7 @@ def main(untrimmed_everywhere=False, limit=tester.TRANSIENT_LIMIT):
     except (SpiceError, tester.TrimError, ValueError) as problem:
         sys.stderr.write(f"threshold: {problem}\n")
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -13,6 +13,7 @@ from saddle_watch.model_fit import FitError, Fitter, model_card
 from saddle_watch.spice_die import (FAILURE, LOBE_PERIODS, PULSE_FREQ, PULSE_START, RECORD_TAIL, STEP_LIMITS,
                                     TIMESTEP, SpiceDie, SpiceError, header_with_sensor, lobe_from_table)
 from saddle_watch.waveform import Table, WaveformError, read_table, value_at
+from saddle_watch.command import print_figures
 
 MODEL_CARD = "model/saddle_watch_model.spice"
 
@@ -536,8 +537,7 @@ def main(argv):
     except (SpiceError, FitError, ReplayError, tester.TrimError, ValueError, OSError) as problem:
         sys.stderr.write(f"trim_sequence: {problem}\n")
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -2,11 +2,11 @@
 # test_model.py  behavioural model: compile and comparator trips
 # ----------------------------------------------------------------
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import require
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "saddle_watch.va"
@@ -50,13 +50,6 @@ echo "low_fall = $&low_fall"
 .endc
 .end
 """
-
-
-def require(tool):
-    path = shutil.which(tool)
-    if path is None:
-        pytest.fail(f"{tool} is not installed; the model tests need it")
-    return path
 
 
 def compile_model(source, target):

@@ -2,11 +2,11 @@
 # test_newton_clamp.py  the benches' Newton clamp and its wiring
 # ----------------------------------------------------------------
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import require
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "benches" / "newton_clamp.va"
@@ -16,61 +16,72 @@ PAIR = ROOT / "benches" / "newton_pair.inc"
 COMPARATOR = ROOT / "cells" / "sw_cmp.spice"
 HIGHEST_SUPPLY_V = 3.6
 
-# A source drives the clamped node through 1 MOhm, swept over and under the band
+# A source drives the clamped node through 1 MOhm. The transient walks it
+# over and under the band; the operating point before it has the source at 10 V.
+CORNERS = ((1e-3, -10.0), (2e-3, 10.0), (3e-3, 3.0), (4e-3, 4.5), (5e-3, -0.5), (6e-3, 6.0), (7e-3, -3.0))
 DECK = """\
 * newton clamp across its band
 .include {clamps}
-VS  drive 0 0
+VS  drive 0 pwl(0 10 {corners})
 RS  drive node 1meg
 NCL node newton_clamp_mod
 
 .control
 pre_osdi {osdi}
-dc VS -10 10 0.5
+op
+print v(node)
+tran 10u 7m 0 10u
 set wr_singlescale
-wrdata {data} v(node)
+wrdata {data} v(drive) v(node)
 .endc
 .end
 """
 
 
-def require(tool):
-    path = shutil.which(tool)
-    if path is None:
-        pytest.fail(f"{tool} is not installed; the clamp tests need it")
-    return path
-
-
 @pytest.fixture(scope="module")
-def sweep(tmp_path_factory):
+def run(tmp_path_factory):
     work = tmp_path_factory.mktemp("clamp")
     osdi = work / "newton_clamp.osdi"
     built = subprocess.run([require("openvaf"), str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
     assert built.returncode == 0 and osdi.exists(), built.stdout + built.stderr
-    (work / "clamp.sp").write_text(DECK.format(clamps=CLAMPS, osdi=osdi, data=work / "clamp.dat"))
-    run = subprocess.run([require("ngspice"), "-b", "clamp.sp"], cwd=work, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and not re.search(r"error|failed", log, re.IGNORECASE), log
-    rows = [line.split() for line in (work / "clamp.dat").read_text().splitlines() if line.strip()]
-    return {round(float(drive), 3): float(node) for drive, node in rows}
+    corners = " ".join(f"{time:g} {level:g}" for time, level in CORNERS)
+    (work / "clamp.sp").write_text(DECK.format(clamps=CLAMPS, osdi=osdi, corners=corners, data=work / "clamp.dat"))
+    result = subprocess.run([require("ngspice"), "-b", "clamp.sp"], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and not re.search(r"error|failed", log, re.IGNORECASE), log
+    rows = [[float(value) for value in line.split()] for line in (work / "clamp.dat").read_text().splitlines()
+            if line.strip() and not line.split()[0].startswith("time")]
+    op = re.search(r"^v\(node\) = (\S+)", log, re.MULTILINE)
+    assert op, log
+    return float(op.group(1)), rows
+
+
+def node_at(rows, time):
+    row = min(rows, key=lambda row: abs(row[0] - time))
+    assert abs(row[0] - time) < 1e-9, f"no point at {time}"
+    return row[2]
+
+
+# Known answers: no current inside the band, the band's edge outside it
+@pytest.mark.parametrize("time, drive", [(t, v) for t, v in CORNERS if -1.0 < v < 4.6])
+def test_inside_the_band_the_clamp_carries_nothing(run, time, drive):
+    assert node_at(run[1], time) == pytest.approx(drive, abs=1e-9)
+
+
+@pytest.mark.parametrize("time, edge", [(1e-3, -1.0), (2e-3, 4.6), (6e-3, 4.6), (7e-3, -1.0)])
+def test_outside_the_band_the_node_stays_at_its_edge(run, time, edge):
+    # 1 kS against 1 uS leaves the node within 10 uV of the edge
+    assert node_at(run[1], time) == pytest.approx(edge, abs=1e-5)
+
+
+def test_an_operating_point_has_no_clamp(run):
+    assert run[0] == pytest.approx(10.0, abs=1e-9)
 
 
 def model_card():
     line = re.search(r"^\.model newton_clamp_mod newton_clamp (.*)$", CLAMPS.read_text(), re.MULTILINE)
     assert line, "newton.inc has no model card for the clamp"
     return {name: float(value) for name, value in re.findall(r"(\w+)=(\S+)", line.group(1))}
-
-
-# Known answers: no current inside the band, the band's edge outside it
-@pytest.mark.parametrize("drive", [-0.5, 0.0, 3.0, 4.5])
-def test_inside_the_band_the_clamp_carries_nothing(sweep, drive):
-    assert sweep[drive] == pytest.approx(drive, abs=1e-9)
-
-
-@pytest.mark.parametrize("drive, edge", [(10.0, 4.6), (6.0, 4.6), (-10.0, -1.0), (-3.0, -1.0)])
-def test_outside_the_band_the_node_stays_at_its_edge(sweep, drive, edge):
-    # 1 kS against 1 uS leaves the node within 10 uV of the edge
-    assert sweep[drive] == pytest.approx(edge, abs=1e-5)
 
 
 def test_the_band_holds_every_supply_with_a_junction_drop_to_spare():

@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------
+# band.py  band bench: its two records side by side
+# ----------------------------------------------------------------
+# The band record was one 113 s transient that the sign-off started late,
+# since it starts benches in the order of the specification's rows, and
+# that then ran alone for five minutes. Its valid pulses and its silent
+# ones have no bearing on each other once each tail has decayed, so they
+# are two records that start from the same operating point and run at the
+# same time, one ngspice process each.
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from saddle_watch.events import count_errors, read_schedule
+from saddle_watch.waveform import WaveformError, read_table
+from saddle_watch.command import environment, print_figures
+from saddle_watch.spice_die import SpiceError
+
+DECKS = ("benches/band_valid.sp", "benches/band_silent.sp")
+
+FAILURE = re.compile(r"error|timestep too small|aborted|fatal|transient op", re.IGNORECASE)
+NOISE = re.compile(r"^noise_rms_uv\s*=\s*(\S+)", re.MULTILINE)
+INCLUDE = re.compile(r"^(\.include\s+)(?!/)(\S+)", re.MULTILINE | re.IGNORECASE)
+DATA = re.compile(r"^wrdata\s+(\S+)", re.MULTILINE)
+
+
+class BandError(Exception):
+    pass
+
+
+def deck_for_run(text, header, netlist, root):
+    """A bench deck with the sign-off's header and netlist after its title, its own includes from the root."""
+    title, _, body = text.partition("\n")
+    body = INCLUDE.sub(lambda match: f"{match.group(1)}{root}/{match.group(2)}", body)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def noise_uv(log, name):
+    found = NOISE.search(log)
+    if not found:
+        raise BandError(f"{name}: no noise_rms_uv in the log")
+    return float(found.group(1))
+
+
+def record_errors(deck, table):
+    """Alarm errors of one record against its deck's schedule."""
+    values = read_table(table)
+    outputs = {"high": values["v(outh)"], "low": values["v(outl)"]}
+    return count_errors(values.time, values["v(vdd)"][0], outputs, read_schedule(deck))
+
+
+def run(env, root):
+    work = Path(env["SIGNOFF_DIR"])
+    started = []
+    for source in DECKS:
+        name = Path(source).stem
+        text = (Path(root) / source).read_text()
+        data = DATA.search(text)
+        if not data:
+            raise BandError(f"{source}: no wrdata line")
+        (work / data.group(1)).unlink(missing_ok=True)
+        (work / f"{name}.sp").write_text(deck_for_run(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root))
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        started.append((source, name, work / data.group(1), process))
+
+    figures, errors = [], 0
+    for source, name, table, process in started:
+        log = process.communicate()[0]
+        (work / f"{name}.log").write_text(log)
+        failure = FAILURE.search(log)
+        if process.returncode != 0 or failure:
+            raise BandError(f"{name}: ngspice says {failure.group(0) if failure else f'exit {process.returncode}'!r}")
+        found = record_errors(Path(root) / source, table)
+        errors += found
+        short = name.removeprefix("band_")
+        figures += [(f"errors_{short}", found), (f"noise_{short}_uv", noise_uv(log, name))]
+    return figures + [("errors", errors)]
+
+
+def main():
+    try:
+        figures = run(environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")), os.getcwd())
+    except (BandError, SpiceError, WaveformError, KeyError, OSError) as problem:
+        sys.stderr.write(f"band: {problem}\n")
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -87,28 +87,27 @@ is inside 0.22 to 0.35 mV after trim at every corner.
 
 ## 4. Operating modes
 
-The records below come from `make modes` on commit 9e28f12 (every block on its schematic), collected in
-`doc/modes.csv`. Times count from the event named. A probe is a 0.35 mV 1 Hz pulse. The stray time is the last
-alarm edge that no probe explains, and detection is the start of the first probe from which every later one
-is caught. Five of the 31 records stopped with "timestep too small" and stay in the table as listed misses;
-the datasheet's section 6 gives every case, with the figure of commit 766fb99 where a record stopped.
+The records below come from `make modes` on the tree of commit e80094e (every block on its schematic),
+collected in `doc/modes.csv`. Times count from the event named. A probe is a 0.35 mV 1 Hz pulse. The stray
+time is the last alarm edge that no probe explains, and detection is the start of the first probe from which
+every later one is caught. All 31 records ran to their end; the datasheet's section 6 gives every case.
 
 | Case | Corner | Stray alarms end | Detection from |
 |---|---|---|---|
-| Power-up with C1 and C2 empty, sensor 0.3 V | slow_cold (tt stopped) | 63 s | 110 s |
+| Power-up with C1 and C2 empty, sensor 0.3 V | tt / slow_cold | 42 / 63 s | 90 / 110 s |
 | Power-up with C1 and C2 empty, sensor 1.0 V | tt / slow_cold | 170 / 254 s | 220 / 300 s |
 | EN low for 1 s, sensor 0.6 V | tt, slow_cold, fast_hot | none | 0.5 s (first probe) |
-| EN low for 60 s, sensor 0.6 V | tt / slow_cold / fast_hot | OUTH pulse of 50 / 283 ms / none | 0.5 s (first probe) |
-| Idle level moved from 1.0 to 0.3 V while EN is low | slow_cold (tt stopped) | 758 s | 800 s |
+| EN low for 60 s, sensor 0.6 V | tt, slow_cold, fast_hot | none | 0.5 s (first probe) |
+| Idle level moved from 1.0 to 0.3 V while EN is low | tt / slow_cold | 572 s / 3 ms | 600 / 800 s |
 | Brown-out to 0 V for 1 ms, sensor 0.6 V | tt, slow_cold, fast_hot | none | 0.5 s (first probe) |
 | 5 or 20 mV pulse at 1 Hz, sensor 0.3 and 1.0 V | tt, slow_cold | 0.49 s (own lobes) | 11.5 s (first probe) |
 
 No record showed chatter (edges closer than 1 ms). The host must mask the alarm for the warm-up after
 power-up (up to 300 s at slow_cold with the sensor at 1.0 V) and after an idle move while disabled (up to
-800 s). The OUTH pulse after 60 s of EN low comes from the 1 TOhm shunts that the simulation puts on every
-node; without them no edge followed EN. It stays in `signoff/pending` until a committed record shows the
-case clean. The supply dip of 0.3 V for 20 ms and the EN rising edge after 20 ms
-low are project rows of the sign-off.
+800 s). The mode records run without the 1 TOhm node shunts that the sign-off needs for the extracted
+amplifier; on the schematic those drew about 0.1 nA from R1 and R2 and gave an OUTH pulse after 60 s of EN
+low in earlier records. The supply dip of 0.3 V for 20 ms and the EN rising edge after 20 ms low are project
+rows of the sign-off.
 
 ## 5. Trim procedure
 
@@ -150,7 +149,10 @@ The records too long for CI are make targets whose results are committed: `make 
 corner, `doc/population.csv` and `doc/population.png`), `make records` (the model's detection against
 amplitude from 0.15 to 12 Hz, `doc/records.csv` and `doc/records.png`) and `make trim-sequence` (the trim's
 pulse sequence in one continuous model run, `doc/trim_sequence.txt`). The model is compiled by `make model`
-with `openvaf`, which the sign-off needs too.
+with `openvaf`, which the sign-off needs too. The same target compiles the benches' Newton clamp
+(`benches/newton_clamp.va`), a simulation aid and no part of the macro: the channel decks put it on every
+node of both comparators, where it carries no current from -1 to 4.6 V and keeps Newton's iterates bounded
+at a latch flip, because the kit's PSP models have no voltage limiting (`doc/design_notes.rst`, section 4).
 
 ## 7. Layout of the repository
 
@@ -158,7 +160,7 @@ with `openvaf`, which the sign-off needs too.
 |---|---|
 | `cells/` | the four blocks and the top cell |
 | `layout/` | layout script of sw_amp, its picture script and the LU.b measurement |
-| `benches/` | channel testbenches (plain ngspice decks), with `board.inc` and `channel.inc` |
+| `benches/` | channel testbenches (plain ngspice decks), with `board.inc`, `channel.inc` and the Newton clamp (`newton_clamp.va`, `newton*.inc`) |
 | `benches/blocks/` | block testbenches used while sizing each block, with the crossing corners |
 | `benches/modes/`, `benches/population/`, `benches/records/`, `benches/trim_sequence/` | configurations of the records too long for CI |
 | `model/` | Verilog-A behavioural model and its SPICE wrapper |

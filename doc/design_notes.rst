@@ -219,15 +219,15 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        them: a threshold pulse still stopped, and 14 of 20 mode records without the shunts stopped.
      - The failing step had failed Newton at every length from 1 ms down to 10 fs, each time with all
        101 iterations (ngspice's ``rusage``: 1414 iterations on the last time point; ``itl4`` under 100
-       acts as 100). With ``set ngdebug`` ngspice reported the iterate as NaN. A Verilog-A probe on every
-       node that printed each iterate outside -1.5 to 5 V showed where it began: in the step across a
+       acts as 100). With ``set ngdebug`` ngspice reported the iterate as NaN. A Verilog-A probe (a
+       diagnostic, not kept) on every node that printed each iterate outside -1.5 to 5 V showed where it began: in the step across a
        comparator's latch flip Newton threw the comparator's TAIL to -22 V and STAGE2 to -107 V, then the
        bench's load inverter, and within a few iterations nodes all over the channel reached 1e8 V and
        NaN. The latch's Jacobian is close to singular at its flip when the step is long, the kit's PSP
        models (loaded through OSDI) have no voltage limiting, and ngspice starts the retry of a shorter
        step from the last iterate of the failed one, so every retry started from NaN. ngspice names the
        first node of its list whose iterate fails the test, and ENB, EN and PG are the netlist's first
-       nodes, so the reading of the truncation test two rows above was wrong. No bias line left its band
+       nodes, so the reading of the truncation test in the row on the hysteresis stop at 3.81 s was wrong. No bias line left its band
        before the comparator did, so the bias lines were not decoupled further. (Probe runs on the
        threshold pulse at tt, sensor 0.3 V, sample 1, pulse 2, extracted amplifier, and on the warm-up
        record at tt, sensor 0.3 V, schematic.)
@@ -237,7 +237,32 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        starts from a bounded iterate. The clamp is inactive until Newton leaves the band, so a run takes
        the same steps up to the old stop: the warm-up record that had stopped at 90.19 s ran on with a
        1 kS clamp and stopped with a 1 mS one. The mode records drop the channel's 1 TOhm shunts, which
-       only the extracted amplifier needs.
+       only the extracted amplifier needs. In the CI run of commit b562d38 every channel transient finished
+       and all 45 threshold runs and the 3 model runs printed ``reruns = 0``, and ``make modes`` on commit
+       b562d38 finished all 31 records.
+   * - In the first sign-off run with the clamps (CI of commit e80094e) one threshold run's operating point
+       (fast_hot, 0.6 V, sample 2, its eighth) failed gmin and source stepping, and the alarm and dip runs
+       at fast_hot, 1.0 V fell back to a transient operating point; that alarm run then counted 3 errors.
+     - The clamps acted in the operating point too, where gmin stepping walks nodes out of the band, and the
+       kink from no conductance to 1 kS stopped its Newton.
+     - The clamp acts only at time steps after zero (``$abstime``), not in an operating point. The same
+       threshold runs (fast_hot, 0.6 V, 5 samples) and the alarm and dip runs at fast_hot then finished
+       with their operating points and no error.
+   * - The CI run of commit d4d9b71 took 1882 s on the machine that ran it, over the 30 minutes
+       (1670 s here for the same tree, commit fcb7dfe).
+     - signoff starts the benches in the order of the specification's rows, so the band record, one 113 s
+       transient of 433 s, started at 958 s and ran alone for its last 310 s. In the planted faults the
+       model fault ran two of its three corners at a time, about 145 s each, bound by its block fits.
+     - The band record is two records run side by side by ``saddle_watch/band.py``: the valid pulses
+       (0.35 mV at 0.15 and 12 Hz, 0.15 mV at 12 Hz; ``benches/band_valid.sp``, 61 s) and the silent
+       ones (0.15 mV at 0.15 Hz; ``benches/band_silent.sp``, 53 s), each from the operating point and judged
+       on its own schedule, with ``trtol`` 20. At trtol 20 every alarm edge of the single record moved by
+       under 0.1 ms, and it ran in 403 s against 538 s at trtol 7, the two run side by side at tt; the two
+       records then ran in 181 s at tt on an otherwise idle machine. A step limit of 5 or 10 ms and a 1 ms
+       RC on the noise stairs each gained under 20% (the noise stairs, not the limit, set the steps), and a
+       2 ms limit on the test pulses moved thresholds by 0.05 uV and gained no measurable time, so none
+       was kept. The clean-clone CI run of commit b562d38 took 1300 s on 8 cores: sign-off rows 1030 s,
+       in which the band bench started at 841 s and took 188 s, and planted faults 252 s.
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.
@@ -318,8 +343,9 @@ schematic. The table gives the figures in the order of the four crossings.
      - works
    * - ``alarm`` (channel), sensor 0.3 and 1.0 V
      - 0 errors in seven of eight runs, with abstol at 10 fA. slow_rc_fast at 1.0 V stopped with "timestep
-       too small" at ENB, and finished with abstol at 100 fA or 1 pA.
-     - open, see section 4
+       too small" at ENB, and finished with abstol at 100 fA or 1 pA. Rerun with the Newton clamps
+       (section 4; commit b562d38, schematic): all eight finished with 0 errors, CIN peaks 53.14 to 54.11 mV.
+     - works
 
 7. Operating modes
 ==================
@@ -356,8 +382,8 @@ commit 766fb99, with it on the circuit of commit 3f2e897).
        without it stopped 6 of its 31 records with "timestep too small", and with it 5 (commit 9e28f12:
        warm-up at tt, 0.3 V, idle_move at tt, 3 of the 16 large-pulse records). Once the comparators were
        clamped for Newton (section 4), ``benches/modes/modes.toml`` dropped the shunts, and in ``make
-       modes`` every one of the 31 records finished; after 60 s of EN low no edge followed EN at any
-       corner and the first probe was caught (``doc/modes.csv``).
+       modes`` on commit b562d38 every one of the 31 records finished; after 60 s of EN low no edge
+       followed EN at any corner and the first probe was caught (``doc/modes.csv``).
 
 8. Behavioural model
 ====================

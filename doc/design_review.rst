@@ -62,7 +62,7 @@ The table below gives each finding with its severity, the fix, and the test, run
      - One transient estimates the threshold from the first-lobe peak and the switching level, and two
        pulses a quarter LSB either side confirm it. A run is capped at 24 transients.
      - ``threshold.transients`` printed by every run (20 to 23 test pulses and 5 to 10 operating-point runs in
-       the CI run of commit 677c738, extracted amplifier), and the threshold command fails a run that needs
+       the CI run of commit b562d38, extracted amplifier), and the threshold command fails a run that needs
        more than 24 pulses; the CI log's wall time.
    * - R5
      - A Miller capacitor at a tenth of its value leaves 63 to 80 degrees of margin, so that planted fault
@@ -155,14 +155,17 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Channel transients outside the threshold driver stopped with "timestep too small", and the
        threshold driver needed a rerun with a shorter step in 1 of 45 runs.
      - Serious
-     - Every net has a wire-load estimate, ENB a 74 fF cap_cmim, and NR and VCN cap_cmim decoupling.
-       The stops that remained on the extracted amplifier followed the solver's options and the netlist's
-       order rather than a circuit event (design notes, section 4). No option set tried finished every run, so
-       the channel keeps the set of the last sign-off run whose binding rows all finished. In the CI run of
-       commit 677c738 every channel transient finished and 7 of 45 threshold runs reran one pulse. Open.
-     - ``threshold.reruns`` printed by every threshold run and the model bench. Every bench of
-       ``signoff/saddle_watch.toml`` must finish, since signoff fails a run that stops. ``make modes``
-       was run with the options before this change.
+     - Every net has a wire-load estimate, ENB a 74 fF cap_cmim, and NR and VCN cap_cmim decoupling. The
+       stops that remained came from Newton, not from a bias line: at a step across a comparator's latch
+       flip it threw the comparator's TAIL and STAGE2 to hundreds of volts and then NaN, since the kit's PSP
+       models have no voltage limiting, and every shorter retry started from that iterate (design notes,
+       section 4). Every channel deck clamps each node of both comparators for Newton
+       (``benches/newton_clamp.va``, no current from -1 to 4.6 V, none in an operating point). The mode
+       records run without the 1 TOhm shunts that only the extracted amplifier needs.
+     - ``threshold.reruns`` printed by every threshold run and the model bench: 0 in all 48 runs of the CI
+       run of commit b562d38, in which every channel transient finished (signoff fails a run that stops).
+       ``make modes`` on commit b562d38: all 31 records finished. ``tests/test_newton_clamp.py``
+       (the clamp's band, its edges, no clamp in an operating point, its wiring to every comparator node).
    * - R18
      - A bias core that dies with EN high and the supply up restarted only through leakage (1.4 s at
        slow_cold).
@@ -177,15 +180,17 @@ The table below gives each finding with its severity, the fix, and the test, run
      - ``make bench-times`` prints the longest run and the total of each channel bench after the sign-off,
        whatever its verdict, and fails where a bench's time-out is under twice its longest run; ``.ci/run``
        prints its total. Test pulses share one operating point for each condition and trim code, the model
-       bench fits and trims side by side, and the band record steps at up to 3 ms, so the clean-clone run of
-       commit 677c738 took 25.4 min on 8 cores (sign-off rows 1246 s, planted faults 261 s).
+       bench fits and trims side by side, and the band bench runs its valid and its silent pulses as two
+       records side by side at ``trtol`` 20, because the sign-off starts it late (design notes, section 4).
+       The clean-clone run of commit b562d38 took 21.7 min on 8 cores (sign-off rows 1030 s, planted faults
+       252 s); that of commit d4d9b71 had taken 1882 s on the machine that ran it.
      - CI log (``saddle_watch.bench_times``, ``tests/test_bench_times.py``).
    * - R20
      - Trimmed thresholds spanned 0.244 to 0.320 mV, so the margin was 10.9% at the bottom and 8.6% at the
        top.
      - Minor
      - The trim target is 0.273 mV, where the corner extremes leave equal ratio margins.
-     - Rows ``threshold_high`` and ``threshold_low``: 0.244 to 0.319 mV in the CI run of commit 677c738,
+     - Rows ``threshold_high`` and ``threshold_low``: 0.244 to 0.319 mV in the CI run of commit b562d38,
        11.0% above 0.22 mV and 8.9% under 0.35 mV. ``make population`` (30 draws, 0.242 to 0.320 mV after
        trim).
    * - R21

@@ -13,14 +13,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from saddle_watch.events import count_errors, read_schedule
-from saddle_watch.waveform import WaveformError, read_table
 from saddle_watch.command import environment, print_figures
-from saddle_watch.spice_die import SpiceError
+from saddle_watch.events import record_errors
+from saddle_watch.spice_die import FAILURE, SpiceError
+from saddle_watch.waveform import WaveformError
 
 DECKS = ("benches/band_valid.sp", "benches/band_silent.sp")
 
-FAILURE = re.compile(r"error|timestep too small|aborted|fatal|transient op", re.IGNORECASE)
 NOISE = re.compile(r"^noise_rms_uv\s*=\s*(\S+)", re.MULTILINE)
 INCLUDE = re.compile(r"^(\.include\s+)(?!/)(\S+)", re.MULTILINE | re.IGNORECASE)
 DATA = re.compile(r"^wrdata\s+(\S+)", re.MULTILINE)
@@ -42,13 +41,6 @@ def noise_uv(log, name):
     if not found:
         raise BandError(f"{name}: no noise_rms_uv in the log")
     return float(found.group(1))
-
-
-def record_errors(deck, table):
-    """Alarm errors of one record against its deck's schedule."""
-    values = read_table(table)
-    outputs = {"high": values["v(outh)"], "low": values["v(outl)"]}
-    return count_errors(values.time, values["v(vdd)"][0], outputs, read_schedule(deck))
 
 
 def run(env, root):

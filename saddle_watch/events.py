@@ -120,21 +120,24 @@ def count_errors(times, vdd, outputs, pulses):
     return errors
 
 
+def record_errors(deck, table_path):
+    """Alarm errors of one written record against its deck's schedule."""
+    pulses = read_schedule(deck)
+    table = read_table(table_path)
+    outputs = {"high": table["v(outh)"], "low": table["v(outl)"]}
+    return count_errors(table.time, table["v(vdd)"][0], outputs, pulses)
+
+
 def main(argv):
     if len(argv) != 3:
         sys.stderr.write("usage: python3 -m saddle_watch.events DECK TABLE\n")
         return 2
-    deck, table_path = argv[1], argv[2]
     try:
-        pulses = read_schedule(deck)
-        table = read_table(table_path)
-        times = table.time
-        vdd = table["v(vdd)"][0]
-        outputs = {"high": table["v(outh)"], "low": table["v(outl)"]}
+        errors = record_errors(argv[1], argv[2])
     except (WaveformError, KeyError, OSError) as problem:
         sys.stderr.write(f"events: {problem}\n")
         return 1
-    print(f"errors = {count_errors(times, vdd, outputs, pulses)}")
+    print(f"errors = {errors}")
     return 0
 
 

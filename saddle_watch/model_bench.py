@@ -7,10 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from saddle_watch import tester
+from saddle_watch.command import environment, print_figures
 from saddle_watch.model_fit import FitError, Fitter, model_card
 from saddle_watch.spice_die import SpiceDie, SpiceError, header_with_sensor
 from saddle_watch.threshold import SHORT, ptat
-from saddle_watch.command import environment, print_figures
 
 MODEL_CARD = "model/saddle_watch_model.spice"
 MODEL_OPTIONS = "\n.option reltol=1e-6 vntol=1e-8\n"

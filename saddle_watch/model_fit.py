@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from saddle_watch.spice_die import FAILURE
+
 CLOSED_LOOP_UNITS = 145
 R1_OHM = 100e3
 STRING_UNITS = 3
@@ -22,7 +24,6 @@ LSB_CODE = 4
 NOMINAL_LSB_MV = 1.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FAILURE = re.compile(r"error|timestep too small|aborted|fatal|source stepping failed|transient op", re.IGNORECASE)
 
 AMP_DECK = """\
 * model fit: loop gain of the amplifier

@@ -9,10 +9,10 @@ import sys
 from pathlib import Path
 
 from saddle_watch import events
+from saddle_watch.command import environment, print_figures
 from saddle_watch.model_fit import FitError, Fitter, figures, model_card
 from saddle_watch.spice_die import FAILURE, TIMESTEP, SpiceDie, SpiceError, header_with_sensor
 from saddle_watch.waveform import WaveformError, crossings, read_table, value_at
-from saddle_watch.command import environment, print_figures
 
 MODEL_CARD = "model/saddle_watch_model.spice"
 
@@ -198,7 +198,7 @@ def probability(rows, amplitude_mv):
 
 
 NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD",
-             "SIGNOFF_CORNER", "SIGNOFF_VSENS")
+         "SIGNOFF_CORNER", "SIGNOFF_VSENS")
 
 
 class Recorder:

@@ -5,8 +5,8 @@ import os
 import sys
 
 from saddle_watch import tester
-from saddle_watch.spice_die import SpiceDie, SpiceError
 from saddle_watch.command import environment, print_figures
+from saddle_watch.spice_die import SpiceDie, SpiceError
 
 SHORT = {"high": "hi", "low": "lo"}
 

@@ -9,11 +9,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from saddle_watch import tester
+from saddle_watch.command import print_figures
 from saddle_watch.model_fit import FitError, Fitter, model_card
 from saddle_watch.spice_die import (FAILURE, LOBE_PERIODS, PULSE_FREQ, PULSE_START, RECORD_TAIL, STEP_LIMITS,
                                     TIMESTEP, SpiceDie, SpiceError, header_with_sensor, lobe_from_table)
 from saddle_watch.waveform import Table, WaveformError, read_table, value_at
-from saddle_watch.command import print_figures
 
 MODEL_CARD = "model/saddle_watch_model.spice"
 

@@ -94,3 +94,21 @@ def test_main_fails_on_garbled_table(cases, capsys):
     assert events.main(["events", str(cases / "schedule_ok.sp"), str(cases / "table_garbled.dat")]) == 1
     assert events.main(["events", str(cases / "schedule_ok.sp"), str(cases / "absent.dat")]) == 1
     assert "errors" not in capsys.readouterr().out
+
+
+def write_table(path, times, outputs):
+    rows = [" time  v(vdd)  v(outh)  v(outl)"]
+    rows += [f" {t:.6e}  {VDD:.6e}  {h:.6e}  {l:.6e}" for t, h, l in zip(times, outputs["high"], outputs["low"])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_record_errors_reads_deck_and_table(cases, tmp_path):
+    # schedule_ok.sp: +0.35 mV at 0.2 s, -0.35 mV at 3.2 s, 150 uV at 6 s
+    times, outputs = record(12, high=[(0.4, 0.6)], low=[(0.9, 1.1), (3.4, 3.6)])
+    write_table(tmp_path / "clean.dat", times, outputs)
+    assert events.record_errors(cases / "schedule_ok.sp", tmp_path / "clean.dat") == 0
+    # A missed negative pulse and an alarm on the 150 uV one: two errors
+    times, outputs = record(12, high=[(0.4, 0.6), (6.5, 6.7)], low=[(0.9, 1.1)])
+    write_table(tmp_path / "two.dat", times, outputs)
+    assert events.record_errors(cases / "schedule_ok.sp", tmp_path / "two.dat") == 2
+    assert events.main(["events", str(cases / "schedule_ok.sp"), str(tmp_path / "two.dat")]) == 0

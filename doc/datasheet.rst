@@ -15,7 +15,7 @@ saddle-watch is a passive-infrared detection channel, a hard macro on IHP SG13G2
 intrusion-sensor chip. It amplifies a pyroelectric sensor's pulses by 145 and compares the result with a
 window of about 30 mV either side of its centre, so a pulse of 0.35 mV or more at 0.15 to 12 Hz raises one of
 two alarm bits (OUTH for a rising first lobe, OUTL for a falling one). The channel draws 0.83 uA at 3.3 V and
-27 C (extracted amplifier, CI run of commit b562d38). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
+27 C (extracted amplifier, CI run of commit 21b315d). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
 production procedure in section 7, and then holds at every corner.
 
 The amplifier (sw_amp) is a Miller OTA with a class-AB second stage whose pull-up is driven from the first
@@ -371,7 +371,7 @@ sw_amp is drawn by ``layout/sw_amp.py``, which places the kit's PCells one at a 
 common-centroid quad with dummies, the mirror and class-AB devices beside it, Cc as one cap_cmim, and 149
 rhigh units in one array with R1's unit at the centre and dummies at both ends. The EN switches, XMhold
 among them, sit at the right end of the lower NMOS row. The core is 15,042 um2 (drawn layout, sw_amp sign-off in the CI
-run of commit b562d38).
+run of commit 21b315d).
 
 .. image:: sw_amp_layout.png
    :alt: sw_amp layout
@@ -379,10 +379,10 @@ run of commit b562d38).
 10. Verification
 ================
 
-The figures of section 4 come from ``.ci/run`` in a clean clone of commit b562d38 with an empty HOME on
-2026-12-25, which ran 192 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
+The figures of section 4 come from ``.ci/run`` in a clean clone of commit 21b315d with an empty HOME on
+2026-12-25, which ran 193 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
 compiled the model and the benches' Newton clamp, ran ``signoff run`` on ``signoff/saddle_watch.toml`` and
-``signoff/sw_amp.toml``, and printed each bench's wall time. The whole run took 1300 s (21.7 min) on 8 cores.
+``signoff/sw_amp.toml``, and printed each bench's wall time. The whole run took 1176 s (19.6 min) on 8 cores.
 Its verdicts and checks are given below.
 
 .. list-table::
@@ -392,16 +392,16 @@ Its verdicts and checks are given below.
    * - Check
      - Result
    * - Tests
-     - 192 pytest tests passed
+     - 193 pytest tests passed
    * - Project's LU.b measurement on the built core
      - 0 N+ parts beyond 20 um of a tie
    * - ``signoff/saddle_watch.toml``, rows
-     - every row met at every corner, the stretch rows too, in 1030 s; every channel transient finished, and
+     - every row met at every corner, the stretch rows too, in 928 s; every channel transient finished, and
        every threshold run and model run printed ``reruns = 0``
    * - ``signoff/saddle_watch.toml``, planted faults
      - Miller capacitor in femtofarads fails ``phase_margin`` (7.5 to 10.3 deg), R1's tap one unit off fails
        ``closed_loop_gain`` (37.20 to 37.21 dB), the whole hysteresis in the model fails
-       ``model_agreement`` (11.6 to 16.6%); 252 s
+       ``model_agreement`` (11.6 to 16.6%); 230 s
    * - ``signoff/sw_amp.toml``
      - zero DRC errors, LVS match (179 devices, 9 ports), phase margin 87.4 to 88.1 deg at every corner and
        sensor level on the extraction
@@ -409,7 +409,7 @@ Its verdicts and checks are given below.
      - SIGNOFF PASS on both configurations (the comparison with the locked limits is made where the lock
        folder sits beside the project)
 
-The longest run of each bench was 167 s (threshold), 150 s (model) and 188 s (band, its two records side by
+The longest run of each bench was 145 s (threshold), 145 s (model) and 165 s (band, its two records side by
 side); every time-out is more than twice that.
 
 What was not run in CI, and why:

@@ -237,7 +237,7 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        starts from a bounded iterate. The clamp is inactive until Newton leaves the band, so a run takes
        the same steps up to the old stop: the warm-up record that had stopped at 90.19 s ran on with a
        1 kS clamp and stopped with a 1 mS one. The mode records drop the channel's 1 TOhm shunts, which
-       only the extracted amplifier needs. In the CI run of commit b562d38 every channel transient finished
+       only the extracted amplifier needs. In the CI run of commit 21b315d every channel transient finished
        and all 45 threshold runs and the 3 model runs printed ``reruns = 0``, and ``make modes`` on commit
        b562d38 finished all 31 records.
    * - In the first sign-off run with the clamps (CI of commit e80094e) one threshold run's operating point
@@ -262,7 +262,8 @@ The notes below come from the amplifier's block benches at tt, slow_cold and fas
        RC on the noise stairs each gained under 20% (the noise stairs, not the limit, set the steps), and a
        2 ms limit on the test pulses moved thresholds by 0.05 uV and gained no measurable time, so none
        was kept. The clean-clone CI run of commit b562d38 took 1300 s on 8 cores: sign-off rows 1030 s,
-       in which the band bench started at 841 s and took 188 s, and planted faults 252 s.
+       in which the band bench started at 841 s and took 188 s, and planted faults 252 s; that of commit
+       21b315d took 1176 s (sign-off rows 928 s, band 165 s, planted faults 230 s).
    * - The loop could not be broken at the amplifier's inverting input from a bench.
      - The inverting input and the tap of R1 and R2 were one node inside sw_amp.
      - sw_amp brings out INN and FB as two ports, joined in the top cell.

@@ -62,7 +62,7 @@ The table below gives each finding with its severity, the fix, and the test, run
      - One transient estimates the threshold from the first-lobe peak and the switching level, and two
        pulses a quarter LSB either side confirm it. A run is capped at 24 transients.
      - ``threshold.transients`` printed by every run (20 to 23 test pulses and 5 to 10 operating-point runs in
-       the CI run of commit b562d38, extracted amplifier), and the threshold command fails a run that needs
+       the CI run of commit 21b315d, extracted amplifier), and the threshold command fails a run that needs
        more than 24 pulses; the CI log's wall time.
    * - R5
      - A Miller capacitor at a tenth of its value leaves 63 to 80 degrees of margin, so that planted fault
@@ -163,7 +163,7 @@ The table below gives each finding with its severity, the fix, and the test, run
        (``benches/newton_clamp.va``, no current from -1 to 4.6 V, none in an operating point). The mode
        records run without the 1 TOhm shunts that only the extracted amplifier needs.
      - ``threshold.reruns`` printed by every threshold run and the model bench: 0 in all 48 runs of the CI
-       run of commit b562d38, in which every channel transient finished (signoff fails a run that stops).
+       run of commit 21b315d, in which every channel transient finished (signoff fails a run that stops).
        ``make modes`` on commit b562d38: all 31 records finished. ``tests/test_newton_clamp.py``
        (the clamp's band, its edges, no clamp in an operating point, its wiring to every comparator node).
    * - R18
@@ -182,15 +182,15 @@ The table below gives each finding with its severity, the fix, and the test, run
        prints its total. Test pulses share one operating point for each condition and trim code, the model
        bench fits and trims side by side, and the band bench runs its valid and its silent pulses as two
        records side by side at ``trtol`` 20, because the sign-off starts it late (design notes, section 4).
-       The clean-clone run of commit b562d38 took 21.7 min on 8 cores (sign-off rows 1030 s, planted faults
-       252 s); that of commit d4d9b71 had taken 1882 s on the machine that ran it.
+       The clean-clone run of commit 21b315d took 19.6 min on 8 cores (sign-off rows 928 s, planted faults
+       230 s); that of commit d4d9b71 had taken 1882 s on the machine that ran it.
      - CI log (``saddle_watch.bench_times``, ``tests/test_bench_times.py``).
    * - R20
      - Trimmed thresholds spanned 0.244 to 0.320 mV, so the margin was 10.9% at the bottom and 8.6% at the
        top.
      - Minor
      - The trim target is 0.273 mV, where the corner extremes leave equal ratio margins.
-     - Rows ``threshold_high`` and ``threshold_low``: 0.244 to 0.319 mV in the CI run of commit b562d38,
+     - Rows ``threshold_high`` and ``threshold_low``: 0.244 to 0.319 mV in the CI run of commit 21b315d,
        11.0% above 0.22 mV and 8.9% under 0.35 mV. ``make population`` (30 draws, 0.242 to 0.320 mV after
        trim).
    * - R21

@@ -46,7 +46,7 @@ dead core from PG and restarts it, also after a brown-out with EN high.
 
 The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (input pair as a common-centroid
 quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim) and
-writes `build/gds/sw_amp.gds`, 15,042 um2 (drawn layout, sw_amp sign-off in the CI run of commit b562d38). Every channel bench simulates its extraction. While EN is low a
+writes `build/gds/sw_amp.gds`, 15,042 um2 (drawn layout, sw_amp sign-off in the CI run of commit 21b315d). Every channel bench simulates its extraction. While EN is low a
 small switch (XMhold) ties AOUT to VIN, where the loop keeps it, so C1 holds its charge.
 
 The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA
@@ -77,10 +77,10 @@ The macro has the pins below. Levels are relative to VSS.
 
 Every row of the specification, with its limit, worst figure, corner and source, is in section 4 of
 `doc/datasheet.rst`, and the thresholds before and after trim are in its section 5. The figures there come
-from `.ci/run` in a clean clone of commit b562d38 (see the datasheet's section 10 for the exact run), where
+from `.ci/run` in a clean clone of commit 21b315d (see the datasheet's section 10 for the exact run), where
 every channel row simulates the extracted amplifier with the other blocks on their schematics. In that run
 every row was met at every corner, every channel transient ran to its end with no test pulse rerun, and
-both configurations gave SIGNOFF PASS in 21.7 min on 8 cores. The
+both configurations gave SIGNOFF PASS in 19.6 min on 8 cores. The
 trimmed thresholds spanned 0.244 to 0.319 mV over the corners, sensor levels and 5 mismatch draws (extracted
 amplifier), the closed-loop gain 43.20 to 43.22 dB, the phase margin 87.4 to 88.1 deg, the quiescent current
 0.825 uA, and the model agreed with the transistors within 2.7%. The 30-die population of `make population`

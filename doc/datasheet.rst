@@ -419,7 +419,8 @@ What was not run in CI, and why:
   committed, each named with its run. The modes ran every block on its schematic, and the population, the
   records and the trim sequence ran with the channel options of their own configurations, which differ from
   the sign-off's in the solver settings only. The population, the records and the trim sequence ran before
-  XMhold was added, which only acts while EN is low.
+  XMhold was added, which only acts while EN is low, and before the benches' Newton clamps, which carry no
+  current from -1 to 4.6 V and so none at a solution; they were not rerun with the clamps.
 * The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are run by the kit's deck that signoff runs,
   as the kit words them. The specification asks for a second measurement in a script of the project's own,
   which was not written; it stays on the pending list.

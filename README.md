@@ -84,7 +84,8 @@ both configurations gave SIGNOFF PASS in 19.6 min on 8 cores. The
 trimmed thresholds spanned 0.244 to 0.319 mV over the corners, sensor levels and 5 mismatch draws (extracted
 amplifier), the closed-loop gain 43.20 to 43.22 dB, the phase margin 87.4 to 88.1 deg, the quiescent current
 0.825 uA, and the model agreed with the transistors within 2.7%. The 30-die population of `make population`
-is inside 0.22 to 0.35 mV after trim at every corner.
+(commit a0e4b10, extracted amplifier; the datasheet's section 5) is inside 0.22 to 0.35 mV after trim at every
+corner.
 
 ## 4. Operating modes
 

@@ -1,7 +1,11 @@
 # ----------------------------------------------------------------
 # Makefile  saddle-watch benches, tests and sign-off
 # ----------------------------------------------------------------
-PYTHON  ?= python3
+# The project's Python tools live in a virtual environment under build/,
+# because a system Python refuses pip installs outside one (PEP 668).
+SYSTEM_PYTHON ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 PYTHON_EXE ?= $(PYTHON)
 export PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
@@ -9,15 +13,17 @@ CONFIG  := signoff/saddle_watch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: setup plots typical blocks modes population records trim-sequence gds layout-png model pytest lub signoff bench-times test clean
+.PHONY: setup plots typical blocks modes modes-unsettled population operating-points records trim-sequence gds layout-png model pytest lub signoff bench-times test clean
 
 # Tools
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; the project needs it" >&2; exit 1)
 	@command -v openvaf >/dev/null || (echo "openvaf is not installed; the model needs it" >&2; exit 1)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
-	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
+	@test -x $(PYTHON) || $(SYSTEM_PYTHON) -m venv $(VENV) || \
+		(rm -rf $(VENV) && apt-get update && apt-get install -y python3-venv && $(SYSTEM_PYTHON) -m venv $(VENV))
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest klayout
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || (echo "$(PYTHON_EXE) has no klayout module; the layout needs it" >&2; exit 1)
 
 # Plotting, for the records only
 plots:
@@ -36,18 +42,32 @@ blocks: model
 # Operating modes, records too long for CI (schematic), collected in doc/modes.csv.
 # A record that ngspice stops stays in the table as a listed miss, and the
 # table step then fails the target; any other failure fails the table step.
-MODES      := warmup enable_off idle_move brownout large
+MODES      := warmup_settle enable_off enable_long enable_settle idle_move_settle brownout large
 MODES_SIM  := $(SIGNOFF) sim benches/modes/modes.toml
 modes: $(MODES:%=build/modes/%.log)
 	cat $^ > build/modes/all.log
 	$(PYTHON) -m saddle_watch.modes_table doc/modes.csv build/modes/all.log $(MODES)
 
-# Each record's corners and sweeps
-MODES_ARGS_warmup     := --corner tt,slow_cold --at vsens=0.3,1.0 -j 4
-MODES_ARGS_enable_off := --corner tt,slow_cold,fast_hot --at vsens=0.6 --at t_off=1,60 -j 6
-MODES_ARGS_idle_move  := --corner tt,slow_cold -j 2
-MODES_ARGS_brownout   := --corner tt,slow_cold,fast_hot --at vsens=0.6 -j 3
-MODES_ARGS_large      := --corner tt,slow_cold --at vsens=0.3,1.0 --at big_amp=5m,20m --at big_freq=0.15,1 -j 4
+# The warm-ups without SETTLE, which run for 450 and 900 s of channel time
+UNSETTLED  := warmup idle_move
+modes-unsettled: $(UNSETTLED:%=build/modes/%.log)
+	cat $^ > build/modes/unsettled.log
+	$(PYTHON) -m saddle_watch.modes_table doc/modes_unsettled.csv build/modes/unsettled.log $(UNSETTLED)
+
+# Each record's corners and sweeps. The SETTLE records hold it for the
+# time that the datasheet states (SETTLE_S), and the short SETTLE that ends
+# a long disable for SETTLE_SHORT_S.
+SETTLE_S       ?= 10
+SETTLE_SHORT_S ?= 1
+MODES_ARGS_warmup           := --corner tt,slow_cold --at vsens=0.3,1.0 -j 4
+MODES_ARGS_warmup_settle    := --corner tt,slow_cold,fast_hot --at vsens=0.3,1.0 --at t_settle=$(SETTLE_S) -j 6
+MODES_ARGS_enable_off       := --corner tt,slow_cold,fast_hot --at vsens=0.6 --at t_off=1,60 -j 6
+MODES_ARGS_enable_long      := -j 5
+MODES_ARGS_enable_settle    := --at t_short=$(SETTLE_SHORT_S) -j 5
+MODES_ARGS_idle_move        := --corner tt,slow_cold -j 2
+MODES_ARGS_idle_move_settle := --corner tt,slow_cold,fast_hot --at t_settle=$(SETTLE_S) -j 3
+MODES_ARGS_brownout         := --corner tt,slow_cold,fast_hot --at vsens=0.6 -j 3
+MODES_ARGS_large            := --corner tt,slow_cold --at vsens=0.3,1.0 --at big_amp=5m,20m --at big_freq=0.15,1 -j 4
 
 build/modes/%.log: build/model/newton_clamp.osdi
 	@mkdir -p $(@D)
@@ -62,6 +82,18 @@ population: gds model plots
 	cat build/population.summary
 	$(PYTHON) -m saddle_watch.population_plot doc/population.csv doc/population.png \
 		"30 dice, 27 C trim, sensor 0.6 V, tt, slow_cold and fast_hot (transistors, extracted amplifier)"
+
+# The threshold bench's operating points across the sensor range, every
+# corner and five draws, collected in doc/operating_points.csv. A failed
+# point stays in the table and fails the target.
+OPERATING_POINTS_JOBS ?= 4
+operating-points: gds model
+	@mkdir -p build
+	$(SIGNOFF) sim benches/operating_points/operating_points.toml operating_points -j $(OPERATING_POINTS_JOBS) \
+		--out build/operating_points > build/operating_points.log || true
+	$(PYTHON) -m saddle_watch.operating_points_table doc/operating_points.csv \
+		build/operating_points/spec/operating_points > build/operating_points.summary; \
+	status=$$?; cat build/operating_points.summary; exit $$status
 
 # Model records across the band at every corner, collected in doc/records.csv
 RECORDS_JOBS ?= 2

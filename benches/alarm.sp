@@ -5,6 +5,7 @@ alarm on 0.35 mV 1 Hz pulses of both polarities, code 0000
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/newton_current.inc
 .include benches/board.inc
 
 *------------------------------------------------------------
@@ -17,11 +18,13 @@ alarm on 0.35 mV 1 Hz pulses of both polarities, code 0000
 
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 {vdd}
+VSET  settle_drv 0 0
 BSENS emf    0 V = vsens + cycle(p1_start, p1_freq, p1_amp) + cycle(p2_start, p2_freq, p2_amp)
 
 .control
 save v(vdd) v(outh) v(outl) v(cin) v(vctr)
 tran 0.5m 6.2 0 1m
+source benches/newton_current.ngs
 set wr_singlescale
 set wr_vecnames
 wrdata alarm.dat v(vdd) v(outh) v(outl)

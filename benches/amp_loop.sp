@@ -23,7 +23,7 @@ XLW   iwin  iwin  vdd vdd sg13_hv_pmos w=2u l=20u
 *------------------------------------------------------------
 * Amplifier with the loop opened
 *------------------------------------------------------------
-XAMP  vdd 0 en vin inn fb cset aout iamp sw_amp
+XAMP  vdd 0 en 0 vin inn fb cset aout iamp sw_amp
 VINJ  inn fb dc 0 ac 1
 
 * The board's C2 and R3 go to VCTR, held here at the window's level.

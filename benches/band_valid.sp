@@ -9,6 +9,7 @@ alarm across the band under input noise, valid pulses and 12 Hz
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/newton_current.inc
 .include benches/board.inc
 .param vsens = 0.6
 
@@ -26,6 +27,7 @@ alarm across the band under input noise, valid pulses and 12 Hz
 
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 {vdd}
+VSET  settle_drv 0 0
 BSENS emf_clean 0 V = vsens
 + + cycle(p1_start, p1_freq, p1_amp) + cycle(p2_start, p2_freq, p2_amp)
 + + cycle(p3_start, p3_freq, p3_amp) + cycle(p4_start, p4_freq, p4_amp)
@@ -44,6 +46,7 @@ VNOISE emf emf_clean dc 0 trrandom(2 41.67m 0 23u 0)
 .control
 save v(vdd) v(outh) v(outl) v(emf) v(emf_clean)
 tran 1m 61 0 3m
+source benches/newton_current.ngs
 set wr_singlescale
 set wr_vecnames
 wrdata band_valid.dat v(vdd) v(outh) v(outl)

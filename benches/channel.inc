@@ -2,8 +2,8 @@
 *------------------------------------------------------------
 * macro, static pins and output loads for the benches
 *------------------------------------------------------------
-* The deck supplies VDD (node vdd) and EN (node en_drv), and
-* includes board.inc or a network of its own.
+* The deck supplies VDD (node vdd), EN (node en_drv) and SETTLE
+* (node settle_drv), and includes board.inc or a network of its own.
 
 .param th_code = 0
 .param tl_code = 0
@@ -11,7 +11,7 @@
 *------------------------------------------------------------
 * Macro
 *------------------------------------------------------------
-X1 vdd 0 en vin cset aout cin vctr th3 th2 th1 th0 tl3 tl2 tl1 tl0 outh outl
+X1 vdd 0 en settle vin cset aout cin vctr th3 th2 th1 th0 tl3 tl2 tl1 tl0 outh outl
 + saddle_watch
 
 * The string's operating point can fail on a mismatch draw, so the
@@ -22,6 +22,7 @@ X1 vdd 0 en vin cset aout cin vctr th3 th2 th1 th0 tl3 tl2 tl1 tl0 outh outl
 * Static pins through 1 kOhm
 *------------------------------------------------------------
 REN  en_drv en 1k
+RSET settle_drv settle 1k
 
 .include pins.inc
 

@@ -9,6 +9,7 @@ closed-loop gain of the channel amplifier, sensor EMF to AOUT
 
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 {vdd}
+VSET  settle_drv 0 0
 VSENS emf    0 dc {vsens} ac 1
 
 .control

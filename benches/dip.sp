@@ -5,6 +5,7 @@ supply dip of 0.3 V for 20 ms raises no alarm
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/newton_current.inc
 .include benches/board.inc
 
 *------------------------------------------------------------
@@ -20,11 +21,13 @@ supply dip of 0.3 V for 20 ms raises no alarm
 
 VDD   vdd    0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} {vdd - dip} {t_rise} {vdd - dip} {t_rise + t_edge} {vdd})
 VEN   en_drv vdd 0
+VSET  settle_drv 0 0
 VSENS emf    0 {vsens}
 
 .control
 save v(vdd) v(outh) v(outl)
 tran 10u $&t_stop 0 1m
+source benches/newton_current.ngs
 
 *------------------------------------------------------------
 * Edges from the dip on

@@ -11,6 +11,7 @@ hysteresis of both comparators from a slow ramp at CIN
 
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 {vdd}
+VSET  settle_drv 0 0
 VSENS emf    0 {vsens}
 RSRC  emf    vin 100k
 C1    cset   0 33u

@@ -9,10 +9,14 @@
 * every shorter retry started from it ("timestep too small").
 * A clamp carries no current from -1 V to 4.6 V.
 
-.model newton_clamp_mod newton_clamp vhi=4.6 vlo=-1.0 g=1e3
+.param newton_vhi = 4.6  newton_vlo = -1.0  newton_g = 1e3
+.csparam newton_vhi = {newton_vhi}
+.csparam newton_vlo = {newton_vlo}
+.csparam newton_g = {newton_g}
+.model newton_clamp_mod newton_clamp vhi={newton_vhi} vlo={newton_vlo} g={newton_g}
 
 .subckt newton_cmp tail left right stage2 trim0 trim1 trim2 trim3
-+ t0b t1b t2b t3b disable ready ready_b armed hold stack ibias out
++ t0b t1b t2b t3b disable ready ready_b armed hold stack stack2 ibias out
 Ntail    tail    newton_clamp_mod
 Nleft    left    newton_clamp_mod
 Nright   right   newton_clamp_mod
@@ -31,6 +35,7 @@ Nreadyb  ready_b newton_clamp_mod
 Narmed   armed   newton_clamp_mod
 Nhold    hold    newton_clamp_mod
 Nstack   stack   newton_clamp_mod
+Nstack2  stack2  newton_clamp_mod
 Nibias   ibias   newton_clamp_mod
 Nout     out     newton_clamp_mod
 .ends newton_cmp

@@ -11,6 +11,7 @@ input-referred noise of the channel amplifier, 0.15 to 12 Hz
 
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 {vdd}
+VSET  settle_drv 0 0
 VSENS emf    0 dc {vsens} ac 1
 
 .control

@@ -11,6 +11,7 @@ quiescent supply current of the channel, EN high, no pulse
 
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 {vdd}
+VSET  settle_drv 0 0
 VSENS emf    0 {vsens}
 
 .control

@@ -19,6 +19,7 @@ start-up of the bias reference on a 100 us supply ramp and after a brown-out
 .param vlow = 0.3
 VDD   vdd    0 pwl(0 0 10u 0 110u {vdd} 5.11m {vdd} 5.12m {vlow} 6.12m {vlow} 6.13m {vdd})
 VEN   en_drv vdd 0
+VSET  settle_drv 0 0
 VSENS emf    0 {vsens}
 
 .control

@@ -3,7 +3,7 @@
 * sw_amp  class-AB Miller OTA with gain-setting resistors
 *------------------------------------------------------------
 
-.subckt sw_amp VDD VSS EN VIN INN FB CSET AOUT IBIAS
+.subckt sw_amp VDD VSS EN SETTLE VIN INN FB CSET AOUT IBIAS
 
 *------------------------------------------------------------
 * enable
@@ -24,6 +24,30 @@ XMoffr  vbn   enb   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u        $ switch, leaka
 * (CSET fell 0.6 mV in 60 s at tt), which the loop turned into an 87 mV step at
 * AOUT when EN rose. Held, R1 and R2 carry only the offset.
 XMhold  AOUT  enb   VIN   VSS   sg13_hv_nmos w=1u  l=0.5u        $ switch, holds nA; VGS of 2 V at VIN 1.0 V and 3.0 V
+
+* EN low also opens R2 at AOUT. Held at VIN with R1 and R2 still joined to
+* it, C1 relaxed from VIN plus the offset toward VIN through 14.5 MOhm, and
+* EN rising put 145 times the relaxed part on AOUT.
+* The switches here and in the warm-up gate are NMOS alone. A PMOS half, its
+* gate at VDD while off, leaked 2.7 pA per 0.5 um of width into the node it
+* isolates at fast_hot, while C1 may lose 1 pA. CSET and the idle AOUT stay
+* at or below 1.0 V, well inside what an NMOS passes.
+XMr2n   AOUT  EN    r2_0  VSS   sg13_hv_nmos w=1u  l=0.5u        $ series switch, a few kOhm against 14.4 MOhm of R2
+
+*------------------------------------------------------------
+* warm-up gate
+*------------------------------------------------------------
+* SETTLE with EN ties AOUT to CSET, so the amplifier charges C1 directly
+* instead of through R1 and R2. The loop then gains a pole at the switch's
+* resistance times C1 and a zero 145 times higher, so a stronger switch
+* charges C1 faster but takes phase margin.
+XMsp1   setb  SETTLE VDD  VDD   sg13_hv_pmos w=0.5u l=0.5u       $ NAND of SETTLE and EN, static logic
+XMsp2   setb  EN    VDD   VDD   sg13_hv_pmos w=0.5u l=0.5u       $ NAND of SETTLE and EN
+XMsn1   setb  SETTLE sx   VSS   sg13_hv_nmos w=0.5u l=0.5u       $ NAND of SETTLE and EN
+XMsn2   sx    EN    VSS   VSS   sg13_hv_nmos w=0.5u l=0.5u       $ NAND of SETTLE and EN
+XMsip   set   setb  VDD   VDD   sg13_hv_pmos w=0.5u l=0.5u       $ inverter, static logic
+XMsin   set   setb  VSS   VSS   sg13_hv_nmos w=0.5u l=0.5u       $ inverter, static logic
+XMst    AOUT  set   CSET  VSS   sg13_hv_nmos w=1u  l=2u         $ charges C1 from a rail in seconds, 68 deg of follower margin at slow_cold
 
 *------------------------------------------------------------
 * bias mirror
@@ -79,8 +103,8 @@ XCc     v1    AOUT  cap_cmim w=40u l=40u                         $ 2.4 pF, GBW n
 *------------------------------------------------------------
 * 145 equal 100k units, each its own instance so that they match.
 XR1     FB     CSET   VSS   rhigh w=0.5u l=30.8u
-* R2, AOUT to FB
-XR2_1   AOUT   r2_1   VSS   rhigh w=0.5u l=30.8u
+* R2, from the series gate at AOUT to FB
+XR2_1   r2_0   r2_1   VSS   rhigh w=0.5u l=30.8u
 XR2_2   r2_1   r2_2   VSS   rhigh w=0.5u l=30.8u
 XR2_3   r2_2   r2_3   VSS   rhigh w=0.5u l=30.8u
 XR2_4   r2_3   r2_4   VSS   rhigh w=0.5u l=30.8u

@@ -3,7 +3,7 @@
 * sw_cmp  window comparator with hysteresis and offset trim
 *------------------------------------------------------------
 
-.subckt sw_cmp VDD VSS EN INP INN IBIAS T3 T2 T1 T0 OUT
+.subckt sw_cmp VDD VSS EN SETTLE INP INN IBIAS T3 T2 T1 T0 OUT
 
 *------------------------------------------------------------
 * bias mirror
@@ -112,11 +112,13 @@ XMNH3   hold    armed   VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u          ; m
 *------------------------------------------------------------
 * output gate
 *------------------------------------------------------------
-* OUT = not hold and not stage2
-XMPO1   stack   hold    VDD     VDD     sg13_hv_pmos w=2u    l=0.5u          ; series pair, sized for 50 fF in well under 1 us
-XMPO2   OUT     stage2  stack   VDD     sg13_hv_pmos w=2u    l=0.5u          ; as XMPO1
+* OUT = not hold and not stage2 and not SETTLE
+XMPO3   stack2  SETTLE  VDD     VDD     sg13_hv_pmos w=2u    l=0.5u          ; series stack, sized for 50 fF in well under 1 us
+XMPO1   stack   hold    stack2  VDD     sg13_hv_pmos w=2u    l=0.5u          ; as XMPO3
+XMPO2   OUT     stage2  stack   VDD     sg13_hv_pmos w=2u    l=0.5u          ; as XMPO3
 XMNO1   OUT     stage2  VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; half the PMOS width for similar edges
 XMNO2   OUT     hold    VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; as XMNO1
+XMNO3   OUT     SETTLE  VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; as XMNO1
 
 *------------------------------------------------------------
 * wire loads
@@ -139,6 +141,7 @@ Cw_readyb ready_b VSS  2f    ; wire load estimate
 Cw_armed  armed   VSS  2f    ; wire load estimate
 Cw_hold   hold    VSS  5f    ; wire load estimate
 Cw_stack  stack   VSS  2f    ; wire load estimate
+Cw_stack2 stack2  VSS  2f    ; wire load estimate
 Cw_OUT    OUT     VSS  5f    ; wire load estimate
 
 .ends sw_cmp

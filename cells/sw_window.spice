@@ -3,7 +3,7 @@
 * sw_window  rhigh window string with low-impedance centre
 *------------------------------------------------------------
 
-.subckt sw_window VDD VSS EN IBIAS VH VCTR VL
+.subckt sw_window VDD VSS EN SETTLE IBIAS CIN VH VCTR VL
 
 *------------------------------------------------------------
 * String current, 2x the unit
@@ -31,9 +31,25 @@ XRL3   NL2   VL    VSS rhigh w=0.5u l=31.4u
 XMFOOT VL    VCTR  NFOOT VSS sg13_hv_nmos w=20u l=2u  ; weak inversion (IC about 0.1), 1/gm near 0.35 MOhm
 XMFSW  NFOOT EN    VSS   VSS sg13_hv_nmos w=2u l=0.5u ; opens the foot when EN is low, about 2 kOhm on
 
+*------------------------------------------------------------
+* Warm-up gate
+*------------------------------------------------------------
+* SETTLE with EN ties CIN to VCTR, so C2 charges through the low-impedance
+* centre instead of R3.
+XMSP1  SETB  SETTLE VDD  VDD sg13_hv_pmos w=0.5u l=0.5u ; NAND of SETTLE and EN, static logic
+XMSP2  SETB  EN    VDD   VDD sg13_hv_pmos w=0.5u l=0.5u ; NAND of SETTLE and EN
+XMSN1  SETB  SETTLE SX   VSS sg13_hv_nmos w=0.5u l=0.5u ; NAND of SETTLE and EN
+XMSN2  SX    EN    VSS   VSS sg13_hv_nmos w=0.5u l=0.5u ; NAND of SETTLE and EN
+XMSIP  SET   SETB  VDD   VDD sg13_hv_pmos w=0.5u l=0.5u ; inverter, static logic
+XMSIN  SET   SETB  VSS   VSS sg13_hv_nmos w=0.5u l=0.5u ; inverter, static logic
+XMST   CIN   SET   VCTR  VSS sg13_hv_nmos w=0.5u l=2u   ; NMOS alone, as in sw_amp, tens of kOhm beside the 0.36 MOhm centre
+
 Cw_VH   VH   VSS 5f                                     ; wire load estimate
 Cw_VL   VL   VSS 5f                                     ; wire load estimate
 Cw_NF   NFOOT VSS 2f                                    ; wire load estimate
 Cw_IB   IBIAS VSS 10f                                   ; wire load estimate
+Cw_SET  SET   VSS 2f                                    ; wire load estimate
+Cw_SETB SETB  VSS 2f                                    ; wire load estimate
+Cw_SX   SX    VSS 1f                                    ; wire load estimate
 
 .ends sw_window

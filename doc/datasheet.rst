@@ -44,7 +44,12 @@ The macro has the pins below. Levels are relative to VSS.
      - 3.0 to 3.6 V
    * - EN
      - in
-     - bias enable, high active. Low forces OUTH and OUTL low, holds AOUT at VIN and leaves the string floating.
+     - bias enable, high active. Low forces OUTH and OUTL low, holds AOUT at VIN, opens R2 at AOUT and leaves
+       the string floating, so C1 and C2 keep their charge.
+   * - SETTLE
+     - in
+     - warm-up mode, high active, acts only with EN high. Ties AOUT to CSET and CIN to VCTR and holds OUTH
+       and OUTL low (section 6).
    * - VIN
      - in
      - sensor, driven from a 100 kOhm source, idle level 0.3 to 1.0 V
@@ -241,62 +246,108 @@ The sign-off rows measure the same figures at sensor levels of 0.3, 0.6 and 1.0 
 6. Operating modes
 ==================
 
-The records below come from ``make modes`` with every block on its schematic, run on commit b562d38
-(``doc/modes.csv``). A probe is a 0.35 mV 1 Hz pulse. The stray time is the last alarm edge that no
-probe explains, and detection is the start of the first probe from which every later one is caught. All 31
-records ran to their end.
+6.1 Warm-up mode
+----------------
+
+At first power-up C1 and C2 are empty, so AOUT sits at a rail until C1 has charged. With SETTLE high (and EN
+high) a switch in sw_amp ties AOUT to CSET, so the amplifier charges C1 directly as a follower, a switch in
+sw_window ties CIN to VCTR, so C2 charges through the window's centre, and both outputs are held low. When
+SETTLE falls, 145 times whatever is left between VIN and CSET reaches AOUT, so SETTLE must last until C1 has
+settled. The host drives SETTLE as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Event
+     - SETTLE
+     - First valid detection
+   * - Power-up with C1 and C2 empty
+     - high with EN for 10 s
+     - 10.5 s after power-up
+   * - EN low for up to 60 s, idle level unchanged
+     - not needed
+     - 0.5 s after EN rises
+   * - EN low for longer, idle level unchanged
+     - high for 1 s as EN rises
+     - 1.5 s after EN rises
+   * - Idle level moved while EN was low
+     - high for 10 s as EN rises
+     - 10.5 s after EN rises
+
+The times come from the records of section 6.2. With SETTLE high from power-up, C1 came within 0.1 mV of VIN
+after 0.08 s (tt, 0.3 V) to 0.50 s (slow_cold, 1.0 V), so 10 s leaves a wide margin. The follower's loop with
+C1 on AOUT keeps at least 45 deg of phase margin at every corner (row ``settle_margin``), and a 100 ms SETTLE
+pulse from the settled channel raises no edge (row ``settle_quiet``). SETTLE acts only with EN high. While EN
+is low, R2 is open at AOUT, so C1 loses no more than the current of row ``c1_hold`` (section 4) and keeps its
+charge through a disable of any length. C2 is not held, because CIN, R3 and VCTR float together with the
+string off, so a disable of more than 60 s ends with the short SETTLE.
+
+6.2 Records
+-----------
+
+The records below come from ``make modes`` with every block on its schematic, on the working tree that became
+commit {COMMIT} (``doc/modes.csv``). A probe is a 0.35 mV 1 Hz pulse. The stray time is the last alarm edge
+that no probe explains, and detection is the start of the first probe from which every later one is caught,
+both counted from the event named. All 49 records ran to their end, and no Newton clamp carried current
+in any of them.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Case
+   * - Case (event)
      - Corner
-     - Stray alarms end
+     - Stray alarms
      - Detection from
-   * - Power-up with C1 and C2 empty, sensor 0.3 V
-     - tt / slow_cold
-     - 42 / 63 s
-     - 90 / 110 s
-   * - Power-up with C1 and C2 empty, sensor 1.0 V
-     - tt / slow_cold
-     - 170 / 254 s
-     - 220 / 300 s
-   * - EN low for 1 s, sensor 0.6 V
-     - all three
+   * - Power-up with C1 and C2 empty, SETTLE high for 10 s, sensor 0.3 and 1.0 V (power-up)
+     - tt, slow_cold, fast_hot
      - none
-     - first probe (0.5 s)
-   * - EN low for 60 s, sensor 0.6 V
-     - all three
+     - 10.5 s (first probe)
+   * - EN low for 1 s and for 60 s, sensor 0.6 V (EN rising)
+     - tt, slow_cold, fast_hot
      - none
-     - first probe (0.5 s)
-   * - Idle level moved from 1.0 to 0.3 V while EN is low
-     - tt / slow_cold
-     - 572 s / 3 ms
-     - 600 / 800 s
-   * - Brown-out to 0 V for 1 ms, sensor 0.6 V
-     - all three
+     - 0.5 s (first probe)
+   * - EN low for 300 s, no SETTLE, sensor 0.6 V, five draws (EN rising)
+     - tt
      - none
-     - first probe (0.5 s)
-   * - 5 or 20 mV pulse at 1 Hz, sensor 0.3 and 1.0 V
+     - 0.5 s (first probe)
+   * - EN low for 300 s, no SETTLE, sensor 0.6 V, five draws (EN rising)
+     - fast_hot
+     - none
+     - 6.5 s on four draws (first probe missed); the fifth draw also missed the last probe of the 12 s record
+   * - EN low for 900 s, then SETTLE high for 1 s, sensor 0.6 V, five draws (EN rising)
+     - fast_hot
+     - none
+     - 1.5 s (first probe)
+   * - Idle level moved from 1.0 to 0.3 V while EN is low, SETTLE high for 10 s (EN rising)
+     - tt, slow_cold, fast_hot
+     - none
+     - 10.5 s (first probe)
+   * - Brown-out to 0 V for 1 ms, sensor 0.6 V (supply return)
+     - tt, slow_cold, fast_hot
+     - none
+     - 0.5 s (first probe)
+   * - 5 or 20 mV pulse at 1 Hz, sensor 0.3 and 1.0 V (pulse start)
      - tt, slow_cold
      - 0.49 s (own lobes)
-     - 11.5 s
-   * - 5 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V
+     - 11.5 s (first probe)
+   * - 5 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V (pulse start)
      - tt / slow_cold
      - 2.7 and 6.3 s / 2.8 and 6.4 s
      - 17.5 and 17.5 s / 11.5 and 17.5 s
-   * - 20 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V
+   * - 20 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V (pulse start)
      - tt / slow_cold
-     - 16.8 and 10.1 s / 2.8 and 2.8 s
-     - 35.5 and 29.5 s / 35.5 and 29.5 s
+     - 17.3 and 6.6 s / 19.6 and 6.6 s
+     - 35.5 and 29.5 s / 35.5 and 23.5 s
 
-The host must mask the alarm for 300 s after power-up and for 800 s after the idle level has moved while EN
-was low. After EN has been low for 1 s or 60 s no edge follows EN at any corner. These records run without
-the 1 TOhm shunts that the sign-off puts on every node for the extracted amplifier: on the schematic they drew
-about 0.1 nA from R1 and R2, which no poly resistor does, and gave an OUTH pulse of 50 to 283 ms after 60 s of
-EN low in earlier records (design notes, section 7). The EN rising edge after 20 ms low, the brown-out and the
-supply dip of 0.3 V for 20 ms are sign-off rows at every corner (section 4).
+The draws of a sampled record keep their own seeds (1 to 5). At tt every draw gave the same figures, so
+``signoff sim`` reports the rows that carry the draws as not measured, since a count alone cannot show that
+mismatch acted; at fast_hot the draws differ. The warm-ups without SETTLE (``make modes-unsettled``) were not
+rerun on this circuit. On the circuit of commit b562d38, before the series switch in R2, they took up to 300 s
+after power-up (slow_cold, 1.0 V) and 800 s after an idle move (slow_cold). The EN rising edge after 20 ms
+low, the brown-out, the supply dip of 0.3 V for 20 ms and a SETTLE pulse of 100 ms are sign-off rows at every
+corner (section 4).
 
 7. Trim procedure
 =================

@@ -11,8 +11,9 @@ saddle-watch design notes
 Every figure in these notes is from ngspice runs made while the design was sized. Sections 1 to 3 come from
 the block benches under ``benches/blocks`` (``make blocks``) with an ideal 50 nA bias, section 4 from the
 channel benches of ``signoff/saddle_watch.toml`` run with ``signoff sim`` (on the schematic, and on the
-extracted amplifier from section 5 on), section 7 from the operating-mode records, and section 8 from the
-behavioural model.
+extracted amplifier from section 5 on), section 7 from the operating-mode records, section 8 from the
+behavioural model, and section 9 from the runs that made the circuit final (series switch in R2, warm-up mode,
+spare bias leg).
 
 1. Amplifier (sw_amp)
 =====================
@@ -425,3 +426,57 @@ The model is ``model/saddle_watch.va``. Its parameters come from the block runs 
      - The model's own runs solve with ``reltol=1e-6`` and ``vntol=1e-8``, and its threshold is found by
        bisection on whether the first lobe trips. fast_hot then agreed within 2.7%.
 
+9. Circuit made final
+=====================
+
+The rows below come from ``signoff sim`` runs of the channel benches (schematic unless the row says
+extracted), from a DC operating point of sw_amp alone with EN low and CSET held by a source at VIN plus
+0.5 mV, and from ``make modes`` records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first series switch in R2 and the first SETTLE switch were full transmission gates. With EN low
+       the enable bench read 5.4 pA leaving C1 at fast_hot (sensor 0.3 V), against 1 pA allowed, and the
+       block's operating point showed 8.1 pA into the held CSET.
+     - The PMOS halves hold their gates at VDD while off, 3 V above their sources and drains, and the kit's
+       model gives them drain leakage into the isolated node: 5.4 pA from the 1 um series PMOS into R2 and
+       2.7 pA from the 0.5 um SETTLE PMOS into CSET.
+     - Both switches are NMOS alone (XMr2n, XMst, and XMST in sw_window). CSET, VIN and the idle AOUT stay at
+       or below 1.0 V, which an NMOS with its gate at VDD passes. Without the PMOS halves the block's
+       operating point gave 1.4 fA into CSET.
+   * - Without the global ``rshunt`` the extracted channel ran ten times slower: the settle bench at
+       slow_cold took 5 min against 34 s with the shunts.
+     - The extraction leaves a loose end of each of the 149 rhigh units as a net that only capacitors
+       reach, which the sign-off ties to ground through 1 POhm. Their rows in the matrix then fall under
+       ngspice's default pivot tolerance. The same bench with those 149 resistors at 1 TOhm took 36 s.
+     - ``pivtol=1e-19`` in the channel's options: 36 s, and no node gets a shunt, so no current leaves C1
+       through one.
+   * - The enable bench's operating point with EN low, for the current that C1 loses, failed gmin and source
+       stepping at slow_cold and fell back to a transient operating point, which read 0.74 A.
+     - With EN low the string, VCTR and CIN float in DC, since C2 is open there.
+     - The operating point holds CIN too, as C2 would, through 1 Ohm from its enabled level, and the
+       figure is printed only where EN reads low and CSET sits within 1 mV of its held level.
+   * - With SETTLE held for 10 s from power-up at slow_cold and the sensor at 1.0 V, CSET was still 55 mV
+       short of VIN when SETTLE fell (first SETTLE switch, 0.5u/20u).
+     - The switch passes C1's charging current with AOUT at the rail and CSET near 1 V, where its
+       gate-source voltage is about 2 V less its threshold, so it gave about a microamp.
+     - XMst is 1u/2u. CSET then sat at VIN less the amplifier's offset (34 uV) when SETTLE fell, at tt and
+       slow_cold, and the follower's loop keeps 68 deg of margin at slow_cold (``loop`` bench, SETTLE high).
+   * - The threshold bench's corner operating point failed gmin and source stepping at slow_cold. ``make
+       operating-points`` (every sensor level from 0.3 to 1.0 V in 0.05 V steps, five draws, the threshold
+       bench's chain of points with trim codes at both ends of the range) showed it on 24 of 75 slow_cold
+       runs, at every sensor level, and never at tt or fast_hot (schematic, circuit before the final
+       switches).
+     - Each new point starts Newton from the die's latest one. From the trim point (27 C, 3.3 V) straight
+       to slow_cold (0 C, 3.0 V), Newton threw the comparators' nodes to hundreds of volts, as the kit's PSP
+       models have no voltage limiting and the Newton clamps act only in transients. gmin and source
+       stepping start from the same nodesets and failed too. The circuit has one DC solution there: the
+       same point converged when approached in steps.
+     - A new condition is reached in steps of at most 0.1 V of supply, with temperature and sensor level
+       moved in proportion (``saddle_watch/spice_die.py``, ``supply_steps``). Each step converges by Newton
+       in about 20 iterations. The rerun of the sweep is in ``doc/operating_points.csv``.

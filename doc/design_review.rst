@@ -14,8 +14,9 @@ saddle-watch review table
 The findings below were worked from the specification and the plan before any circuit was drawn, each
 with a failing case. R1 to R10 come from the first reading of the plan and R11 to R14 from a second one. R15
 records the port change that followed from R13 and from the loop bench. R16 to R21 come from a reading of
-the first channel (cells, benches and the CI log) and from transients run on its schematic. A test or run named in the last
-column exists in the project. A pending key names the row of ``signoff/pending`` that stays open until it
+the first channel (cells, benches and the CI log) and from transients run on its schematic. R22 to R28 come
+from a reading of the signed-off channel and from cases run on it that its benches did not hold. A test or
+run named in the last column exists in the project. A pending key names the row of ``signoff/pending`` that stays open until it
 does.
 
 2. Findings
@@ -201,3 +202,61 @@ The table below gives each finding with its severity, the fix, and the test, run
        built GDS. The wide-line spacing rules are left to the PDK's deck as signoff runs it.
      - ``make lub`` in CI on the core, ``tests/test_lu_b.py`` (one violating and one clean shape). Pending
        row ``lub_deck`` (reason starting with 'tool:') and ``wide_line_script``.
+   * - R22
+     - EN low for 300 s at tt and fast_hot, five draws: OUTH rose when EN returned on four draws, and at
+       fast_hot the next 0.35 mV pulse lost its first lobe. XMhold held AOUT at VIN while C1 sat at VIN plus
+       the offset, so C1 relaxed through R1 and R2 and EN rising put 145 times the relaxed part on AOUT. The
+       global 1 TOhm node shunts drew about 0.1 nA from the chain as well.
+     - Serious
+     - An NMOS switch in series with R2 at AOUT (XMr2n, gate EN) opens while EN is low, so C1, R1 and R2
+       float. XMhold stays. The global ``rshunt`` is gone (section 3 of the design notes gives the solver
+       option that took its place). A disable longer than the C2 side allows ends with a short SETTLE.
+     - Project row ``c1_hold`` (``enable`` bench: the current that C1 loses, from an operating point with
+       EN low and CSET held, under 1 pA) at every corner. ``make modes``: ``enable_long`` (EN low 300 s, tt
+       and fast_hot, five draws) and ``enable_settle`` (EN low 900 s at fast_hot, five draws, then a short
+       SETTLE).
+   * - R23
+     - A warm-up mode that only bypasses R2 charges C1 through R1, 40 s to come within 0.1 mV of a 1.0 V
+       idle level at slow_cold.
+     - Serious
+     - SETTLE with EN ties AOUT to CSET inside sw_amp (XMst) and CIN to VCTR inside sw_window (XMST), and
+       holds both comparators' outputs low, so the amplifier drives C1 directly as a follower.
+     - Project rows ``settle_margin`` (``loop`` bench with SETTLE high, at least 45 deg) and
+       ``settle_quiet`` (``settle`` bench, no edge from a 100 ms SETTLE pulse) at every corner. ``make
+       modes``: ``warmup_settle`` at every corner, sensor 0.3 and 1.0 V, and ``idle_move_settle``.
+   * - R24
+     - While the wide-line spacing script stands on the pending list, no release can be cut.
+     - Serious
+     - None. The sign-off runs the kit's wide-line rules as worded, and the project writes no second copy of
+       a check that the sign-off makes.
+     - Pending row ``wide_line_script``.
+   * - R25
+     - The supply monitor will share the bias, but sw_bias had four legs only.
+     - Minor
+     - A fifth leg (XMOE, XMOCE) is built beside the four, its gates and drain on VSS, so it draws nothing
+       until the monitor rewires it.
+     - ``cells/sw_bias.spice``; ``startup_time`` and ``supply_current`` rows with the leg in place.
+   * - R26
+     - The threshold bench's corner operating point failed gmin and source stepping at slow_cold on one of
+       five draws at a sensor level inside the range.
+     - Serious
+     - Newton jumped from the trim point straight to slow_cold and diverged, since the kit's PSP models have
+       no voltage limiting. A new condition is now reached in supply steps of at most 0.1 V (design notes,
+       section 9).
+     - ``make operating-points`` (every sensor level from 0.3 to 1.0 V in 0.05 V steps, every corner, five
+       draws), ``doc/operating_points.csv``.
+   * - R27
+     - No run showed that the Newton clamps carry no current at an accepted time point.
+     - Minor
+     - Every channel transient prints ``newton_pa``, the largest current that any clamp carried, from every
+       accepted time point (``benches/newton_current.ngs``). The threshold, band and model commands fail a
+       run above 1 pA.
+     - Project rows ``newton_alarm``, ``newton_enable``, ``newton_dip`` and ``newton_settle`` at every
+       corner; ``tests/test_newton_clamp.py`` and ``tests/test_spice_die.py`` (known answers in both orders,
+       a net that was not saved).
+   * - R28
+     - ``make setup`` failed with a system Python that refuses pip installs outside a virtual environment.
+     - Minor
+     - The project's Python tools live in a virtual environment under ``build/venv``, made by ``make setup``
+       (which installs Debian's python3-venv where it is missing).
+     - ``.ci/run`` from a shell whose ``python3`` is the system's own.

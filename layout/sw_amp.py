@@ -49,16 +49,17 @@ def pcell(name, trans, **params):
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
 
-def label(net, metal, x, y):
+def label(net, metal, x, y, pin=True):
     number = LAYERS[metal][0]
     top.shapes(layout.layer(number, 25)).insert(db.DText(net, x, y))
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    if pin:
+        top.shapes(layout.layer(number, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
 
 
-def channel(bottom, nets):
-    """Horizontal Metal3 tracks, one a net, 0.72 um apart."""
-    tracks = {net: [bottom + 0.5 + 0.72 * k, []] for k, net in enumerate(nets)}
-    return tracks, bottom + 0.72 * (len(nets) - 1) + 1.0
+def channel(bottom, slots):
+    """Horizontal Metal3 tracks 0.72 um apart. Nets named in one slot share it end to end."""
+    tracks = {net: [bottom + 0.5 + 0.72 * k, []] for k, slot in enumerate(slots) for net in slot.split()}
+    return tracks, bottom + 0.72 * (len(slots) - 1) + 1.0
 
 
 def riser(tracks, net, x, y, metal, low=1):
@@ -82,19 +83,20 @@ def tie(x, tracks, net):
 X0 = 8.5                    # left edge of the devices and the array
 SIDE = 0.6                  # first Metal4 line between the channels
 C1, C1_TOP = channel(38.0, ["AOUT", "v1", "mir", "pg", "vbn", "vbp", "nref", "enb", "EN"])
-C2, C2_TOP = channel(60.4, ["AOUT", "v1", "mir", "tail", "VIN", "INN", "IBIAS", "pg", "vbp", "vbn",
-                            "pmid", "enb", "EN"])
+C2, C2_TOP = channel(60.4, ["AOUT", "v1", "mir CSET", "tail", "VIN", "INN pmid set", "IBIAS", "pg SETTLE",
+                            "vbp setb", "vbn sx", "r2_0", "enb", "EN"])
 RAILS = {                   # net, bottom, top, right end
     "array": ("VSS", 33.0, 34.6, 143.5),
     "n2": ("VSS", 50.0, 51.6, 149.0),
     "p1": ("VDD", 53.5, 55.1, 115.5),
-    "p2": ("VDD", 92.0, 93.6, 115.5),
+    "p2": ("VDD", 92.0, 93.6, 148.0),
 }
 ROWS = {                    # channel, channel-side edge, toward it, rail, riser metal
     "n1": (C1, 38.0, 1, "array", 4),
     "n2": (C1, C1_TOP, -1, "n2", 2),
     "p1": (C2, 60.4, 1, "p1", 4),
     "p2": (C2, C2_TOP, -1, "p2", 2),
+    "n3": (C2, 60.4, 1, "n2", 4),
 }
 
 
@@ -182,12 +184,25 @@ mos("n2", 110.95, 4, 8, "VSS", "nref", "vbp")
 mos("n2", 120.83, 2, 8, "v1", "vbn", "pg")
 mos("n2", 130.71, 8, 4, "VSS", "v1", "AOUT", ng=4)
 
+# Series switch at R2, warm-up switch and its NAND, right of the mirror. The
+# NMOS sit on the p1 side of C2 past the p1 well, the PMOS under XCc.
+mos("n3", 98.0, 1, 0.5, "AOUT", "EN", "r2_0", gate=-0.5)
+mos("n3", 100.4, 1, 2, "AOUT", "set", "CSET")
+mos("n3", 122.4, 0.5, 0.5, "VSS", "EN", "sx", gate=-0.5)
+mos("n3", 124.8, 0.5, 0.5, "sx", "SETTLE", "setb", gate=-0.5)
+mos("n3", 127.2, 0.5, 0.5, "VSS", "setb", "set", gate=-0.5)
+
+mos("p2", 119.4, 0.5, 0.5, "VDD", "SETTLE", "setb", gate=-0.5)
+mos("p2", 121.8, 0.5, 0.5, "VDD", "EN", "setb", gate=-0.5)
+mos("p2", 124.2, 0.5, 0.5, "VDD", "setb", "set", gate=-0.5)
+
 # Implants and oxide over each row, so that the gaps between devices close
-for x2, low, high in ((140.9, 34.9, 38.1), (149.2, 44.7, 49.9), (97.0, 55.2, 60.5), (115.4, 70.0, 91.9)):
+for x2, low, high in ((140.9, 34.9, 38.1), (149.2, 44.7, 49.9), (128.9, 55.2, 60.5), (115.4, 70.0, 91.9)):
     rect("ThickGateOx", X0 - 1.3, low, x2, high)
-for low, high in ((55.4, 60.4), (70.1, 91.7)):
-    rect("pSD", X0 - 0.3, low, 115.2, high)
-rect("NWell", 6.0, 52.9, 116.0, 94.2)
+for x2, low, high in ((96.6, 55.4, 60.4), (115.2, 70.1, 91.7)):
+    rect("pSD", X0 - 0.3, low, x2, high)
+rect("NWell", 6.0, 52.9, 97.0, 94.2)
+rect("NWell", 97.0, 65.0, 148.5, 94.2)
 
 
 # ----------------------------------------------------------------
@@ -199,6 +214,9 @@ for net, low, high, right in RAILS.values():
     length = right - 7.5
     pcell(tap, db.DTrans(1, False, right - 0.5, (low + high) / 2 - 0.5), w="1u", l=f"{length:g}u")
     stack(6.45, (low + high) / 2, 1, 2)
+# The gates under the capacitor are over 20 um from the rail (LU.a). Their VDD
+# strips cross this tie on the way up.
+pcell("ntap1", db.DTrans(1, False, 147.0, 74.0), w="1u", l="30u")
 rect("M2", 6.2, 33.0, 6.7, 51.6)
 rect("M2", 6.2, 53.5, 6.7, 93.6)
 label("VSS", "M1", 20.0, 33.8)
@@ -209,7 +227,7 @@ label("VDD", "M1", 20.0, 92.8)
 # Feedback divider
 # ----------------------------------------------------------------
 # 149 straight units 0.9 um apart: two dummies at each end, XR1 in the middle.
-# The string runs from AOUT up the left half, jumps to the right end on
+# The string runs from r2_0 up the left half, jumps to the right end on
 # Metal2, and comes back to FB beside XR1.
 TAP = 1                     # units between FB and CSET
 UNIT, BOTTOM, TOP = 0.9, (-0.41, -0.15), (30.95, 31.21)
@@ -234,10 +252,16 @@ for i, (a, b) in enumerate(zip(order, order[1:])):
         label("FB", "M1", X0 + UNIT * max(a, b), sum(side) / 2)
 label("CSET", "M1", X0 + UNIT * 74 + 0.25, sum(BOTTOM) / 2)
 
-# AOUT onto the string's first unit
+# r2_0 onto the string's first unit, on a Metal4 line of its own up to C2
+x = SIDE + 0.72 * 8
 rect("M1", X0 + UNIT * 2 + 0.095, 31.0, X0 + UNIT * 2 + 0.405, 32.205)
 stack(X0 + UNIT * 2 + 0.25, 32.05, 1, 4)
-rect("M4", SIDE - 0.155, 31.895, X0 + UNIT * 2 + 0.25, 32.205)
+rect("M4", x - 0.155, 31.895, X0 + UNIT * 2 + 0.25, 32.205)
+rect("M4", x - 0.155, 31.895, x + 0.155, C2["r2_0"][0])
+tie(x, C2, "r2_0")
+
+# CSET from XR1 straight up to C2, for the warm-up gate
+riser(C2, "CSET", X0 + UNIT * 74 + 0.25, sum(BOTTOM) / 2, 4)
 
 # Dummies to VSS on both sides
 for first, outer in ((0, X0 - 0.9), (147, X0 + UNIT * 148 + 1.1)):
@@ -268,16 +292,16 @@ for net, x, y in (("v1", island, middle), ("AOUT", XC - 0.3, YC + 0.3)):
 # ----------------------------------------------------------------
 for k, net in enumerate(["AOUT", "v1", "mir", "pg", "vbn", "vbp", "enb", "EN"]):
     x = SIDE + 0.72 * k
-    low = 31.895 if net == "AOUT" else C1[net][0]
-    rect("M4", x - 0.155, low, x + 0.155, C2[net][0])
+    rect("M4", x - 0.155, C1[net][0], x + 0.155, C2[net][0])
     tie(x, C1, net)
     tie(x, C2, net)
 
 for tracks in (C1, C2):
     for net, (y, xs) in tracks.items():
         rect("M3", min(xs) - 0.155, y - 0.155, max(xs) + 0.155, y + 0.155)
-for net in ("AOUT", "EN", "VIN", "INN", "IBIAS"):
+for net in ("AOUT", "EN", "SETTLE", "VIN", "INN", "IBIAS"):
     label(net, "M3", min(C2[net][1]) + 0.3, C2[net][0])
+label("r2_0", "M3", min(C2["r2_0"][1]) + 0.3, C2["r2_0"][0], pin=False)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)

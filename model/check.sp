@@ -30,6 +30,7 @@ model check on 0.35 mV 1 Hz pulses of both polarities, code 0000
 
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 {vdd}
+VSET  settle_drv 0 0
 BSENS emf    0 V = vsens + cycle(p1_start, p1_freq, p1_amp) + cycle(p2_start, p2_freq, p2_amp)
 
 .control

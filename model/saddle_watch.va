@@ -4,12 +4,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module saddle_watch(VDD, VSS, EN, VIN, CSET, AOUT, CIN, VCTR,
+module saddle_watch(VDD, VSS, EN, SETTLE, VIN, CSET, AOUT, CIN, VCTR,
                     TH3, TH2, TH1, TH0, TL3, TL2, TL1, TL0, OUTH, OUTL);
 
-    inout VDD, VSS, EN, VIN, CSET, AOUT, CIN, VCTR;
+    inout VDD, VSS, EN, SETTLE, VIN, CSET, AOUT, CIN, VCTR;
     inout TH3, TH2, TH1, TH0, TL3, TL2, TL1, TL0, OUTH, OUTL;
-    electrical VDD, VSS, EN, VIN, CSET, AOUT, CIN, VCTR;
+    electrical VDD, VSS, EN, SETTLE, VIN, CSET, AOUT, CIN, VCTR;
     electrical TH3, TH2, TH1, TH0, TL3, TL2, TL1, TL0, OUTH, OUTL;
 
     // Internal state nodes. Except FB, each holds a plain number, not a
@@ -57,11 +57,15 @@ module saddle_watch(VDD, VSS, EN, VIN, CSET, AOUT, CIN, VCTR,
     parameter real r_off        = 1e12    from (0:inf);    // Ohm, AOUT and VCTR while disabled
     parameter real i_quiescent  = 0.82e-6 from [0:inf);    // A
 
+    // warm-up switches
+    parameter real r_settle_amp = 100e3   from (0:inf);    // Ohm, AOUT to CSET
+    parameter real r_settle_win = 20e3    from (0:inf);    // Ohm, CIN to VCTR
+
     // EN low divides the amplifier's state rates by a million, so C1, C2
     // and the loop keep their charge without a singular operating point.
     localparam real hold_floor = 1e-6;
 
-    real vdd, mid, enable, hold;
+    real vdd, mid, enable, hold, settle;
     real tau1, tau2, v_slew, clamp_gain, v_diff, v_high, drive, clamp;
     real step, code_h, code_l, x_h, x_l;
     real fold, feedback_h, feedback_l, gain_h, gain_l;
@@ -99,6 +103,7 @@ module saddle_watch(VDD, VSS, EN, VIN, CSET, AOUT, CIN, VCTR,
         mid    = 0.5 * vdd;
         enable = is_high(V(EN, VSS), mid, v_logic) * is_high(vdd, v_supply_on, v_logic);
         hold   = enable + hold_floor * (1 - enable);
+        settle = enable * is_high(V(SETTLE, VSS), mid, v_logic);
 
         I(VDD, VSS) <+ enable * i_quiescent;
 
@@ -107,7 +112,8 @@ module saddle_watch(VDD, VSS, EN, VIN, CSET, AOUT, CIN, VCTR,
         // ------------------------------------------------------------
         // input and feedback divider
         I(VIN, VSS) <+ ddt(c_in * V(VIN, VSS));
-        I(AOUT, FB) <+ V(AOUT, FB) / r2;
+        // EN low opens R2 at AOUT, so C1, R1 and R2 float
+        I(AOUT, FB) <+ hold * V(AOUT, FB) / r2;
         I(FB, CSET) <+ V(FB, CSET) / r1;
 
         // first stage: dominant pole at gbw / dc_gain, slew limit
@@ -140,6 +146,9 @@ module saddle_watch(VDD, VSS, EN, VIN, CSET, AOUT, CIN, VCTR,
         I(AOUT, VSS) <+ enable * (V(AOUT, VSS) - V(STAGE2)) / r_out;
         I(AOUT, VSS) <+ V(AOUT, VSS) / r_off;
 
+        // warm-up: AOUT tied to CSET
+        I(AOUT, CSET) <+ settle * V(AOUT, CSET) / r_settle_amp;
+
         // ------------------------------------------------------------
         // Window
         // ------------------------------------------------------------
@@ -148,6 +157,9 @@ module saddle_watch(VDD, VSS, EN, VIN, CSET, AOUT, CIN, VCTR,
 
         I(VCTR, VSS) <+ enable * (V(VCTR, VSS) - v_centre) / r_centre;
         I(VCTR, VSS) <+ V(VCTR, VSS) / r_off;
+
+        // warm-up: CIN tied to VCTR
+        I(CIN, VCTR) <+ settle * V(CIN, VCTR) / r_settle_win;
 
         // ------------------------------------------------------------
         // Trim
@@ -181,9 +193,9 @@ module saddle_watch(VDD, VSS, EN, VIN, CSET, AOUT, CIN, VCTR,
         I(LATCH_L) <+ ddt(tau_latch * V(LATCH_L));
         I(LATCH_L) <+ V(LATCH_L) - tanh(gain_l * (x_l + feedback_l * V(LATCH_L)));
 
-        // outputs, low while disabled
-        I(OUTH, VSS) <+ (V(OUTH, VSS) - enable * 0.5 * (1 + V(LATCH_H)) * vdd) / r_drive;
-        I(OUTL, VSS) <+ (V(OUTL, VSS) - enable * 0.5 * (1 + V(LATCH_L)) * vdd) / r_drive;
+        // outputs, low while disabled or in the warm-up
+        I(OUTH, VSS) <+ (V(OUTH, VSS) - (enable - settle) * 0.5 * (1 + V(LATCH_H)) * vdd) / r_drive;
+        I(OUTL, VSS) <+ (V(OUTL, VSS) - (enable - settle) * 0.5 * (1 + V(LATCH_L)) * vdd) / r_drive;
     end
 
 endmodule

@@ -5,10 +5,10 @@
 * The deck loads build/model/saddle_watch.osdi (make model) with an
 * osdi line in .spiceinit or pre_osdi in its .control section.
 
-.subckt saddle_watch VDD VSS EN VIN CSET AOUT CIN VCTR
+.subckt saddle_watch VDD VSS EN SETTLE VIN CSET AOUT CIN VCTR
 + TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0 OUTH OUTL
 
-N1 VDD VSS EN VIN CSET AOUT CIN VCTR TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0 OUTH OUTL
+N1 VDD VSS EN SETTLE VIN CSET AOUT CIN VCTR TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0 OUTH OUTL
 + saddle_watch_va_model
 
 *------------------------------------------------------------
@@ -48,5 +48,8 @@ N1 VDD VSS EN VIN CSET AOUT CIN VCTR TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0 OUTH OUTL
 + v_supply_on  = 1.5
 + r_off        = 1e12
 + i_quiescent  = 0.82u
+* warm-up switches
++ r_settle_amp = 100k
++ r_settle_win = 20k
 
 .ends saddle_watch

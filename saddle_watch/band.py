@@ -15,7 +15,7 @@ from pathlib import Path
 
 from saddle_watch.command import environment, print_figures
 from saddle_watch.events import record_errors
-from saddle_watch.spice_die import FAILURE, SpiceError
+from saddle_watch.spice_die import FAILURE, SpiceError, newton_pa
 from saddle_watch.waveform import WaveformError
 
 DECKS = ("benches/band_valid.sp", "benches/band_silent.sp")
@@ -65,10 +65,12 @@ def run(env, root):
         failure = FAILURE.search(log)
         if process.returncode != 0 or failure:
             raise BandError(f"{name}: ngspice says {failure.group(0) if failure else f'exit {process.returncode}'!r}")
+        clamps = newton_pa(log, name)
         found = record_errors(Path(root) / source, table)
         errors += found
         short = name.removeprefix("band_")
-        figures += [(f"errors_{short}", found), (f"noise_{short}_uv", noise_uv(log, name))]
+        figures += [(f"errors_{short}", found), (f"noise_{short}_uv", noise_uv(log, name)),
+                    (f"newton_{short}_pa", clamps)]
     return figures + [("errors", errors)]
 
 

@@ -82,8 +82,9 @@ def run(env, root):
                            corner_vsens=SENSOR_V)
     Path(transistors.workdir).mkdir(exist_ok=True)
     counted = tester.Counted(transistors)
+    fitter = Fitter(str(header), env["SIGNOFF_NETLIST"], root, fit_dir)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fitting = pool.submit(Fitter(str(header), env["SIGNOFF_NETLIST"], root, fit_dir).fit)
+        fitting = pool.submit(fitter.fit)
         trimming = pool.submit(tester.trim, counted)
         parameters, measured = fitting.result()
         result = trimming.result()
@@ -112,7 +113,8 @@ def run(env, root):
                     (f"model_{short}_mv", model_mv), (f"err_{short}_pct", errors[-1])]
     figures += [("transients", counted.count), ("model_transients", model_counted.count),
                 ("operating_points", transistors.operating_points + model.operating_points),
-                ("reruns", transistors.reruns + model.reruns), ("err_pct", max(errors))]
+                ("reruns", transistors.reruns + model.reruns),
+                ("newton_pa", max(transistors.newton_pa, fitter.newton_pa)), ("err_pct", max(errors))]
     return figures
 
 

@@ -6,7 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from saddle_watch.spice_die import FAILURE
+from saddle_watch.spice_die import FAILURE, SpiceError, newton_pa
 
 CLOSED_LOOP_UNITS = 145
 R1_OHM = 100e3
@@ -36,10 +36,10 @@ REN   en_drv en 1k
 VSENS emf    0 {{vsens}}
 
 XBIAS vdd 0 en iamp icmph icmpl iwin                 sw_bias
-XAMP  vdd 0 en vin inn fb cset aout iamp             sw_amp
-XWIN  vdd 0 en iwin vh vctr vl                       sw_window
-XCMPH vdd 0 en cin vh icmph 0 0 0 0 outh             sw_cmp
-XCMPL vdd 0 en vl cin icmpl 0 0 0 0 outl             sw_cmp
+XAMP  vdd 0 en 0 vin inn fb cset aout iamp           sw_amp
+XWIN  vdd 0 en 0 iwin cin vh vctr vl                 sw_window
+XCMPH vdd 0 en 0 cin vh icmph 0 0 0 0 outh           sw_cmp
+XCMPL vdd 0 en 0 vl cin icmpl 0 0 0 0 outl           sw_cmp
 VINJ  inn fb dc 0 ac 1
 .include {root}/benches/board.inc
 
@@ -77,9 +77,9 @@ REN   en_drv en 1k
 
 XBIAS vdd 0 en iamp icmph icmpl iwin                 sw_bias
 XLOAD iamp iamp vdd vdd sg13_hv_pmos w=2u l=20u ng=2
-XWIN  vdd 0 en iwin vh vctr vl                       sw_window
-XCMPH vdd 0 en cin vh icmph th3 th2 th1 th0 outh     sw_cmp
-XCMPL vdd 0 en vl cin icmpl tl3 tl2 tl1 tl0 outl     sw_cmp
+XWIN  vdd 0 en 0 iwin cin vh vctr vl                 sw_window
+XCMPH vdd 0 en 0 cin vh icmph th3 th2 th1 th0 outh   sw_cmp
+XCMPL vdd 0 en 0 vl cin icmpl tl3 tl2 tl1 tl0 outl   sw_cmp
 Cw_IAMP  iamp  0 20f
 Cw_ICMPH icmph 0 30f
 Cw_ICMPL icmpl 0 30f
@@ -90,6 +90,7 @@ Cw_CIN   cin   0 20f
 Cw_EN    en    0 50f
 .include {root}/benches/pins.inc
 .include {root}/benches/newton_pair.inc
+{newton_save}
 .nodeset v(vctr)=0.45 v(cin)=0.45
 
 BDRIVE drive vctr V = {drive}
@@ -212,6 +213,7 @@ class Fitter:
         self.header, self.netlist, self.root = header, netlist, root
         self.work = Path(workdir)
         self.count = 0
+        self.newton_pa = 0.0
 
     def run(self, deck, names):
         self.count += 1
@@ -224,11 +226,21 @@ class Fitter:
         if done.returncode != 0 or failure:
             reason = failure.group(0) if failure else f"exit {done.returncode}"
             raise FitError(f"{name}: ngspice says {reason!r}")
+        if "newton_current.ngs" in deck:
+            try:
+                self.newton_pa = max(self.newton_pa, newton_pa(log, name))
+            except SpiceError as problem:
+                raise FitError(str(problem)) from None
         return figures(log, names)
 
     def comparator_deck(self, what, code, drive, control, extra=""):
+        """A comparator deck; a transient also measures its Newton clamps' current."""
+        transient = "tran " in control
+        newton_save = f".include {self.root}/benches/newton_current_pair.inc" if transient else ""
+        newton_measure = f"source {self.root}/benches/newton_current.ngs\n" if transient else ""
         return COMPARATOR_DECK.format(what=what, header=self.header, netlist=self.netlist, root=self.root,
-                                      code=code, drive=drive, control=control, extra=extra)
+                                      code=code, drive=drive, control=control + newton_measure,
+                                      extra=extra, newton_save=newton_save)
 
     def lobe_trips(self, code, start_h_mv, start_l_mv):
         """Least lobe amplitudes (mV from VCTR) that trip OUTH and OUTL, by bisection."""

@@ -14,6 +14,27 @@ NEVER = -1.0
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 
 
+# A braced .param value may be a sum, difference, product or quotient of
+# numbers and other parameters, as the mode decks write them.
+TOKEN = re.compile(r"\s*(?:([-+]?[0-9.]+(?:e[-+]?\d+)?[munMUN]?)(?![\w.])|([A-Za-z_]\w*)|([-+*/()]))")
+
+
+def expression(text, lookup):
+    """The value of a braced .param expression, parameters looked up by name."""
+    parts, position = [], 0
+    while position < len(text.rstrip()):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise WaveformError(f"cannot read {text!r} at {text[position:]!r}")
+        literal, name, operator = match.groups()
+        parts.append(repr(number(literal)) if literal else repr(lookup(name)) if name else operator)
+        position = match.end()
+    try:
+        return float(eval(" ".join(parts), {"__builtins__": {}}, {}))
+    except (SyntaxError, ZeroDivisionError, TypeError) as problem:
+        raise WaveformError(f"cannot evaluate {text!r}: {problem}") from None
+
+
 def deck_params(deck, environ=None):
     """Names of the deck's .param lines and a lookup of their values.
 
@@ -32,8 +53,8 @@ def deck_params(deck, environ=None):
         if name not in texts or depth > 4:
             raise WaveformError(f"{deck}: no value for {name}")
         text = texts[name]
-        reference = re.fullmatch(r"\{\s*(\w+)\s*\}", text)
-        return value(reference.group(1), depth + 1) if reference else number(text)
+        braced = re.fullmatch(r"\{(.*)\}", text)
+        return expression(braced.group(1), lambda other: value(other, depth + 1)) if braced else number(text)
 
     return set(texts), value
 

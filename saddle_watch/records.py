@@ -70,6 +70,7 @@ DECK = """\
 
 VDD    vdd       0 {{vdd}}
 VEN    en_drv    0 {{vdd}}
+VSET   settle_drv 0 0
 BSENS  emf_clean 0 V = vsens
 {terms}
 VNOISE emf emf_clean {noise}

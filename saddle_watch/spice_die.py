@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------
 # spice_die.py  one ngspice transient per test pulse
 # ----------------------------------------------------------------
+import math
 import re
 import subprocess
 from dataclasses import dataclass
@@ -26,6 +27,11 @@ RECORD_TAIL = 2e-3
 STEP_LIMITS = ("1m", "0.5m", "0.25m")
 TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
 
+# The Newton clamps must stay inert: a run whose clamps carried more than
+# this at an accepted time point fails (benches/newton_current.ngs).
+NEWTON_LIMIT_PA = 1.0
+NEWTON = re.compile(r"^newton_pa\s*=\s*(\S+)\s*$", re.MULTILINE)
+
 # The channel and its supplies, shared by the operating-point and pulse decks
 CHANNEL = """\
 .include {header}
@@ -39,6 +45,7 @@ CHANNEL = """\
 {nodesets}
 VDD   vdd    0 {{vdd}}
 VEN   en_drv 0 {{vdd}}
+VSET  settle_drv 0 0
 """
 
 # The DC operating point of the channel takes about 2000 Newton iterations
@@ -55,11 +62,20 @@ BSENS emf    0 V = vsens
 
 .control
 op
+rusage totiter
 set wr_vecnames
 wrdata {data} all
 .endc
 .end
 """
+
+# A new condition is reached from the die's latest operating point in steps
+# of at most 0.1 V of supply, with temperature and sensor level moved in
+# proportion. Straight from the trim point (3.3 V) to slow_cold (3.0 V),
+# Newton threw the comparators' nodes to hundreds of volts, and gmin and
+# source stepping, which start from the same nodesets, failed on 24 of 75
+# points. Each 0.1 V step converges by Newton in about 20 iterations.
+SUPPLY_STEP = 0.1
 
 # A DC operating point that fails falls back to a transient one, which
 # leaves the comparators unsettled, so that counts as a failed run too.
@@ -69,10 +85,11 @@ DECK = """\
 * saddle_watch test pulse {number}: {side}, {amplitude_mv:.6f} mV, code {code}, {condition}
 """ + CHANNEL + """\
 BSENS emf    0 V = vsens + {amplitude_v:.9e} * sin(2 * pi * {freq} * (time - {start})) * u(time - {start}) * u({stop_sine} - time)
-
+{newton_save}
 .control
 save v(vdd) v(cin) v({output})
 tran 0.25m {stop} 0 {step_limit}
+{newton_measure}
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(vdd) v(cin) v({output})
@@ -83,6 +100,20 @@ wrdata {data} v(vdd) v(cin) v({output})
 
 class SpiceError(Exception):
     pass
+
+
+def newton_pa(log, name):
+    """The largest Newton clamp current of a run, which must stay under NEWTON_LIMIT_PA."""
+    found = NEWTON.search(log)
+    if not found:
+        raise SpiceError(f"{name}: no newton_pa in the log")
+    try:
+        value = float(found.group(1))
+    except ValueError:
+        raise SpiceError(f"{name}: newton_pa reads {found.group(1)!r}") from None
+    if not 0 <= value <= NEWTON_LIMIT_PA:
+        raise SpiceError(f"{name}: the Newton clamps carried {value:.4g} pA, over {NEWTON_LIMIT_PA:g} pA")
+    return value
 
 
 def header_for(text, temp, vdd, vsens):
@@ -134,6 +165,66 @@ def nodesets_from_op(text):
     return "\n".join(out) + "\n"
 
 
+# ngspice's notes on how an operating point was reached, in the order it tries
+GMIN_DONE = re.compile(r"(dynamic|true) gmin stepping completed|gmin stepping (completed|succeeded)", re.IGNORECASE)
+SOURCE_DONE = re.compile(r"source stepping (completed|succeeded)", re.IGNORECASE)
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass
+class OperatingPoint:
+    """One solved operating point: how it converged, or why it did not."""
+
+    name: str
+    converged: bool
+    method: str
+    iterations: Optional[int] = None
+    failure: str = ""
+    nodesets: Optional[Path] = None
+    steps: int = 0
+
+
+def convergence_method(log):
+    """newton, gmin or source: the last of ngspice's steps that the log shows completing."""
+    if SOURCE_DONE.search(log):
+        return "source"
+    if GMIN_DONE.search(log):
+        return "gmin"
+    return "newton"
+
+
+def supply_steps(start, target):
+    """Conditions (temp, vdd, vsens) from start to target, target last, at most SUPPLY_STEP of supply apart."""
+    count = max(1, math.ceil(abs(target[1] - start[1]) / SUPPLY_STEP - 1e-6))
+    return [tuple(round(a + (b - a) * step / count, 6) for a, b in zip(start, target))
+            for step in range(1, count)] + [tuple(target)]
+
+
+def solve_operating_point(work, name, fields, start):
+    """One run of OP_DECK in work, Newton starting from the nodesets in start.
+    A failed point is returned with its reason, not raised, and leaves no nodesets."""
+    try:
+        log = SpiceDie.simulate(work, name, OP_DECK.format(data=f"{name}.dat", nodesets=start, **fields))
+    except SpiceError as problem:
+        return OperatingPoint(name, False, "failed", failure=str(problem).removeprefix(f"{name}: "))
+    iterations = ITERATIONS.search(log)
+    iterations = int(iterations.group(1)) if iterations else None
+    failure = FAILURE.search(log)
+    if failure:
+        return OperatingPoint(name, False, "failed", iterations, f"ngspice says {failure.group(0)!r}")
+    try:
+        text = (work / f"{name}.dat").read_text()
+    except OSError:
+        return OperatingPoint(name, False, "failed", iterations, "no operating point table")
+    try:
+        nodesets = nodesets_from_op(text)
+    except SpiceError as problem:
+        return OperatingPoint(name, False, "failed", iterations, str(problem))
+    path = work / f"{name}.inc"
+    path.write_text(nodesets)
+    return OperatingPoint(name, True, convergence_method(log), iterations, nodesets=path)
+
+
 def lobe_from_table(table, side, start, freq):
     """Peak of the first lobe at CIN and the CIN level at the output's rising edge."""
     sense = 1 if side == "high" else -1
@@ -173,9 +264,12 @@ class SpiceDie:
     count: int = 0
     reruns: int = 0
     operating_points: int = 0
+    newton_pa: float = 0.0
 
     def __post_init__(self):
         self.nodesets = {}
+        self.solved = {}
+        self.latest = None
 
     def top_line(self):
         """The project's top cell, unless the netlist brings its own (the model)."""
@@ -187,6 +281,13 @@ class SpiceDie:
         """Newton clamps on the comparators, which only the transistor macro has."""
         return f".include {self.root}/benches/newton_channel.inc" if self.top is None else ""
 
+    def newton_lines(self):
+        """The saves and the measure of the clamps' current, for a transistor macro's pulse."""
+        if self.top is not None:
+            return "", ""
+        return (f".include {self.root}/benches/newton_current.inc",
+                f"source {self.root}/benches/newton_current.ngs")
+
     def condition(self, name):
         if name in ("trim", "repeat"):
             return TRIM_TEMP_C, TRIM_VDD, TRIM_VSENS
@@ -196,19 +297,16 @@ class SpiceDie:
 
     def pulse(self, side, amplitude_mv, code, condition):
         self.count += 1
-        temp, vdd, vsens = self.condition(condition)
         work = Path(self.workdir)
-        header = work / f"header_{condition}.spice"
-        header.write_text(header_for(Path(self.header).read_text(), temp, vdd, vsens))
         name = f"pulse{self.count:02d}"
         sign = 1 if side == "high" else -1
         th_code, tl_code = (code, 0) if side == "high" else (0, code)
-        common = dict(header=header, netlist=self.netlist, root=self.root, top=self.top_line(),
-                      newton=self.newton_line(),
-                      th_code=th_code, tl_code=tl_code, condition=condition)
+        common = self.channel_fields(condition, th_code, tl_code)
+        newton_save, newton_measure = self.newton_lines()
         fields = dict(
             common, number=self.count, side=side, amplitude_mv=amplitude_mv, code=code,
-            nodesets=self.operating_point(work, common),
+            newton_save=newton_save, newton_measure=newton_measure,
+            nodesets=self.operating_point(condition, th_code, tl_code),
             amplitude_v=sign * amplitude_mv * 1e-3, freq=PULSE_FREQ, start=PULSE_START,
             stop_sine=PULSE_START + 1 / PULSE_FREQ,
             stop=PULSE_START + LOBE_PERIODS / PULSE_FREQ + RECORD_TAIL,
@@ -223,36 +321,56 @@ class SpiceDie:
         failure = FAILURE.search(log)
         if failure:
             raise SpiceError(f"{name}: ngspice says {failure.group(0)!r}")
+        if newton_measure:
+            self.newton_pa = max(self.newton_pa, newton_pa(log, name))
         try:
             return lobe_from_table(read_table(work / f"{name}.dat"), side, PULSE_START, PULSE_FREQ)
         except (WaveformError, KeyError) as problem:
             raise SpiceError(f"{name}: {problem}") from None
 
-    def operating_point(self, work, common):
-        """An .include of nodesets for this condition and code, solved once."""
-        key = (common["condition"], common["th_code"], common["tl_code"])
-        if key not in self.nodesets:
-            # Newton starts from the die's latest operating point, because from
-            # the netlist's few nodesets gmin and source stepping both failed on
-            # one draw at slow_cold. The idle channel has one stable state.
-            start = next(reversed(self.nodesets.values()), "")
+    def channel_fields(self, condition, th_code, tl_code, values=None):
+        """The CHANNEL fields of one condition and code, with its header written."""
+        temp, vdd, vsens = values or self.condition(condition)
+        header = Path(self.workdir) / f"header_{condition}.spice"
+        header.write_text(header_for(Path(self.header).read_text(), temp, vdd, vsens))
+        return dict(header=header, netlist=self.netlist, root=self.root, top=self.top_line(),
+                    newton=self.newton_line(), th_code=th_code, tl_code=tl_code, condition=condition)
+
+    def solve(self, condition, th_code, tl_code):
+        """The operating point of a condition and code, solved once, failed or not."""
+        key = (condition, th_code, tl_code)
+        if key in self.solved:
+            return self.solved[key]
+
+        # Newton starts from the die's latest operating point, because from
+        # the netlist's few nodesets gmin and source stepping both failed on
+        # one draw at slow_cold. The idle channel has one stable state.
+        start = next(reversed(self.nodesets.values()), "")
+        target = self.condition(condition)
+        steps = supply_steps(self.latest, target) if self.latest else [target]
+        for number, values in enumerate(steps, 1):
+            label = condition if number == len(steps) else f"{condition}_step{number}"
             self.operating_points += 1
             name = f"op{self.operating_points:02d}"
-            log = self.simulate(work, name, OP_DECK.format(data=f"{name}.dat", nodesets=start, **common))
-            failure = FAILURE.search(log)
-            if failure:
-                raise SpiceError(f"{name}: ngspice says {failure.group(0)!r}")
-            path = work / f"{name}.inc"
-            path.write_text(nodesets_from_op(self._read(work / f"{name}.dat", name)))
-            self.nodesets[key] = f".include {path}"
-        return self.nodesets[key]
+            fields = self.channel_fields(label, th_code, tl_code, values)
+            point = solve_operating_point(Path(self.workdir), name, fields, start)
+            if not point.converged:
+                point.failure = f"{label}: {point.failure}" if label != condition else point.failure
+                break
+            self.latest, start = values, f".include {point.nodesets}"
 
-    @staticmethod
-    def _read(path, name):
-        try:
-            return path.read_text()
-        except OSError:
-            raise SpiceError(f"{name}: no operating point table") from None
+        point.steps = len(steps) - 1
+        self.solved[key] = point
+        if point.converged:
+            self.nodesets[key] = start
+        return point
+
+    def operating_point(self, condition, th_code, tl_code):
+        """An .include of nodesets for this condition and code."""
+        point = self.solve(condition, th_code, tl_code)
+        if not point.converged:
+            raise SpiceError(f"{point.name}: {point.failure}")
+        return self.nodesets[(condition, th_code, tl_code)]
 
     @staticmethod
     def simulate(work, name, deck):

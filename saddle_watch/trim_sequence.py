@@ -73,7 +73,7 @@ DECK = """\
 *------------------------------------------------------------
 * Macro and output loads
 *------------------------------------------------------------
-X1 vdd 0 en vin cset aout cin vctr th3 th2 th1 th0 tl3 tl2 tl1 tl0 outh outl
+X1 vdd 0 en settle vin cset aout cin vctr th3 th2 th1 th0 tl3 tl2 tl1 tl0 outh outl
 + saddle_watch
 XLHP outh_b outh vdd vdd sg13_hv_pmos w=0.6u l=0.45u
 XLHN outh_b outh 0   0   sg13_hv_nmos w=0.3u l=0.45u
@@ -92,6 +92,8 @@ CLL  outl 0 50f
 VDD  vdd    0 pwl(0 0 {power_on} 0 {power_up} {{vdd}})
 VEN  en_drv 0 pwl(0 0 {power_on} 0 {power_up} {{vdd}})
 REN  en_drv en 1k
+VSET settle_drv 0 0
+RSET settle_drv settle 1k
 
 *------------------------------------------------------------
 * Trim words through 1 kOhm

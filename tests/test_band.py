@@ -7,6 +7,7 @@ import pytest
 
 from saddle_watch import band
 from saddle_watch.band import BandError, deck_for_run, noise_uv
+from saddle_watch.spice_die import SpiceError
 
 VDD = 3.3
 STEP = 0.01
@@ -26,7 +27,7 @@ def table(stop, high=(), low=()):
 VALID_CLEAN = dict(high=[(5.0, 5.5), (53.05, 53.1)], low=[(31.0, 31.5), (55.05, 55.1)])
 
 
-def fake_ngspice(directory, tables, noise="noise_rms_uv        =  2.30891e+01", extra=""):
+def fake_ngspice(directory, tables, noise="noise_rms_uv        =  2.30891e+01", extra="", clamps="newton_pa = 0"):
     """A stand-in for ngspice that copies a prepared table for each record and prints its noise."""
     for name, text in tables.items():
         (directory / f"{name}.table").write_text(text)
@@ -36,6 +37,7 @@ def fake_ngspice(directory, tables, noise="noise_rms_uv        =  2.30891e+01", 
 name="${{2%.sp}}"
 cp "{directory}/$name.table" "$name.dat"
 echo '{noise}'
+echo '{clamps}'
 {extra}
 """)
     path.chmod(path.stat().st_mode | stat.S_IEXEC)
@@ -93,3 +95,16 @@ def test_a_stopped_record_fails(tmp_path, monkeypatch, signoff_env):
 def test_a_log_without_the_noise_figure_fails():
     with pytest.raises(BandError):
         noise_uv("Circuit: band\nno measure here\n", "band_valid")
+
+
+@pytest.mark.parametrize("clamps", ["newton_pa = 2.5", "newton clamps: 40 of 44 nets saved, no newton_pa"])
+def test_a_record_whose_clamps_conducted_or_went_unread_fails(tmp_path, monkeypatch, signoff_env, clamps):
+    with pytest.raises(SpiceError):
+        run_with(tmp_path, monkeypatch, signoff_env,
+                 {"band_valid": table(61, **VALID_CLEAN), "band_silent": table(53)}, clamps=clamps)
+
+
+def test_clamp_currents_are_printed(tmp_path, monkeypatch, signoff_env):
+    figures = run_with(tmp_path, monkeypatch, signoff_env,
+                       {"band_valid": table(61, **VALID_CLEAN), "band_silent": table(53)}, clamps="newton_pa = 0.25")
+    assert figures["newton_valid_pa"] == 0.25 and figures["newton_silent_pa"] == 0.25

@@ -21,10 +21,11 @@ DECK = """\
 .include {wrapper}
 VDD   vdd   0 {vdd}
 VEN   en    0 {vdd}
+VSET  settle 0 {settle}
 VSENS vin   0 0.6
 C1    cset  0 33u
 {trim}
-X1 vdd 0 en vin cset aout cin vctr th3 th2 th1 th0 tl3 tl2 tl1 tl0 outh outl saddle_watch
+X1 vdd 0 en settle vin cset aout cin vctr th3 th2 th1 th0 tl3 tl2 tl1 tl0 outh outl saddle_watch
 VRAMP ramp  vctr pwl(0 0 10m 0 210m 60m 610m -60m 810m 0)
 RCIN  ramp  cin 1k
 CCIN  cin   0 10p
@@ -79,11 +80,16 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
+def ramp_log(osdi, workdir, code, settle=0.0):
+    deck = workdir / f"trips_{code}_{settle:g}.sp"
+    deck.write_text(DECK.format(code=code, wrapper=WRAPPER, vdd=VDD, half=VDD / 2, trim=trim_sources(code), osdi=osdi,
+                                settle=settle))
+    return subprocess.run([require("ngspice"), "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+
+
 def trips(osdi, workdir, code):
     """CIN minus VCTR in V at each output edge of the ramp."""
-    deck = workdir / f"trips_{code}.sp"
-    deck.write_text(DECK.format(code=code, wrapper=WRAPPER, vdd=VDD, half=VDD / 2, trim=trim_sources(code), osdi=osdi))
-    run = subprocess.run([require("ngspice"), "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    run = ramp_log(osdi, workdir, code)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     # ngspice only warns about a parameter that the model does not know
@@ -142,6 +148,14 @@ def test_positive_code_raises_both_thresholds(osdi, tmp_path, plain, parameters)
     low_shift = trimmed["low_rise"] - plain["low_rise"]
     assert high_shift == pytest.approx(code * parameters["lsb_h"], abs=0.1 * parameters["hyst_h"])
     assert low_shift == pytest.approx(-code * parameters["lsb_l"], abs=0.1 * parameters["hyst_l"])
+
+
+def test_settle_holds_both_outputs_low(osdi, tmp_path):
+    # The ramp crosses both windows, so without SETTLE each output has two edges
+    run = ramp_log(osdi, tmp_path, 0, settle=VDD)
+    assert run.returncode == 0, run.stdout + run.stderr
+    for name in ("high_rise", "high_fall", "low_rise", "low_fall"):
+        assert not re.search(rf"^{name} = \S", run.stdout, flags=re.MULTILINE), run.stdout
 
 
 def test_garbled_model_does_not_compile(tmp_path):

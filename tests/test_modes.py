@@ -148,3 +148,29 @@ def test_missing_table_fails(cases, tmp_path):
 
 def test_garbled_table_fails(cases):
     assert modes.main(["modes", str(cases / "modes_ok.sp"), str(cases / "table_garbled.dat")]) == 1
+
+
+# Braced .param expressions of the mode decks
+def test_expression_of_numbers_and_parameters():
+    values = {"t_settle": 10.0, "t_off": 300.0}
+    assert modes.expression("t_settle + 0.5", values.__getitem__) == 10.5
+    assert modes.expression("t_off - 2 * 10m", values.__getitem__) == pytest.approx(299.98)
+    assert modes.expression("(t_off + t_settle) / 2", values.__getitem__) == 155.0
+
+
+@pytest.mark.parametrize("text", ["t_settle +", "t_settle + x1y", "2 ** 3", "t_settle; 1", "open('x')"])
+def test_garbled_expression_fails(text):
+    def lookup(name):
+        if name != "t_settle":
+            raise WaveformError(f"no value for {name}")
+        return 10.0
+
+    with pytest.raises(WaveformError):
+        modes.expression(text, lookup)
+
+
+def test_parameter_built_from_another_follows_its_sweep(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".param t_settle = 10  t_event = 0\n.param probe_first = {t_settle + 0.5}\n")
+    names, value = modes.deck_params(deck, environ={"SIGNOFF_T_SETTLE": "20"})
+    assert value("probe_first") == 20.5

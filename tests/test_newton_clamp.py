@@ -79,9 +79,16 @@ def test_an_operating_point_has_no_clamp(run):
 
 
 def model_card():
-    line = re.search(r"^\.model newton_clamp_mod newton_clamp (.*)$", CLAMPS.read_text(), re.MULTILINE)
+    text = CLAMPS.read_text()
+    line = re.search(r"^\.model newton_clamp_mod newton_clamp (.*)$", text, re.MULTILINE)
     assert line, "newton.inc has no model card for the clamp"
-    return {name: float(value) for name, value in re.findall(r"(\w+)=(\S+)", line.group(1))}
+    params = re.search(r"^\.param (newton_.*)$", text, re.MULTILINE)
+    assert params, "newton.inc has no clamp parameters"
+    values = dict(re.findall(r"(\w+) = (\S+)", params.group(1)))
+    card = {}
+    for name, value in re.findall(r"(\w+)=(\S+)", line.group(1)):
+        card[name] = float(values[value.strip("{}")] if value.startswith("{") else value)
+    return card
 
 
 def test_the_band_holds_every_supply_with_a_junction_drop_to_spare():
@@ -118,3 +125,47 @@ def test_both_comparators_get_every_clamp(path, prefix):
         assert len(nodes) == len(ports)
         assert nodes[:-2] == [f"{prefix}xcmp{side}.{port}" for port in ports[:-2]]
         assert nodes[-2:] == [f"{prefix}icmp{side}", f"out{side}"]
+
+
+# The measure of the clamps' current: largest excess over the band, times g
+SCRIPT = ROOT / "benches" / "newton_current.ngs"
+MEASURE_DECK = """\
+* newton clamp current from saved nets
+.param newton_vhi = 4.6  newton_vlo = -1.0  newton_g = 1e3
+.csparam newton_vhi = {{newton_vhi}}
+.csparam newton_vlo = {{newton_vlo}}
+.csparam newton_g = {{newton_g}}
+VA x1.a 0 pwl(0 0 1m {a} 2m 0)
+VB x1.b 0 pwl(0 0 1m {b} 2m 0)
+VC c    0 pwl(0 0 1m {c} 2m 0)
+.control
+set newton_nodes = ( a b )
+set newton_cmps = ( x1. )
+set newton_nets = ( {nets} )
+save v(x1.a) v(x1.b) v(c)
+tran 10u 2m
+source {script}
+.endc
+.end
+"""
+
+
+def measure(tmp_path, a, b, c, nets="c"):
+    (tmp_path / "measure.sp").write_text(MEASURE_DECK.format(a=a, b=b, c=c, nets=nets, script=SCRIPT))
+    result = subprocess.run([require("ngspice"), "-b", "measure.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.search(r"^newton_pa = (\S+)$", result.stdout, re.MULTILINE)
+    return float(found.group(1)) if found else None
+
+
+@pytest.mark.parametrize("a, b, c, expected", [
+    (3.0, -0.5, 4.0, 0.0),          # every net inside the band
+    (4.601, 0.0, -1.003, 3e12),     # 1 mV over, 3 mV under: the net under wins
+    (4.603, -1.001, 0.0, 3e12),     # the same excesses the other way round
+    (0.0, -1.002, 0.0, 2e12),       # one comparator node under the band
+])
+def test_clamp_current_is_the_largest_excess_times_g(tmp_path, a, b, c, expected):
+    assert measure(tmp_path, a, b, c) == pytest.approx(expected, rel=1e-3, abs=1e-3)
+
+
+def test_a_net_that_was_not_saved_gives_no_figure(tmp_path):
+    assert measure(tmp_path, 0.0, 0.0, 0.0, nets="c d") is None

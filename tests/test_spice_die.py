@@ -7,7 +7,7 @@ import stat
 
 import pytest
 
-from saddle_watch.spice_die import SpiceDie, SpiceError, header_for, lobe_from_table, nodesets_from_op
+from saddle_watch.spice_die import SpiceDie, SpiceError, header_for, lobe_from_table, newton_pa, nodesets_from_op
 from saddle_watch.waveform import Table, WaveformError
 
 VDD = 3.3
@@ -114,7 +114,8 @@ def test_operating_point_is_solved_once_a_condition_and_code(tmp_path, cases, mo
                                   ("low", 3, "trim"), ("high", 0, "corner")):
         with pytest.raises(SpiceError):
             die.pulse(side, 0.5, code, condition)
-    assert die.operating_points == 4
+    # the corner is reached in three supply steps of 0.1 V
+    assert die.operating_points == 6
     deck = (work / "pulse02.sp").read_text()
     assert f".include {work / 'op01.inc'}" in deck
     assert ".nodeset v(cin)=0.48" in (work / "op01.inc").read_text()
@@ -122,6 +123,10 @@ def test_operating_point_is_solved_once_a_condition_and_code(tmp_path, cases, mo
     # each new operating point starts from the one before
     assert ".inc" not in (work / "op01.sp").read_text().split("newton_channel.inc")[1]
     assert f".include {work / 'op03.inc'}" in (work / "op04.sp").read_text()
+    assert f".include {work / 'op05.inc'}" in (work / "op06.sp").read_text()
+    assert f".include {work / 'op06.inc'}" in (work / "pulse05.sp").read_text()
+    step = (work / "header_corner_step1.spice").read_text()
+    assert ".temp 18" in step and ".param vdd=3.2\n" in step and ".param vsens=0.733333" in step
     # the transistor macro's decks clamp its comparators for Newton
     assert f".include {tmp_path}/benches/newton_channel.inc" in deck
     assert f".include {tmp_path}/benches/newton_channel.inc" in (work / "op01.sp").read_text()
@@ -167,14 +172,19 @@ def test_failed_or_garbled_ngspice_fails(tmp_path, cases, monkeypatch, script):
         die.pulse("high", 0.5, 0, "trim")
 
 
-def test_timestep_failure_is_rerun_with_a_shorter_step(tmp_path, cases, monkeypatch):
-    # First call stops on a timestep; the rerun writes a tripped positive pulse
+def write_tripped_pulse(path):
+    """A wrdata table of a tripped positive pulse, as ngspice writes it."""
     table = pulse_table(1, 0.060, 0.036)
     rows = [" time v(vdd) v(cin) v(outh)"] + [
         f" {t:.6e} {v:.6e} {c:.6e} {o:.6e}"
         for t, v, c, o in zip(table.time, table["v(vdd)"], table["v(cin)"], table["v(outh)"])
     ]
-    (tmp_path / "good.dat").write_text("\n".join(rows) + "\n")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_timestep_failure_is_rerun_with_a_shorter_step(tmp_path, cases, monkeypatch):
+    # First call stops on a timestep; the rerun writes a tripped positive pulse
+    write_tripped_pulse(tmp_path / "good.dat")
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake_ngspice(bin_dir, f"""if [ "$2" = pulse01.sp ]; then
@@ -182,6 +192,7 @@ def test_timestep_failure_is_rerun_with_a_shorter_step(tmp_path, cases, monkeypa
 fi
 grep -q 'tran 0.25m 0.382 0 0.5m' "$2" || exit 3
 cp {tmp_path / 'good.dat'} pulse01.dat
+echo 'newton_pa = 0'
 """)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     work = tmp_path / "work"
@@ -203,3 +214,85 @@ def test_header_gets_a_sensor_level_only_where_missing(cases):
     assert kept.count(".param vsens") == 1 and ".param vsens=1.0" in kept
     with pytest.raises(SpiceError):
         header_with_sensor((cases / "header_no_temp.spice").read_text(), 27, 3.3, 0.6)
+
+
+# Newton clamp current of a pulse
+@pytest.mark.parametrize("log, value", [("newton_pa = 0\n", 0.0), ("x\nnewton_pa = 0.25\ny\n", 0.25)])
+def test_clamp_current_under_the_limit_is_read(log, value):
+    assert newton_pa(log, "pulse01") == value
+
+
+@pytest.mark.parametrize("log", ["newton_pa = 2\n", "newton_pa = 1.5e3\n", "newton_pa = -1\n",
+                                 "newton_pa = nan\n", "newton_pa = 0.2x\n",
+                                 "newton clamps: 40 of 44 nets saved, no newton_pa\n", ""])
+def test_clamp_current_over_the_limit_missing_or_garbled_fails(log):
+    with pytest.raises(SpiceError):
+        newton_pa(log, "pulse01")
+
+
+def test_a_pulse_whose_clamps_conducted_fails(tmp_path, cases, monkeypatch):
+    write_tripped_pulse(tmp_path / "good.dat")
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, f"cp {tmp_path / 'good.dat'} pulse0$(echo $2 | cut -c7).dat\n"
+                          "case $2 in pulse01*) echo 'newton_pa = 0.4';; *) echo 'newton_pa = 3';; esac\n")
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 0, 3.0, 1.0)
+    assert die.pulse("high", 0.5, 0, "trim").tripped
+    assert die.newton_pa == 0.4
+    assert f"source {tmp_path}/benches/newton_current.ngs" in (work / "pulse01.sp").read_text()
+    with pytest.raises(SpiceError, match="3 pA"):
+        die.pulse("high", 0.5, 0, "trim")
+
+
+@pytest.mark.parametrize("log, method", [
+    ("Total iterations = 15\n", "newton"),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "gmin"),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+     "Note: True gmin stepping completed\n", "gmin"),
+    ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+     "Note: Starting source stepping\nNote: Source stepping completed\n", "source"),
+])
+def test_convergence_method_from_the_log(log, method):
+    from saddle_watch.spice_die import convergence_method
+    assert convergence_method(log) == method
+
+
+def test_failed_operating_point_is_kept_and_the_next_starts_from_the_last_good_one(tmp_path, cases, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    # the first supply step toward the corner fails, the others converge after gmin stepping
+    fake_ngspice(bin_dir, f"""if [ "$2" = op02.sp ]; then
+  echo 'Warning: source stepping failed'; echo 'Note: Transient op started'; exit 0
+fi
+echo 'Total iterations = 2400'; echo 'Note: Dynamic gmin stepping completed'
+printf '{OP_TABLE}' > "${{2%.sp}}.dat"
+""", op=False)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 0, 3.0, 1.0)
+    first, second, third = die.solve("trim", 0, 0), die.solve("corner", 0, 0), die.solve("corner", 3, 0)
+    assert (first.converged, first.method, first.iterations, first.steps) == (True, "gmin", 2400, 0)
+    assert (second.converged, second.method, second.name, second.steps) == (False, "failed", "op02", 2)
+    assert second.failure.startswith("corner_step1: ") and "source stepping failed" in second.failure
+    assert third.converged and (third.name, third.steps) == ("op05", 2)
+    assert f".include {work / 'op01.inc'}" in (work / "op03.sp").read_text()
+    assert die.solve("corner", 0, 0) is second and die.operating_points == 5
+    with pytest.raises(SpiceError, match="op02"):
+        die.operating_point("corner", 0, 0)
+
+
+@pytest.mark.parametrize("start, target, steps", [
+    ((27, 3.3, 0.6), (0, 3.0, 0.4), [(18, 3.2, 0.533333), (9, 3.1, 0.466667), (0, 3.0, 0.4)]),
+    ((27, 3.3, 0.6), (70, 3.6, 1.0), [(41.333333, 3.4, 0.733333), (55.666667, 3.5, 0.866667), (70, 3.6, 1.0)]),
+    ((27, 3.3, 0.6), (27, 3.3, 0.3), [(27, 3.3, 0.3)]),
+    ((27, 3.3, 0.6), (27, 3.25, 0.6), [(27, 3.25, 0.6)]),
+])
+def test_supply_steps(start, target, steps):
+    from saddle_watch.spice_die import supply_steps
+    assert supply_steps(start, target) == [pytest.approx(step) for step in steps]

@@ -26,7 +26,7 @@ Ccin   cin    0      10p
 R3     cin    vctr   22meg
 Vctr   vctr   0      0.5
 
-Xdut   vdd 0 en vin fb fb cset aout ibias sw_amp
+Xdut   vdd 0 en 0 vin fb fb cset aout ibias sw_amp
 
 .option method=gear reltol=1e-4
 * Start Newton at the follower level: without it the operating point of the

@@ -31,7 +31,7 @@ Vctr   vctr   0      0.5
 *------------------------------------------------------------
 * INN is a gate, so a series source alone gives the loop gain.
 Vbreak inn    fb     dc 0 ac 1
-Xdut   vdd 0 en vin inn fb cset aout ibias sw_amp
+Xdut   vdd 0 en 0 vin inn fb cset aout ibias sw_amp
 
 .option method=gear reltol=1e-4
 * Start Newton at the follower level: without it the operating point of the

@@ -26,7 +26,7 @@ Ccin   cin    0      10p
 R3     cin    vctr   22meg
 Vctr   vctr   0      0.5
 
-Xdut   vdd 0 en vin fb fb cset aout ibias sw_amp
+Xdut   vdd 0 en 0 vin fb fb cset aout ibias sw_amp
 
 *------------------------------------------------------------
 * output load steps
@@ -54,7 +54,7 @@ Vdd_off vdd_off 0    {vdd}
 Rsens_off sens vin_off 100k
 Vcset_off cset_off 0 {vsens}
 Vhold  aout_off 0    {vsens}
-Xoff   vdd_off 0 0 vin_off fb_off fb_off cset_off aout_off ibias_off sw_amp
+Xoff   vdd_off 0 0 0 vin_off fb_off fb_off cset_off aout_off ibias_off sw_amp
 
 .option method=gear reltol=1e-4
 * Start Newton at the follower level: without it the operating point of the

@@ -33,7 +33,7 @@ VSTEP inp   mid   PWL(0 {low} 2m {low} 2.001m {high} 5m {high} 5.001m {low})
 *------------------------------------------------------------
 * device under test and load
 *------------------------------------------------------------
-XDUT  vdd 0 en inp inn ibias t3 t2 t1 t0 out sw_cmp
+XDUT  vdd 0 en 0 inp inn ibias t3 t2 t1 t0 out sw_cmp
 XLP   outb out vdd vdd sg13_hv_pmos w=1u l=0.5u
 XLN   outb out 0   0   sg13_hv_nmos w=0.5u l=0.5u
 CL    out 0 50f

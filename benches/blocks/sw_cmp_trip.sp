@@ -36,7 +36,7 @@ VINP  inp inn PWL(0 {-span} 1m {-span} {1m+tramp} {span} {1m+2*tramp} {-span})
 *------------------------------------------------------------
 * device under test and load
 *------------------------------------------------------------
-XDUT  vdd 0 en inp inn ibias t3 t2 t1 t0 out sw_cmp
+XDUT  vdd 0 en 0 inp inn ibias t3 t2 t1 t0 out sw_cmp
 XLP   outb out vdd vdd sg13_hv_pmos w=1u l=0.5u
 XLN   outb out 0   0   sg13_hv_nmos w=0.5u l=0.5u
 CL    out 0 50f

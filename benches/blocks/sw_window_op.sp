@@ -8,12 +8,12 @@ VDD  vdd 0 {vdd}
 VEN  en  0 {vdd}
 IB   ibias 0 50n
 IINJ 0 vctr dc 0 ac 1
-XW   vdd 0 en ibias vh vctr vl sw_window
+XW   vdd 0 en 0 ibias vctr vh vctr vl sw_window
 
 * disabled copy, centre held at an idle level
 IB2   ibias2 0 0
 VHOLD vctr2  0 0.45
-XW2   vdd 0 0 ibias2 vh2 vctr2 vl2 sw_window
+XW2   vdd 0 0 0 ibias2 vctr2 vh2 vctr2 vl2 sw_window
 
 .control
 op

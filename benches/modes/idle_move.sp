@@ -5,6 +5,7 @@ sensor idle level moved from 1.0 to 0.3 V while EN is low
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/newton_current.inc
 .include benches/board.inc
 .include benches/modes/probes.inc
 
@@ -15,11 +16,13 @@ sensor idle level moved from 1.0 to 0.3 V while EN is low
 
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 pwl(0 {vdd} 1 {vdd} {1 + t_edge} 0 {t_event} 0 {t_event + t_edge} {vdd})
+VSET  settle_drv 0 0
 BSENS emf    0 V = vsens + (vsens_end - vsens) * min(max(time - t_move, 0), 1) + train(time)
 
 .control
 save v(vdd) v(outh) v(outl)
 tran 1m 905 0 5m
+source benches/newton_current.ngs
 set wr_singlescale
 set wr_vecnames
 wrdata modes.dat v(vdd) v(outh) v(outl)

@@ -5,6 +5,7 @@ warm-up from empty C1 and C2 after power-up
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/newton_current.inc
 .include benches/board.inc
 .include benches/modes/probes.inc
 
@@ -16,11 +17,13 @@ warm-up from empty C1 and C2 after power-up
 
 VDD   vdd    0 pwl(0 0 10u 0 110u {vdd})
 VEN   en_drv vdd 0
+VSET  settle_drv 0 0
 BSENS emf    0 V = vsens + train(time)
 
 .control
 save v(vdd) v(outh) v(outl)
 tran 1m 452 0 5m
+source benches/newton_current.ngs
 set wr_singlescale
 set wr_vecnames
 wrdata modes.dat v(vdd) v(outh) v(outl)

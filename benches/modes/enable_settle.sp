@@ -1,0 +1,36 @@
+channel enabled again with a short SETTLE after EN low for t_off
+*------------------------------------------------------------
+* enable_settle.sp  SETTLE with EN rising, then detection
+*------------------------------------------------------------
+* EN is high for the first 0.1 s, falls, and rises again t_off later,
+* at the event, together with SETTLE, which falls t_short after it.
+* The probes follow SETTLE.
+.include cells/saddle_watch.spice
+.include benches/channel.inc
+.include benches/newton_channel.inc
+.include benches/newton_current.inc
+.include benches/board.inc
+.include benches/modes/probes.inc
+
+.param t_off = 900  t_short = 1  t_edge = 10u
+.param t_event = {t_off + 0.1}
+.param probe_first = {t_event + t_short + 0.5}  probe_every = 3  probe_count = 4  probe_freq = 1  probe_amp = 0.35m
+.param t_stop = {probe_first + probe_count * probe_every}
+.csparam t_stop = {t_stop}
+
+VDD   vdd    0 {vdd}
+VEN   en_drv 0 pwl(0 {vdd} {t_event - t_off} {vdd} {t_event - t_off + t_edge} 0 {t_event} 0 {t_event + t_edge} {vdd})
+VSET  settle_drv 0 pwl(0 0 {t_event} 0 {t_event + t_edge} {vdd} {t_event + t_short} {vdd} {t_event + t_short + t_edge} 0)
+BSENS emf    0 V = vsens + train(time)
+
+* A 20 ms step limit, four times the other records', keeps the 15 minutes
+* of EN low affordable. It still resolves a 1 Hz probe in 50 points.
+.control
+save v(vdd) v(outh) v(outl)
+tran 1m $&t_stop 0 20m
+source benches/newton_current.ngs
+set wr_singlescale
+set wr_vecnames
+wrdata modes.dat v(vdd) v(outh) v(outl)
+.endc
+.end

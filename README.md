@@ -44,10 +44,19 @@ joins them. After EN rises each comparator holds its output low until 1/32 of it
 charged a 2.9 pF ready node (1.3 to 3.2 ms in the mode records, schematic), which hides the amplifier's restart. The bias start-up senses a
 dead core from PG and restarts it, also after a brown-out with EN high.
 
+While EN is low a small switch (XMhold) ties AOUT to VIN, where the loop keeps it, and a switch in series
+with R2 at AOUT (XMr2n) opens, so C1, R1 and R2 float and C1 keeps its charge through a disable of any
+length. The warm-up mode SETTLE, with EN high, ties AOUT to CSET (XMst in sw_amp) and CIN to VCTR (XMST in
+sw_window) and holds both outputs low, so the amplifier charges C1 directly as a follower and C2 charges
+through the window's low-impedance centre. These switches are NMOS alone, because a PMOS half with its gate
+at VDD leaked picoamperes into the node it isolates at fast_hot. sw_bias carries a fifth output leg for the
+later supply monitor, tied off so that it draws nothing.
+
 The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (input pair as a common-centroid
-quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim) and
-writes `build/gds/sw_amp.gds`, 15,042 um2 (drawn layout, sw_amp sign-off in the CI run of commit 21b315d). Every channel bench simulates its extraction. While EN is low a
-small switch (XMhold) ties AOUT to VIN, where the loop keeps it, so C1 holds its charge.
+quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim, the
+enable, series and SETTLE switches beside the mirror) and writes `build/gds/sw_amp.gds`, 15,042 um2 (drawn
+layout, `signoff run signoff/sw_amp.toml` on the working tree that became commit {COMMIT}). Every channel
+bench simulates its extraction.
 
 The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA
 with R1 and R2, the window, and two comparators written as smooth functions whose hysteresis is an internal
@@ -64,7 +73,8 @@ The macro has the pins below. Levels are relative to VSS.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| EN | in | bias enable, high active. Low forces OUTH and OUTL low, holds AOUT at VIN and leaves the string floating, so C1 and C2 keep their charge |
+| EN | in | bias enable, high active. Low forces OUTH and OUTL low, holds AOUT at VIN, opens R2 at AOUT and leaves the string floating, so C1 and C2 keep their charge |
+| SETTLE | in | warm-up mode, high active, acts only with EN high. Ties AOUT to CSET and CIN to VCTR and holds OUTH and OUTL low |
 | VIN | in | sensor, 100 kOhm source, 0.3 to 1.0 V idle |
 | CSET | analog | foot of R1, external C1 (33 uF) to VSS |
 | AOUT | analog | amplifier output, external C2 (330 nF) |
@@ -89,27 +99,38 @@ corner.
 
 ## 4. Operating modes
 
-The records below come from `make modes` on commit b562d38 (every block on its schematic),
-collected in `doc/modes.csv`. Times count from the event named. A probe is a 0.35 mV 1 Hz pulse. The stray
-time is the last alarm edge that no probe explains, and detection is the start of the first probe from which
-every later one is caught. All 31 records ran to their end; the datasheet's section 6 gives every case.
+The host drives SETTLE as follows. At power-up it holds SETTLE high with EN for 10 s, and the first 0.35 mV
+pulse after that is caught at every corner and sensor level. A disable of up to 60 s needs nothing, and a
+longer one ends with 1 s of SETTLE as EN rises. After the sensor's idle level has moved while EN was low,
+SETTLE is held for 10 s as at power-up.
 
-| Case | Corner | Stray alarms end | Detection from |
+The records below come from `make modes` on the working tree that became commit {COMMIT} (every block on its
+schematic), collected in `doc/modes.csv`. Times count from the event named. A probe is a 0.35 mV 1 Hz pulse.
+The stray time is the last alarm edge that no probe explains, and detection is the start of the first probe
+from which every later one is caught. All 49 records ran to their end; the datasheet's section 6 gives
+every case.
+
+| Case | Corner | Stray alarms | Detection from |
 |---|---|---|---|
-| Power-up with C1 and C2 empty, sensor 0.3 V | tt / slow_cold | 42 / 63 s | 90 / 110 s |
-| Power-up with C1 and C2 empty, sensor 1.0 V | tt / slow_cold | 170 / 254 s | 220 / 300 s |
-| EN low for 1 s, sensor 0.6 V | tt, slow_cold, fast_hot | none | 0.5 s (first probe) |
-| EN low for 60 s, sensor 0.6 V | tt, slow_cold, fast_hot | none | 0.5 s (first probe) |
-| Idle level moved from 1.0 to 0.3 V while EN is low | tt / slow_cold | 572 s / 3 ms | 600 / 800 s |
+| Power-up with C1 and C2 empty, SETTLE high for 10 s, sensor 0.3 and 1.0 V | tt, slow_cold, fast_hot | none | 10.5 s (first probe) |
+| EN low for 1 s or 60 s, sensor 0.6 V | tt, slow_cold, fast_hot | none | 0.5 s (first probe) |
+| EN low for 300 s, no SETTLE, sensor 0.6 V, five draws | tt | none | 0.5 s (first probe) |
+| EN low for 300 s, no SETTLE, sensor 0.6 V, five draws | fast_hot | none | 6.5 s on four draws, one draw missed its last probe too |
+| EN low for 900 s, then 1 s of SETTLE, sensor 0.6 V, five draws | fast_hot | none | 1.5 s (first probe) |
+| Idle level moved from 1.0 to 0.3 V while EN is low, then 10 s of SETTLE | tt, slow_cold, fast_hot | none | 10.5 s (first probe) |
 | Brown-out to 0 V for 1 ms, sensor 0.6 V | tt, slow_cold, fast_hot | none | 0.5 s (first probe) |
 | 5 or 20 mV pulse at 1 Hz, sensor 0.3 and 1.0 V | tt, slow_cold | 0.49 s (own lobes) | 11.5 s (first probe) |
+| 5 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V | tt, slow_cold | 2.7 to 2.8 s / 6.3 to 6.4 s | 11.5 to 17.5 s / 17.5 s |
+| 20 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V | tt, slow_cold | 17.3 to 19.6 s / 6.6 s | 35.5 s / 23.5 to 29.5 s |
 
-No record showed chatter (edges closer than 1 ms). The host must mask the alarm for the warm-up after
-power-up (up to 300 s at slow_cold with the sensor at 1.0 V) and after an idle move while disabled (up to
-800 s). The mode records run without the 1 TOhm node shunts that the sign-off needs for the extracted
-amplifier; on the schematic those drew about 0.1 nA from R1 and R2 and gave an OUTH pulse after 60 s of EN
-low in earlier records. The supply dip of 0.3 V for 20 ms and the EN rising edge after 20 ms low are project
-rows of the sign-off.
+No record showed chatter (edges closer than 1 ms), and no Newton clamp carried current in any of them. With
+SETTLE high from power-up, C1 came within 0.1 mV of VIN after 0.08 to 0.50 s, so the 10 s stated leave a wide
+margin. After 300 s of EN low at fast_hot, C2 has drifted with the window's leakage, so the probes of the
+first seconds are missed, although no edge follows EN; this is why a disable of more than 60 s ends with the
+short SETTLE. The warm-ups without SETTLE (`make modes-unsettled`) were not rerun on this circuit. On the
+circuit of commit b562d38, before the series switch, they took up to 300 s after power-up and 800 s after an
+idle move. The supply dip of 0.3 V for 20 ms, the EN rising edge after 20 ms low and a SETTLE pulse of 100 ms
+are project rows of the sign-off.
 
 ## 5. Trim procedure
 
@@ -127,7 +148,9 @@ corner. In simulation every pulse starts from the DC operating point, which stan
 
 The project needs `ngspice` (45, with the kit's OSDI models), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 and `signoff`, the sign-off command of this workplace. Only the last line `SIGNOFF PASS` of `signoff run` is a
-sign-off; `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`.
+sign-off; `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`. `make setup` puts the
+project's Python tools (pytest, the klayout module) in a virtual environment under `build/venv`, because a
+system Python refuses pip installs outside one, and installs Debian's `python3-venv` where it is missing.
 
 The channel at the typical corner (a 0.35 mV pulse of each polarity in, the alarm bits out, then the trim and
 the thresholds printed):
@@ -147,7 +170,8 @@ runs the project's own LU.b measurement on it (`make lub`, every part of every N
 substrate tie) and prints each channel bench's longest run (`make bench-times`).
 
 The records too long for CI are make targets whose results are committed: `make modes` (operating modes,
-`doc/modes.csv`), `make population` (30 dice trimmed at 27 C, thresholds before and after trim at every
+`doc/modes.csv`), `make operating-points` (the threshold bench's operating points at every sensor level from
+0.3 to 1.0 V in 0.05 V steps, every corner and five draws, `doc/operating_points.csv`), `make population` (30 dice trimmed at 27 C, thresholds before and after trim at every
 corner, `doc/population.csv` and `doc/population.png`), `make records` (the model's detection against
 amplitude from 0.15 to 12 Hz, `doc/records.csv` and `doc/records.png`) and `make trim-sequence` (the trim's
 pulse sequence in one continuous model run, `doc/trim_sequence.txt`). The model is compiled by `make model`
@@ -155,6 +179,8 @@ with `openvaf`, which the sign-off needs too. The same target compiles the bench
 (`benches/newton_clamp.va`), a simulation aid and no part of the macro: the channel decks put it on every
 node of both comparators, where it carries no current from -1 to 4.6 V and keeps Newton's iterates bounded
 at a latch flip, because the kit's PSP models have no voltage limiting (`doc/design_notes.rst`, section 4).
+Every channel transient prints `newton_pa`, the largest current that any clamp carried at an accepted time
+point, and project rows hold it under 1 pA.
 
 ## 7. Layout of the repository
 
@@ -162,9 +188,9 @@ at a latch flip, because the kit's PSP models have no voltage limiting (`doc/des
 |---|---|
 | `cells/` | the four blocks and the top cell |
 | `layout/` | layout script of sw_amp, its picture script and the LU.b measurement |
-| `benches/` | channel testbenches (plain ngspice decks), with `board.inc`, `channel.inc` and the Newton clamp (`newton_clamp.va`, `newton*.inc`) |
+| `benches/` | channel testbenches (plain ngspice decks), with `board.inc`, `channel.inc`, the Newton clamp (`newton_clamp.va`, `newton*.inc`) and the measure of its current (`newton_current.ngs`) |
 | `benches/blocks/` | block testbenches used while sizing each block, with the crossing corners |
-| `benches/modes/`, `benches/population/`, `benches/records/`, `benches/trim_sequence/` | configurations of the records too long for CI |
+| `benches/modes/`, `benches/operating_points/`, `benches/population/`, `benches/records/`, `benches/trim_sequence/` | configurations of the records too long for CI |
 | `model/` | Verilog-A behavioural model and its SPICE wrapper |
 | `saddle_watch/` | trim procedure (`tester.py`), its ngspice driver, the threshold, model and record benches, the model's parameter fit and the alarm event count |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |

@@ -58,10 +58,13 @@ XMOCC ICMPL VCN DC  VSS sg13_hv_nmos w=4u l=4u       $ as MOCA
 XMOD  DD   NR   VSS VSS sg13_hv_nmos w=2u l=40u      $ matched to MR
 XMOCD IWIN VCN  DD  VSS sg13_hv_nmos w=4u l=4u       $ as MOCA
 
-* Spare leg for the supply monitor, tied off so that it draws nothing. The
-* monitor takes it by moving its gates to NR and VCN and its drain to a port.
-XMOE  DE   VSS  VSS VSS sg13_hv_nmos w=2u l=40u      $ matched to MR, gate tied off
-XMOCE VSS  VSS  DE  VSS sg13_hv_nmos w=4u l=4u       $ as MOCA, gate tied off
+* Spare leg for the supply monitor, every terminal on VSS so that it draws
+* nothing and leaves no floating node. The monitor takes it by moving its
+* gates to NR and VCN and its drain to a port. With the node between the two
+* devices left floating, it sat on 30 TOhm of leakage at slow_cold and the
+* channel's operating point failed there.
+XMOE  VSS  VSS  VSS VSS sg13_hv_nmos w=2u l=40u      $ matched to MR, tied off
+XMOCE VSS  VSS  VSS VSS sg13_hv_nmos w=4u l=4u       $ as MOCA, tied off
 
 *------------------------------------------------------------
 * Start-up
@@ -114,7 +117,6 @@ Cw_DA  DA  VSS 5f                                    $ wire load estimate
 Cw_DB  DB  VSS 5f                                    $ wire load estimate
 Cw_DC  DC  VSS 5f                                    $ wire load estimate
 Cw_DD  DD  VSS 5f                                    $ wire load estimate
-Cw_DE  DE  VSS 5f                                    $ wire load estimate
 Cw_N2  N2  VSS 10f                                   $ wire load estimate
 Cw_X   X   VSS 5f                                    $ wire load estimate
 Cw_XP  XP  VSS 2f                                    $ wire load estimate

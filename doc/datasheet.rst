@@ -27,6 +27,11 @@ couple the amplified pulse onto the centre tap VCTR of an rhigh string (sw_windo
 (sw_bias) feeds every block with a 50 nA PTAT unit, so the window step, the hysteresis and the trim step
 follow the thermal voltage and the trimmed threshold is PTAT by construction.
 
+While EN is low, AOUT is held at VIN and a switch in series with R2 at AOUT opens, so C1, R1 and R2 float and
+C1 keeps its charge through a disable of any length. A warm-up mode (SETTLE) lets the amplifier charge C1
+directly after power-up, so the first pulse is detected 10.5 s after power-up instead of after minutes
+(section 6). sw_bias carries a fifth output leg for a later supply monitor, tied off so that it draws nothing.
+
 2. Pins
 =======
 
@@ -421,8 +426,10 @@ and 12 Hz, and there were no false alarms in 1170 spans.
 sw_amp is drawn by ``layout/sw_amp.py``, which places the kit's PCells one at a time: the input pair as a
 common-centroid quad with dummies, the mirror and class-AB devices beside it, Cc as one cap_cmim, and 149
 rhigh units in one array with R1's unit at the centre and dummies at both ends. The EN switches, XMhold
-among them, sit at the right end of the lower NMOS row. The core is 15,042 um2 (drawn layout, sw_amp sign-off in the CI
-run of commit 21b315d).
+among them, sit at the right end of the lower NMOS row. The series switch in R2, the SETTLE switch and its
+gate sit in a row of their own right of the mirror, and the NAND's PMOS devices under Cc with a well tie of
+their own. The core is 15,042 um2, as before these devices were added (drawn layout, sw_amp sign-off in the CI
+run named in section 10).
 
 .. image:: sw_amp_layout.png
    :alt: sw_amp layout

@@ -18,27 +18,23 @@ outputs held low while the channel is enabled again after a power-down
 .param t_rise = {t_fall + t_low}
 .param t_stop = {t_rise + t_record}
 .csparam t_rise = {t_rise}
+.csparam t_hold = {t_rise - 10m}
 .csparam t_stop = {t_stop}
 
 VDD    vdd    0 {vdd}
-VEN    en_drv en_off pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} 0 {t_rise} 0 {t_rise + t_edge} {vdd})
-VENOFF en_off 0 0
+VEN    en_drv 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} 0 {t_rise} 0 {t_rise + t_edge} {vdd})
 VSET   settle_drv 0 0
 VSENS  emf    0 {vsens}
 
-* Hold C1 and C2 for the operating point after the transient. Open until then.
+* Holds CSET for the second transient. Open until then.
 VHOLD  hold   0 0
 RHOLD  cset   hold 1e30
-VHOLDC holdc  0 0
-RHOLDC cin    holdc 1e30
 
 .control
-save v(vdd) v(outh) v(outl) v(x1.xcmph.hold) v(x1.xcmpl.hold) v(cset) v(cin)
+save v(vdd) v(outh) v(outl) v(x1.xcmph.hold) v(x1.xcmpl.hold) v(cset) i(vhold)
 tran 10u $&t_stop 0 1m
 source benches/newton_current.ngs
-let vdd_v = v(vdd)[0]
 let cset_v = v(cset)[0]
-let cin_v = v(cin)[0]
 
 *------------------------------------------------------------
 * Edges after EN rises
@@ -70,24 +66,16 @@ echo "release_ms = $&release_ms"
 *------------------------------------------------------------
 * C1's loss while EN is low
 *------------------------------------------------------------
-* An operating point with EN low holds CSET at its enabled level through
-* 1 Ohm, so the current that the holding source gives is the current C1
-* would lose, through the open switches and every junction on its nets.
-* CIN is held too, as C2 would hold it, or the floating string and
-* comparator inputs leave the operating point without a solution.
-alter @venoff[dc] = -vdd_v
+* A second transient holds CSET at its operating level through 1 Ohm, so
+* the current that the holding source gives while EN is low is the current
+* C1 would lose, through the open switches and every junction on its nets.
+* It starts from the enabled operating point, because an operating point
+* with EN low has the string, VCTR and CIN floating and failed at slow_cold.
 alter @vhold[dc] = cset_v
 alter rhold = 1
-alter @vholdc[dc] = cin_v
-alter rholdc = 1
-op
-let c1_loss_pa = abs(i(vhold)) * 1e12
-let en_off_v = v(en)
-let hold_error_v = abs(v(cset) - @vhold[dc])
-if en_off_v lt 10m
-  if hold_error_v lt 1m
-    echo "c1_loss_pa = $&c1_loss_pa"
-  end
-end
+tran 10u $&t_rise 0 1m
+meas tran hold_a avg i(vhold) from=$&t_hold to=$&t_rise
+let c1_loss_pa = abs(hold_a) * 1e12
+echo "c1_loss_pa = $&c1_loss_pa"
 .endc
 .end

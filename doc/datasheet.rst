@@ -14,8 +14,8 @@ saddle-watch: trimmed PIR detection channel, datasheet
 saddle-watch is a passive-infrared detection channel, a hard macro on IHP SG13G2 for a battery-powered
 intrusion-sensor chip. It amplifies a pyroelectric sensor's pulses by 145 and compares the result with a
 window of about 30 mV either side of its centre, so a pulse of 0.35 mV or more at 0.15 to 12 Hz raises one of
-two alarm bits (OUTH for a rising first lobe, OUTL for a falling one). The channel draws 0.83 uA at 3.3 V and
-27 C (extracted amplifier, CI run of commit 21b315d). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
+two alarm bits (OUTH for a rising first lobe, OUTL for a falling one). The channel draws 0.82 uA at 3.3 V and
+27 C (extracted amplifier, CI run of commit 0a39950). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
 production procedure in section 7, and then holds at every corner.
 
 The amplifier (sw_amp) is a Miller OTA with a class-AB second stage whose pull-up is driven from the first
@@ -122,17 +122,17 @@ the extracted amplifier with the other three blocks on their schematics.
    * - Trimmed threshold, 1 Hz pulse, OUTH, sensor 0.3, 0.6 and 1.0 V, 5 draws
      - 0.22 to 0.35 mV
      - 0.245 mV
-     - slow_cold, 1.0 V, draw 4 (range 0.245 to 0.319 mV)
+     - slow_cold, 1.0 V, draw 2 (range 0.245 to 0.317 mV)
      - extracted amplifier, CI
    * - Trimmed threshold, 1 Hz pulse, OUTL, as above
      - 0.22 to 0.35 mV
-     - 0.244 mV
-     - slow_cold, 1.0 V, draw 3 (range 0.244 to 0.317 mV)
+     - 0.245 mV
+     - slow_cold, 1.0 V, draw 3 (range 0.245 to 0.315 mV)
      - extracted amplifier, CI
    * - Closed-loop gain at 1 Hz
      - 42.2 to 44.2 dB
-     - 43.215 dB
-     - slow_cold, 1.0 V (range 43.201 to 43.215 dB)
+     - 43.205 dB
+     - slow_cold, 1.0 V (range 43.196 to 43.205 dB)
      - extracted amplifier, CI
    * - Upper -3 dB corner
      - 100 Hz or more
@@ -146,13 +146,13 @@ the extracted amplifier with the other three blocks on their schematics.
      - extracted amplifier, CI
    * - Quiescent supply current, 3.3 V, 27 C
      - 3.5 uA at most
-     - 0.825 uA
+     - 0.823 uA
      - tt
      - extracted amplifier, CI
    * - Bias within 5% of final after a 100 us supply ramp, and after a brown-out
      - 5 ms at most
      - 76.6 us
-     - slow_cold (range 11.5 to 76.6 us)
+     - slow_cold (range 11.4 to 76.6 us)
      - extracted amplifier, CI
    * - Input noise, 0.15 to 12 Hz, estimate from .noise
      - 20 uV rms at most
@@ -161,8 +161,8 @@ the extracted amplifier with the other three blocks on their schematics.
      - extracted amplifier, CI
    * - Model against transistors, trimmed threshold, worse of OUTH and OUTL
      - 10% at most
-     - 2.7%
-     - slow_cold and fast_hot (tt 1.3%), sensor 0.6 V, nominal draw
+     - 2.5%
+     - fast_hot (tt 0.8%), sensor 0.6 V, nominal draw
      - model and extracted amplifier, CI
    * - Alarm errors, 0.35 mV 1 Hz pulses of both polarities, code 0000
      - 0
@@ -184,10 +184,30 @@ the extracted amplifier with the other three blocks on their schematics.
      - 0
      - every corner, 0.3 and 1.0 V
      - extracted amplifier, CI
+   * - Current that C1 loses while EN is low (second transient with CSET held)
+     - 1 pA at most
+     - 0.027 pA
+     - tt, 1.0 V (range 0.006 to 0.027 pA, near the solver's 10 fA current tolerance)
+     - extracted amplifier, ``signoff sim`` of the enable bench on commit 1f99e85 (not CI, section 10)
+   * - Loop phase margin with SETTLE high, the amplifier a follower on C1
+     - 45 deg or more
+     - 67.1 deg
+     - slow_cold, 0.3 V (range 67.1 to 77.4 deg)
+     - extracted amplifier, CI
+   * - No edge from a SETTLE pulse of 100 ms from the settled channel
+     - 0 edges
+     - 0
+     - every corner, 0.3 and 1.0 V
+     - extracted amplifier, CI
+   * - Largest Newton clamp current at an accepted time point, alarm, enable, dip and SETTLE transients
+     - 1 pA at most
+     - 0
+     - every corner, 0.3 and 1.0 V
+     - extracted amplifier, CI (simulation aid, not part of the macro)
    * - Untrimmed threshold over mismatch, OUTH / OUTL (stretch)
      - 0.24 to 0.33 mV
-     - 0.257 / 0.249 mV
-     - tt, 1.0 V, draw 3 (ranges 0.257 to 0.280 and 0.249 to 0.273 mV)
+     - 0.244 / 0.258 mV
+     - tt, 1.0 V, draws 3 and 1 (ranges 0.244 to 0.273 and 0.258 to 0.274 mV)
      - extracted amplifier, CI
    * - Hysteresis at the comparator input, OUTH / OUTL (stretch)
      - 5 to 15 mV
@@ -291,8 +311,8 @@ string off, so a disable of more than 60 s ends with the short SETTLE.
 6.2 Records
 -----------
 
-The records below come from ``make modes`` with every block on its schematic, on the working tree that became
-commit {COMMIT} (``doc/modes.csv``). A probe is a 0.35 mV 1 Hz pulse. The stray time is the last alarm edge
+The records below come from ``make modes`` with every block on its schematic, on the circuit of commit
+1d79ca2 (``doc/modes.csv``). The spare bias leg was tied to VSS afterwards, which moves no current. A probe is a 0.35 mV 1 Hz pulse. The stray time is the last alarm edge
 that no probe explains, and detection is the start of the first probe from which every later one is caught,
 both counted from the event named. All 49 records ran to their end, and no Newton clamp carried current
 in any of them.
@@ -437,11 +457,11 @@ run named in section 10).
 10. Verification
 ================
 
-The figures of section 4 come from ``.ci/run`` in a clean clone of commit 21b315d with an empty HOME on
-2026-12-25, which ran 193 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
-compiled the model and the benches' Newton clamp, ran ``signoff run`` on ``signoff/saddle_watch.toml`` and
-``signoff/sw_amp.toml``, and printed each bench's wall time. The whole run took 1176 s (19.6 min) on 8 cores.
-Its verdicts and checks are given below.
+The figures of section 4 come from ``.ci/run`` in a clean clone of commit 0a39950 with an empty HOME, run
+from a shell whose ``python3`` was Debian's own Python 3.13 on 2026-12-25. It made the virtual environment
+under ``build/venv``, ran 243 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
+compiled the model and the benches' Newton clamp, and ran ``signoff run`` on ``signoff/saddle_watch.toml``
+and ``signoff/sw_amp.toml``. Its checks are given below.
 
 .. list-table::
    :header-rows: 1
@@ -450,30 +470,34 @@ Its verdicts and checks are given below.
    * - Check
      - Result
    * - Tests
-     - 193 pytest tests passed
+     - 243 pytest tests passed
    * - Project's LU.b measurement on the built core
      - 0 N+ parts beyond 20 um of a tie
    * - ``signoff/saddle_watch.toml``, rows
-     - every row met at every corner, the stretch rows too, in 928 s; every channel transient finished, and
-       every threshold run and model run printed ``reruns = 0``
-   * - ``signoff/saddle_watch.toml``, planted faults
-     - Miller capacitor in femtofarads fails ``phase_margin`` (7.5 to 10.3 deg), R1's tap one unit off fails
-       ``closed_loop_gain`` (37.20 to 37.21 dB), the whole hysteresis in the model fails
-       ``model_agreement`` (11.6 to 16.6%); 230 s
-   * - ``signoff/sw_amp.toml``
-     - zero DRC errors, LVS match (179 devices, 9 ports), phase margin 87.4 to 88.1 deg at every corner and
-       sensor level on the extraction
-   * - Verdict
-     - SIGNOFF PASS on both configurations (the comparison with the locked limits is made where the lock
-       folder sits beside the project)
-
-The longest run of each bench was 145 s (threshold), 145 s (model) and 165 s (band, its two records side by
-side); every time-out is more than twice that.
+     - 19 of 20 items passed in 1930 s: every row of the specification met at every corner, the stretch rows
+       too, every threshold run and model run printed ``reruns = 0`` and ``newton_pa = 0``. The project row
+       ``c1_hold`` gave no figure at slow_cold, where its operating point with EN low failed; commit 1f99e85
+       measures it by a second transient instead (0.006 to 0.027 pA at every corner, ``signoff sim``, not a
+       CI run)
+   * - ``signoff/saddle_watch.toml``, planted faults, and ``signoff/sw_amp.toml``
+     - planted faults 3 of 3 in 389 s (the Miller capacitor in femtofarads fails ``phase_margin``, R1's tap
+       one unit off fails ``closed_loop_gain``, the whole hysteresis in the model fails ``model_agreement``);
+       ``signoff/sw_amp.toml`` SIGNOFF PASS with zero DRC errors, an LVS match and the phase margin met at
+       every corner and sensor level on the extraction. ``signoff/saddle_watch.toml`` gave SIGNOFF FAIL on
+       ``c1_hold`` alone
+   * - Wall time
+     - 2353 s (39.2 min) on 8 cores, over the 30 min aimed at. The threshold runs took 235 to 280 s each, against
+       145 s in the run of commit 21b315d: one test pulse of the new circuit took 37% longer than of the
+       old one in a side-by-side run of both schematics, and the corner is reached in supply steps
 
 What was not run in CI, and why:
 
-* The operating modes (section 6), the trim population (section 5), the model's records (section 8) and the
-  continuous trim sequence (section 7) are too long for CI. They are make targets whose results are
+* The operating modes (section 6), the operating points over the sensor range (``make operating-points``),
+  the trim population (section 5), the model's records (section 8) and the continuous trim sequence
+  (section 7) are too long for CI. The committed ``doc/operating_points.csv`` (4275 points, none failed)
+  ran on the schematic of an intermediate circuit with the supply-stepped operating points, before the
+  SETTLE and series switches lost their PMOS halves and before the spare bias leg was tied off; a rerun on
+  the final circuit stays pending. They are make targets whose results are
   committed, each named with its run. The modes ran every block on its schematic, and the population, the
   records and the trim sequence ran with the channel options of their own configurations, which differ from
   the sign-off's in the solver settings only. The population, the records and the trim sequence ran before
@@ -491,5 +515,6 @@ What was not run in CI, and why:
   is a simulation aid, not part of the macro: it carries no current from -1 to 4.6 V and none in an
   operating point, and it keeps Newton's iterates bounded at a latch flip, where the kit's PSP models, which
   have no voltage limiting, had thrown them to NaN and stopped transients with "timestep too small"
-  (design notes, section 4). The threshold bench keeps its rerun with a shorter step as a counted fallback;
-  it printed 0 in every run above.
+  (design notes, section 4). Every channel transient prints ``newton_pa``, the largest current that any
+  clamp carried at an accepted time point, and it was 0 in every run above. The threshold bench keeps its
+  rerun with a shorter step as a counted fallback; it printed 0 in every run above.

@@ -459,8 +459,11 @@ extracted), from a DC operating point of sw_amp alone with EN low and CSET held 
    * - The enable bench's operating point with EN low, for the current that C1 loses, failed gmin and source
        stepping at slow_cold and fell back to a transient operating point, which read 0.74 A.
      - With EN low the string, VCTR and CIN float in DC, since C2 is open there.
-     - The operating point holds CIN too, as C2 would, through 1 Ohm from its enabled level, and the
-       figure is printed only where EN reads low and CSET sits within 1 mV of its held level.
+     - First the operating point held CIN too, as C2 would, which converged in the runs made then. In the
+       CI run of commit 0a39950 it failed again at slow_cold. A second transient now starts from the
+       enabled operating point with CSET held through 1 Ohm, EN falls as in the first, and the holding
+       source's mean current over the last 10 ms of EN low is the figure (0.006 to 0.027 pA at every
+       corner, about the solver's 10 fA current tolerance).
    * - With SETTLE held for 10 s from power-up at slow_cold and the sensor at 1.0 V, CSET was still 55 mV
        short of VIN when SETTLE fell (first SETTLE switch, 0.5u/20u).
      - The switch passes C1's charging current with AOUT at the rail and CSET near 1 V, where its
@@ -480,3 +483,10 @@ extracted), from a DC operating point of sw_amp alone with EN low and CSET held 
      - A new condition is reached in steps of at most 0.1 V of supply, with temperature and sensor level
        moved in proportion (``saddle_watch/spice_die.py``, ``supply_steps``). Each step converges by Newton
        in about 20 iterations. The rerun of the sweep is in ``doc/operating_points.csv``.
+   * - In the CI run of commit 1d79ca2 the channel's operating point failed gmin and source stepping at
+       slow_cold with the sensor at 1.0 V in the ``closed_loop`` and ``settle`` benches, and ngspice's
+       transient fallback left the amplifier unsettled (gain -43.2 dB, two edges after SETTLE).
+     - The spare leg's inner node, between its two off devices, was held only by their leakage, about
+       30 TOhm at slow_cold, 500 times weaker than any other node.
+     - Every terminal of the spare leg is on VSS. The same two benches then converged by gmin stepping
+       (43.20 dB, no edge).

@@ -211,8 +211,8 @@ The table below gives each finding with its severity, the fix, and the test, run
      - An NMOS switch in series with R2 at AOUT (XMr2n, gate EN) opens while EN is low, so C1, R1 and R2
        float. XMhold stays. The global ``rshunt`` is gone (section 3 of the design notes gives the solver
        option that took its place). A disable longer than the C2 side allows ends with a short SETTLE.
-     - Project row ``c1_hold`` (``enable`` bench: the current that C1 loses, from an operating point with
-       EN low and CSET held, under 1 pA) at every corner. ``make modes``: ``enable_long`` (EN low 300 s, tt
+     - Project row ``c1_hold`` (``enable`` bench: the current that C1 loses while EN is low, from a second
+       transient with CSET held, under 1 pA) at every corner. ``make modes``: ``enable_long`` (EN low 300 s, tt
        and fast_hot, five draws) and ``enable_settle`` (EN low 900 s at fast_hot, five draws, then a short
        SETTLE).
    * - R23
@@ -233,8 +233,8 @@ The table below gives each finding with its severity, the fix, and the test, run
    * - R25
      - The supply monitor will share the bias, but sw_bias had four legs only.
      - Minor
-     - A fifth leg (XMOE, XMOCE) is built beside the four, its gates and drain on VSS, so it draws nothing
-       until the monitor rewires it.
+     - A fifth leg (XMOE, XMOCE) is built beside the four with every terminal on VSS, so it draws nothing
+       and leaves no floating node until the monitor rewires it.
      - ``cells/sw_bias.spice``; ``startup_time`` and ``supply_current`` rows with the leg in place.
    * - R26
      - The threshold bench's corner operating point failed gmin and source stepping at slow_cold on one of

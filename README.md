@@ -55,7 +55,7 @@ later supply monitor, tied off so that it draws nothing.
 The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (input pair as a common-centroid
 quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim, the
 enable, series and SETTLE switches beside the mirror) and writes `build/gds/sw_amp.gds`, 15,042 um2 (drawn
-layout, `signoff run signoff/sw_amp.toml` on the working tree that became commit {COMMIT}). Every channel
+layout, sw_amp sign-off in the CI run of commit 0a39950). Every channel
 bench simulates its extraction.
 
 The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA
@@ -87,15 +87,19 @@ The macro has the pins below. Levels are relative to VSS.
 
 Every row of the specification, with its limit, worst figure, corner and source, is in section 4 of
 `doc/datasheet.rst`, and the thresholds before and after trim are in its section 5. The figures there come
-from `.ci/run` in a clean clone of commit 21b315d (see the datasheet's section 10 for the exact run), where
+from `.ci/run` in a clean clone of commit 0a39950 (see the datasheet's section 10 for the exact run), where
 every channel row simulates the extracted amplifier with the other blocks on their schematics. In that run
-every row was met at every corner, every channel transient ran to its end with no test pulse rerun, and
-both configurations gave SIGNOFF PASS in 19.6 min on 8 cores. The
-trimmed thresholds spanned 0.244 to 0.319 mV over the corners, sensor levels and 5 mismatch draws (extracted
-amplifier), the closed-loop gain 43.20 to 43.22 dB, the phase margin 87.4 to 88.1 deg, the quiescent current
-0.825 uA, and the model agreed with the transistors within 2.7%. The 30-die population of `make population`
-(commit a0e4b10, extracted amplifier; the datasheet's section 5) is inside 0.22 to 0.35 mV after trim at every
-corner.
+every row of the specification was met at every corner, with every channel transient run to its end and no
+test pulse rerun. The trimmed thresholds spanned 0.245 to 0.317 mV over the corners, sensor levels and 5
+mismatch draws (extracted amplifier), the closed-loop gain 43.20 to 43.21 dB, the phase margin 87.4 to 88.1
+deg, the follower's margin with SETTLE high 67.1 to 77.4 deg, the quiescent current 0.823 uA, and the model
+agreed with the transistors within 2.5%. The project row on C1's loss while EN is low failed there at
+slow_cold, where its operating point with EN low did not converge; measured since by a second transient
+(commit 1f99e85, `signoff sim` of the enable bench at every corner, extracted amplifier) it is 0.006 to
+0.027 pA against 1 pA. That run took 2353 s (39.2 min) on 8 cores, over the 30 min aimed at (`signoff/pending`), and its planted
+faults and the drawn core's sign-off (DRC, LVS, extracted phase margin) passed.
+The 30-die population of `make population` (commit a0e4b10, extracted amplifier; the datasheet's section 5)
+is inside 0.22 to 0.35 mV after trim at every corner.
 
 ## 4. Operating modes
 
@@ -104,8 +108,8 @@ pulse after that is caught at every corner and sensor level. A disable of up to 
 longer one ends with 1 s of SETTLE as EN rises. After the sensor's idle level has moved while EN was low,
 SETTLE is held for 10 s as at power-up.
 
-The records below come from `make modes` on the working tree that became commit {COMMIT} (every block on its
-schematic), collected in `doc/modes.csv`. Times count from the event named. A probe is a 0.35 mV 1 Hz pulse.
+The records below come from `make modes` on the circuit of commit 1d79ca2 (every block on its schematic; the
+spare bias leg was tied to VSS afterwards, which moves no current), collected in `doc/modes.csv`. Times count from the event named. A probe is a 0.35 mV 1 Hz pulse.
 The stray time is the last alarm edge that no probe explains, and detection is the start of the first probe
 from which every later one is caught. All 49 records ran to their end; the datasheet's section 6 gives
 every case.

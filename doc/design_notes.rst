@@ -490,3 +490,17 @@ extracted), from a DC operating point of sw_amp alone with EN low and CSET held 
        30 TOhm at slow_cold, 500 times weaker than any other node.
      - Every terminal of the spare leg is on VSS. The same two benches then converged by gmin stepping
        (43.20 dB, no edge).
+   * - ``.ci/run`` took 2353 s on commit 0a39950 (and 2284 s on commit 565f47f), over the 30 min aimed at.
+       The 45 threshold runs took 11188 s of the sign-off's 15000 s of run time.
+     - A test pulse of the final circuit takes 37% longer than before (two schematics side by side), and
+       each threshold run trimmed its die again. The trim runs at 27 C, 3.3 V and 0.6 V whatever the
+       sensor level of the run, so the three runs of one die (one corner's process and one draw) made the
+       same trim three times: about 16 of a run's 22 pulses.
+     - A die is trimmed once, as on a tester. The runs of a die share each side's trim through a file in
+       the bench's folder (``saddle_watch/trim_store.py``), keyed by the header at the trim condition, the
+       netlist and every file the decks include. A run that finds one side being trimmed trims the other
+       side and then takes the first, and each run still repeats the code-0000 search at 27 C itself,
+       which shows that the shared trim is its die's. A run whose first operating point is at the corner
+       reaches it from the trim condition in supply steps. ``signoff sim`` of the threshold bench at tt
+       (15 runs, -j 8) took 308 s against about 500 s; codes were unchanged and the thresholds moved by at
+       most 0.01 uV.

@@ -35,7 +35,9 @@ def bench_times(spec_folder):
         raise TimingError(f"{spec_folder}: no bench folders")
     found = []
     for bench in benches:
-        runs = [run_seconds(point) for point in sorted(bench.iterdir()) if point.is_dir()]
+        # A hidden folder is a bench's shared store (the threshold's trims), not a run
+        runs = [run_seconds(point) for point in sorted(bench.iterdir())
+                if point.is_dir() and not point.name.startswith(".")]
         if not runs:
             raise TimingError(f"{bench}: no run folders")
         found.append(BenchTime(bench.name, len(runs), max(runs), sum(runs)))

@@ -345,9 +345,15 @@ class SpiceDie:
         # Newton starts from the die's latest operating point, because from
         # the netlist's few nodesets gmin and source stepping both failed on
         # one draw at slow_cold. The idle channel has one stable state.
+        # A die's first operating point is the trim condition's, so a run whose
+        # trim another run made still reaches its corner in supply steps.
         start = next(reversed(self.nodesets.values()), "")
         target = self.condition(condition)
-        steps = supply_steps(self.latest, target) if self.latest else [target]
+        trim = self.condition("trim")
+        if self.latest:
+            steps = supply_steps(self.latest, target)
+        else:
+            steps = [target] if target == trim else [trim] + supply_steps(trim, target)
         for number, values in enumerate(steps, 1):
             label = condition if number == len(steps) else f"{condition}_step{number}"
             self.operating_points += 1

@@ -4,9 +4,12 @@
 import os
 import sys
 
+from pathlib import Path
+
 from saddle_watch import tester
 from saddle_watch.command import environment, print_figures
-from saddle_watch.spice_die import SpiceDie, SpiceError
+from saddle_watch.spice_die import SpiceDie, SpiceError, header_for
+from saddle_watch.trim_store import TrimStore, die_key
 
 SHORT = {"high": "hi", "low": "lo"}
 
@@ -18,15 +21,29 @@ def ptat(temp_c):
     return (temp_c + 273.15) / (tester.TRIM_TEMP_C + 273.15)
 
 
+# Files that the pulse and operating-point decks include, and the code that
+# writes them and picks the pulses, all of which fix a die's trim
+DECK_SOURCES = ("cells/saddle_watch.spice", "benches/channel.inc", "benches/board.inc",
+                "benches/newton_channel.inc", "benches/newton_current.inc", "benches/newton_current.ngs",
+                "saddle_watch/tester.py", "saddle_watch/spice_die.py")
+
+
 def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C, untrimmed_everywhere=False,
-        limit=tester.TRANSIENT_LIMIT):
-    """Trim, then the corner figures. Returns (name, value) pairs to print."""
+        limit=tester.TRANSIENT_LIMIT, store=None):
+    """Trim (or take the die's trim from the store), then the corner figures.
+    Returns (name, value) pairs to print."""
     counted = tester.Counted(die, limit)
-    result = tester.trim(counted)
-    figures = [("tester_s", tester.tester_seconds(counted.count))]
+    if store is None:
+        result = tester.trim(counted)
+        pulses, shared = counted.count, dict.fromkeys(tester.SIDES, False)
+    else:
+        result, side_pulses, shared = store.trim(counted)
+        pulses = sum(side_pulses.values())
+    figures = [("tester_s", tester.tester_seconds(pulses))]
     for side, trim in result.sides.items():
         short = SHORT[side]
         figures += [
+            (f"shared_{short}", int(shared[side])),
             (f"trim0_{short}_mv", trim.untrimmed.threshold_mv),
             (f"lsb_{short}_uv", trim.lsb_mv * 1e3),
             (f"code_{short}", trim.code),
@@ -63,6 +80,15 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C, untrimmed_everywher
     return figures
 
 
+def trim_store(env):
+    """The store of the die's trims, a hidden folder beside the bench's run folders."""
+    header = header_for(Path(env["SIGNOFF_HEADER"]).read_text(), tester.TRIM_TEMP_C, tester.TRIM_VDD,
+                        tester.TRIM_VSENS)
+    sources = [(Path.cwd() / name).read_text() for name in DECK_SOURCES]
+    key = die_key(header, Path(env["SIGNOFF_NETLIST"]).read_text(), sources)
+    return TrimStore(Path(env["SIGNOFF_DIR"]).parent / ".trims", key)
+
+
 def main(untrimmed_everywhere=False, limit=tester.TRANSIENT_LIMIT):
     try:
         env = environment(NAMES)
@@ -73,8 +99,8 @@ def main(untrimmed_everywhere=False, limit=tester.TRANSIENT_LIMIT):
             corner_vsens=float(env["SIGNOFF_VSENS"]),
         )
         corner_is_trim = temp == tester.TRIM_TEMP_C and vdd == tester.TRIM_VDD
-        figures = run(die, corner_is_trim, temp, untrimmed_everywhere, limit)
-    except (SpiceError, tester.TrimError, ValueError) as problem:
+        figures = run(die, corner_is_trim, temp, untrimmed_everywhere, limit, trim_store(env))
+    except (SpiceError, tester.TrimError, ValueError, OSError) as problem:
         sys.stderr.write(f"threshold: {problem}\n")
         return 1
     print_figures(figures)

@@ -35,6 +35,14 @@ def test_known_durations(tmp_path):
     assert found["loop"].longest_s == 4
 
 
+def test_hidden_store_folder_is_not_a_run(tmp_path):
+    spec = tmp_path / "spec"
+    run_folder(spec, "threshold", "tt", 1000, 30)
+    run_folder(spec, "threshold", ".trims", 0, 5000)
+    found = bench_times.bench_times(spec)[0]
+    assert (found.runs, found.longest_s) == (1, 30)
+
+
 def test_longest_run_in_either_order(tmp_path):
     first = tmp_path / "first"
     run_folder(first, "band", "a", 0, 300)

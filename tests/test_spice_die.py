@@ -287,6 +287,27 @@ printf '{OP_TABLE}' > "${{2%.sp}}.dat"
         die.operating_point("corner", 0, 0)
 
 
+def test_a_first_operating_point_at_the_corner_is_reached_from_the_trim_condition(tmp_path, cases, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, "echo 'Error: stop here'\nexit 0\n")
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 0, 3.0, 1.0)
+    point = die.solve("corner", 0, 0)
+    # the trim condition, then three supply steps of 0.1 V
+    assert point.converged and (point.name, point.steps, die.operating_points) == ("op04", 3, 4)
+    first = (work / "header_corner_step1.spice").read_text()
+    assert ".temp 27" in first and ".param vdd=3.3\n" in first and first.endswith(".param vsens=0.6")
+    assert f".include {work / 'op01.inc'}" in (work / "op02.sp").read_text()
+    # a die at the trim condition itself takes one operating point
+    other = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                     str(work), 27, 3.3, 0.6)
+    assert other.solve("corner", 0, 0).steps == 0
+
+
 @pytest.mark.parametrize("start, target, steps", [
     ((27, 3.3, 0.6), (0, 3.0, 0.4), [(18, 3.2, 0.533333), (9, 3.1, 0.466667), (0, 3.0, 0.4)]),
     ((27, 3.3, 0.6), (70, 3.6, 1.0), [(41.333333, 3.4, 0.733333), (55.666667, 3.5, 0.866667), (70, 3.6, 1.0)]),

@@ -13,7 +13,7 @@ CONFIG  := signoff/saddle_watch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: setup plots typical blocks modes modes-unsettled population operating-points records trim-sequence gds layout-png model pytest lub signoff bench-times test clean
+.PHONY: setup plots typical blocks modes modes-warmup modes-unsettled population operating-points records trim-sequence gds layout-png model pytest lub signoff bench-times test clean
 
 # Tools
 setup:
@@ -47,6 +47,11 @@ MODES_SIM  := $(SIGNOFF) sim benches/modes/modes.toml
 modes: $(MODES:%=build/modes/%.log)
 	cat $^ > build/modes/all.log
 	$(PYTHON) -m saddle_watch.modes_table doc/modes.csv build/modes/all.log $(MODES)
+
+# The power-up SETTLE records alone, rerun on a circuit whose threshold or
+# bias changed without a change to the modes, in doc/modes_warmup.csv
+modes-warmup: build/modes/warmup_settle.log
+	$(PYTHON) -m saddle_watch.modes_table doc/modes_warmup.csv $< warmup_settle
 
 # The warm-ups without SETTLE, which run for 450 and 900 s of channel time
 UNSETTLED  := warmup idle_move

@@ -34,10 +34,31 @@ XM2G  N2   NG   VRES VSS sg13_hv_nmos w=20u l=4u     $ K = 8 units
 XM2H  N2   NG   VRES VSS sg13_hv_nmos w=20u l=4u     $ K = 8 units
 XM4   PG   VCN  N2  VSS sg13_hv_nmos w=10u l=2u      $ cascode, weak inversion keeps N2 near 1 V at every corner
 
-XR1   VRES RES1 VSS rhigh w=0.5u l=85u               $ 1.1 MOhm in four strips sets 50 nA at tt
-XR2   RES1 RES2 VSS rhigh w=0.5u l=85u
-XR3   RES2 RES3 VSS rhigh w=0.5u l=85u
-XR4   RES3 VSS  VSS rhigh w=0.5u l=85u
+* The K = 8 devices have their bulk at VSS, so VRES is UT ln 8 with no
+* factor n (53.8 mV at 27 C); the operating point gives 55.1 mV. The
+* resistor is rppd (+170 ppm/K) rather than rhigh like the window string,
+* so the string step follows UT x R_rhigh/R_rppd and stays within about 3%
+* from 0 to 70 C.
+XR1  VRES  RES1  VSS rppd w=0.5u l=108u  $ 1.10 MOhm in 20 equal strips of 55 kOhm sets 50 nA at tt
+XR2  RES1  RES2  VSS rppd w=0.5u l=108u
+XR3  RES2  RES3  VSS rppd w=0.5u l=108u
+XR4  RES3  RES4  VSS rppd w=0.5u l=108u
+XR5  RES4  RES5  VSS rppd w=0.5u l=108u
+XR6  RES5  RES6  VSS rppd w=0.5u l=108u
+XR7  RES6  RES7  VSS rppd w=0.5u l=108u
+XR8  RES7  RES8  VSS rppd w=0.5u l=108u
+XR9  RES8  RES9  VSS rppd w=0.5u l=108u
+XR10 RES9  RES10 VSS rppd w=0.5u l=108u
+XR11 RES10 RES11 VSS rppd w=0.5u l=108u
+XR12 RES11 RES12 VSS rppd w=0.5u l=108u
+XR13 RES12 RES13 VSS rppd w=0.5u l=108u
+XR14 RES13 RES14 VSS rppd w=0.5u l=108u
+XR15 RES14 RES15 VSS rppd w=0.5u l=108u
+XR16 RES15 RES16 VSS rppd w=0.5u l=108u
+XR17 RES16 RES17 VSS rppd w=0.5u l=108u
+XR18 RES17 RES18 VSS rppd w=0.5u l=108u
+XR19 RES18 RES19 VSS rppd w=0.5u l=108u
+XR20 RES19 VSS   VSS rppd w=0.5u l=108u
 
 *------------------------------------------------------------
 * Output mirror reference
@@ -72,7 +93,7 @@ XMOCE VSS  VSS  VSS VSS sg13_hv_nmos w=4u l=4u       $ as MOCA, tied off
 * Y is pulled up by MPY, a copy of the core current, and down by MNY3, which mirrors a stack that
 * conducts only while PG sits near VDD. With the core dead, Y falls and the injector fires at any
 * time after power-up. With the core running, Y stays at VDD and MS1 and MS2 stay off.
-XMPY  Y    PG   VDD VDD sg13_hv_pmos w=2u l=20u      $ full unit copy, 11 times the MNY3 current of a live core at fast_hot
+XMPY  Y    PG   VDD VDD sg13_hv_pmos w=2u l=20u      $ full unit copy, 7.7 times the MNY3 current of a live core at fast_hot 3.6 V
 XMNY1 Y    X    VSS VSS sg13_hv_nmos w=0.3u l=40u    $ weak pull-down, below the forced core current
 XMNY2 Y    ENB  VSS VSS sg13_hv_nmos w=0.5u l=1u     $ rearms start-up while disabled
 XMNY3 Y    ST3  VSS VSS sg13_hv_nmos w=1u l=20u      $ twice the stack, 0.19 nA from a dead core at slow_cold
@@ -82,7 +103,7 @@ XMSE  VDD  EN   ST0 VSS sg13_hv_nmos w=1u l=1u       $ cuts the stack while disa
 XMSG  ST0  PG   ST1 VSS sg13_hv_nmos w=0.5u l=20u    $ four gate drops put the threshold between dead and live PG
 XMSD1 ST1  ST1  ST2 VSS sg13_hv_nmos w=0.5u l=20u    $ as MSG
 XMSD2 ST2  ST2  ST3 VSS sg13_hv_nmos w=0.5u l=20u    $ as MSG
-XMSD3 ST3  ST3  VSS VSS sg13_hv_nmos w=0.5u l=20u    $ as MSG, 3 nA with a live core at fast_hot 3.6 V, 0.05 nA at tt
+XMSD3 ST3  ST3  VSS VSS sg13_hv_nmos w=0.5u l=20u    $ as MSG, 4.1 nA with a live core at fast_hot 3.6 V, 0.07 nA at tt
 
 XMXP2 XP   ENB  VDD VDD sg13_hv_pmos w=0.5u l=1u     $ NOR of Y and ENB
 XMXP1 X    Y    XP  VDD sg13_hv_pmos w=0.5u l=1u     $ NOR of Y and ENB

@@ -20,28 +20,30 @@ XMPEN   IBIAS   EN      VDD     VDD     sg13_hv_pmos w=0.5u  l=0.5u          ; s
 * input pair
 *------------------------------------------------------------
 * Fingers of 1 um match the trim units, so the unit ratio is not skewed by narrow-width effects.
-XM1     left    INP     tail    VDD     sg13_hv_pmos w=32u   l=4u  ng=32     ; weak inversion (gm/ID 28), 128 um2 for 0.56 mV pair sigma
-XM2     right   INN     tail    VDD     sg13_hv_pmos w=32u   l=4u  ng=32     ; matched to XM1
+XM1     left    INP     tail    VDD     sg13_hv_pmos w=40u   l=4u  ng=40     ; weak inversion (gm/ID 28), 160 um2 for 0.5 mV pair sigma
+XM2     right   INN     tail    VDD     sg13_hv_pmos w=40u   l=4u  ng=40     ; matched to XM1
 
 *------------------------------------------------------------
 * offset trim
 *------------------------------------------------------------
-* Each unit adds 1/32 of the input device width, about nUT/32 (1 mV) of offset, so the LSB is PTAT like the hysteresis.
-XMT0A   trim0   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; weight 1, one pair finger
-XMT1A   trim1   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; weight 2
-XMT1B   trim1   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT2A   trim2   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; weight 4
-XMT2B   trim2   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT2C   trim2   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT2D   trim2   INP     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT3A   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; weight -8, on the INN side
-XMT3B   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT3C   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT3D   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT3E   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT3F   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT3G   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
-XMT3H   trim3   INN     tail    VDD     sg13_hv_pmos w=1u    l=4u            ; unit
+* Each unit is two pair fingers, 1/20 of the input device, and code c moves the offset by nUT ln((20 + c)/20),
+* about 1.6 mV a code and PTAT like the hysteresis. With rppd in the bias the string step is nearly flat, but
+* R_rhigh/R_rppd spreads -24% to +31% at three sigma, and 1/20 gives +27% and -30% of the window.
+XMT0A   trim0   INP     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; weight 1, two pair fingers
+XMT1A   trim1   INP     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; weight 2
+XMT1B   trim1   INP     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT2A   trim2   INP     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; weight 4
+XMT2B   trim2   INP     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT2C   trim2   INP     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT2D   trim2   INP     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT3A   trim3   INN     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; weight -8, on the INN side
+XMT3B   trim3   INN     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT3C   trim3   INN     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT3D   trim3   INN     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT3E   trim3   INN     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT3F   trim3   INN     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT3G   trim3   INN     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
+XMT3H   trim3   INN     tail    VDD     sg13_hv_pmos w=2u    l=4u  ng=2      ; unit
 
 * switches
 * Each unit always conducts. A set bit steers it into the latch, a clear bit dumps it to VSS. Clamping

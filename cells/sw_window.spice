@@ -16,12 +16,12 @@ XMPOFF IBIAS EN    VDD  VDD sg13_hv_pmos w=1u l=0.5u  ; EN low pulls the mirror 
 *------------------------------------------------------------
 * String, 3 units either side of VCTR
 *------------------------------------------------------------
-XRH1   VH    NH1   VSS rhigh w=0.5u l=31.4u            ; 102 kOhm unit, step 30.7 mV at 100 nA
-XRH2   NH1   NH2   VSS rhigh w=0.5u l=31.4u
-XRH3   NH2   VCTR  VSS rhigh w=0.5u l=31.4u
-XRL1   VCTR  NL1   VSS rhigh w=0.5u l=31.4u
-XRL2   NL1   NL2   VSS rhigh w=0.5u l=31.4u
-XRL3   NL2   VL    VSS rhigh w=0.5u l=31.4u
+XRH1   VH    NH1   VSS rhigh w=0.5u l=32u              ; 104 kOhm unit, step 31.2 mV at 100 nA, puts the untrimmed mean on the trim target
+XRH2   NH1   NH2   VSS rhigh w=0.5u l=32u
+XRH3   NH2   VCTR  VSS rhigh w=0.5u l=32u
+XRL1   VCTR  NL1   VSS rhigh w=0.5u l=32u
+XRL2   NL1   NL2   VSS rhigh w=0.5u l=32u
+XRL3   NL2   VL    VSS rhigh w=0.5u l=32u
 
 *------------------------------------------------------------
 * Foot

@@ -12,8 +12,8 @@ Every figure in these notes is from ngspice runs made while the design was sized
 the block benches under ``benches/blocks`` (``make blocks``) with an ideal 50 nA bias, section 4 from the
 channel benches of ``signoff/saddle_watch.toml`` run with ``signoff sim`` (on the schematic, and on the
 extracted amplifier from section 5 on), section 7 from the operating-mode records, section 8 from the
-behavioural model, and section 9 from the runs that made the circuit final (series switch in R2, warm-up mode,
-spare bias leg).
+behavioural model, section 9 from the runs that made the circuit final (series switch in R2, warm-up mode,
+spare bias leg), and section 10 from the runs that made the threshold flat over temperature.
 
 1. Amplifier (sw_amp)
 =====================
@@ -504,3 +504,106 @@ extracted), from a DC operating point of sw_amp alone with EN low and CSET held 
        reaches it from the trim condition in supply steps. ``signoff sim`` of the threshold bench at tt
        (15 runs, -j 8) took 308 s against about 500 s; codes were unchanged and the thresholds moved by at
        most 0.01 uV.
+
+10. Flat threshold
+==================
+
+With an rhigh reference resistor the window at CIN followed UT, so the trimmed threshold rose by about
+3300 ppm/K. The bias resistor is now rppd, and the string step follows UT x R_rhigh/R_rppd. The figures
+below come from ``signoff sim`` runs of the threshold and block benches on the circuit with the rppd
+reference (schematic, extracted amplifier in the channel runs).
+
+10.1 Reference resistor
+-----------------------
+
+An operating point of sw_bias gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (``sw_bias_op``, ``sw_bias_startup``, ``sw_bias_brownout``)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Unit current (3.3 V)
+     - 50.2 nA
+     - 41.7 nA
+     - 63.3 nA
+   * - VRES (3.3 V)
+     - 55.1 mV
+     - 50.1 mV
+     - 63.1 mV
+   * - Bias block supply current (3.3 V)
+     - 150.7 nA
+     - 125.0 nA
+     - 193.8 nA
+   * - Start-up to 5% of final
+     - 62 us
+     - 76 us
+     - 47 us
+   * - Restart after a brown-out
+     - 12.7 us
+     - 13.9 us
+     - 12.3 us
+
+VRES sits 2.5% above UT ln 8 (53.8 mV at 27 C), so 20 strips of 0.5 um by 108 um (1.10 MOhm) give 50 nA
+at tt, where UT ln 8 over 50 nA (1.075 MOhm) gave 51.3 nA. With the rhigh reference the unit current was
+48.8 nA at tt, so the string step rose by 2.8% and the string unit needed only 1.9% more length (32 um
+against 31.4 um) to put the untrimmed mean on the target. The live core's margin over the start-up stack
+(XMPY's unit current over XMNY3's current) is 7.7 at fast_hot and 3.6 V, from an operating point of
+sw_bias alone (8.2 nA in XMNY3 against 63.3 nA).
+
+10.2 Trim range
+---------------
+
+The unit of trim was sized by ``python3 -m saddle_watch.trim_range doc/population.csv`` (one million
+draws, seed 1) on the population of commit 565f47f. It draws the rhigh and rppd sheets independently
+(8.33% and 3.3% one sigma, the kit's statistical library) and the untrimmed mismatch (3.78% one sigma of the
+threshold, the larger of the two comparators over 30 dice at tt), and takes the string step as 0.86 of a
+36 mV window. A code c moves the threshold by nUT ln((k + c)/k), or by -nUT ln((k - c)/k) where c is
+negative, and a die is rejected where its nearest code lies outside -8 to +7. In the circuit, p units of
+1/k of the pair sit beside the INP device and n beside the INN device, and the law is nUT ln((k + p)/(k +
+n)). It has the same end points, which set the rejects, and smaller steps between the negative codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 20 25
+
+   * - Unit (1/k)
+     - LSB at CIN
+     - Range up
+     - Range down
+     - Rejects
+   * - 1/16
+     - 2.04 mV
+     - 33.9% of W
+     - 37.8% of W
+     - 0.0015%
+   * - 1/18
+     - 1.82 mV
+     - 30.7% of W
+     - 34.3% of W
+     - 0.0076%
+   * - 1/20
+     - 1.64 mV
+     - 28.0% of W
+     - 31.4% of W
+     - 0.030%
+   * - 1/24
+     - 1.37 mV
+     - 23.9% of W
+     - 26.9% of W
+     - 0.20%
+   * - 1/32
+     - 1.03 mV
+     - 18.5% of W
+     - 20.8% of W
+     - 1.6%
+
+The landed unit was 1/32, which the sheet draws alone would reject on 1.6% of dice. The unit is now two
+fingers of 1 um beside an input device of 40 fingers (1/20, 160 um2 a device), and the rejects fall to
+0.03%.
+The threshold runs at tt measured an LSB of 11.6 to 12.7 uV at the sensor (1.6 to 1.7 mV at CIN) against
+7.5 to 7.9 uV with the 1/32 unit.
+

@@ -15,7 +15,9 @@ The findings below were worked from the specification and the plan before any ci
 with a failing case. R1 to R10 come from the first reading of the plan and R11 to R14 from a second one. R15
 records the port change that followed from R13 and from the loop bench. R16 to R21 come from a reading of
 the first channel (cells, benches and the CI log) and from transients run on its schematic. R22 to R28 come
-from a reading of the signed-off channel and from cases run on it that its benches did not hold. A test or
+from a reading of the signed-off channel and from cases run on it that its benches did not hold. R29 and R32
+to R34 come from a reading of the flat-threshold plan (rppd reference) against the kit's resistor files. R30
+and R31 belong to the macro's assembly and are not held here. A test or
 run named in the last column exists in the project. A pending key names the row of ``signoff/pending`` that stays open until it
 does.
 
@@ -260,3 +262,38 @@ The table below gives each finding with its severity, the fix, and the test, run
      - The project's Python tools live in a virtual environment under ``build/venv``, made by ``make setup``
        (which installs Debian's python3-venv where it is missing).
      - ``.ci/run`` from a shell whose ``python3`` is the system's own.
+   * - R29
+     - The trim procedure clamped a code to -8 or +7 and reported the die as trimmed even where its
+       threshold then missed the target by several LSB.
+     - Minor
+     - A die whose computed code leaves -8 to +7, or whose trimmed threshold at 27 C misses the target by
+       more than one LSB, is binned as a reject with its reason (``saddle_watch/tester.py``).
+     - ``tests/test_tester.py`` (a die 12 LSB off at either end, one just inside, a bowed step that misses
+       by 1.7 LSB); project rows ``trim_reject_high`` and ``trim_reject_low``; the reject count of ``make
+       population``.
+   * - R32
+     - The trim range was sized on the resistor corners, which move rhigh and rppd together, while the
+       kit's statistical library draws the two sheets independently (8.33% and 3.3% one sigma). With a unit
+       of 1/32 of the pair the range held +19% and -21% of the window.
+     - Serious
+     - A Monte Carlo over the two sheet draws and the population's mismatch, with the trim's logarithmic
+       law, sized the unit at 1/20 of the pair (design notes, section 10). The string unit was lengthened
+       so the untrimmed mean sits on the target, and the model fit's code-4 search moved with the step.
+     - ``python3 -m saddle_watch.trim_range doc/population.csv`` and ``tests/test_trim_range.py``; the
+       codes and LSB of every threshold run; ``make population`` with its reject count.
+   * - R33
+     - A die trimmed at a large positive code carries a PTAT trim offset that corrects a string step which
+       is now nearly flat, so its threshold rises at 70 C.
+     - Minor
+     - The trim target sits where the corner extremes of the trimmed threshold leave equal margins to 0.22
+       and 0.35 mV (``TARGET_MV`` in ``saddle_watch/tester.py``).
+     - Project rows ``threshold_margin_high`` and ``threshold_margin_low`` (0.2464 to 0.308 mV) at every
+       corner, sensor level and draw of the threshold rows; the summary of ``make population`` names the
+       fast_hot die with the largest code.
+   * - R34
+     - A reference resistor sized as n UT ln 8 over 50 nA would be 1.43 MOhm and drop the untrimmed
+       threshold at tt to about 0.21 mV, since the K = 8 devices have their bulk at VSS.
+     - Minor
+     - The rppd resistor is sized from UT ln 8 with no factor n and set by the operating point to 50 nA at
+       tt (20 strips of 0.5 um by 108 um, 1.10 MOhm).
+     - ``benches/blocks/sw_bias_op.sp`` at tt; the untrimmed stretch rows at tt.

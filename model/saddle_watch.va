@@ -35,7 +35,7 @@ module saddle_watch(VDD, VSS, EN, SETTLE, VIN, CSET, AOUT, CIN, VCTR,
 
     // window
     parameter real i_string     = 100e-9  from [0:inf);    // A
-    parameter real r_unit       = 102e3   from [0:inf);    // Ohm
+    parameter real r_unit       = 104e3   from [0:inf);    // Ohm
     parameter real string_units = 3       from [0:inf);
     parameter real v_centre     = 0.485   from [0:inf);    // V above VSS
     parameter real r_centre     = 0.36e6  from (0:inf);    // Ohm
@@ -45,8 +45,9 @@ module saddle_watch(VDD, VSS, EN, SETTLE, VIN, CSET, AOUT, CIN, VCTR,
     parameter real offset_l     = 0.5e-3;                  // V
     parameter real hyst_h       = 9.8e-3  from (0:inf);    // V, full width
     parameter real hyst_l       = 9.8e-3  from (0:inf);    // V, full width
-    parameter real lsb_h        = 1.0e-3;                  // V per code
-    parameter real lsb_l        = 1.0e-3;                  // V per code
+    parameter real lsb_h        = 1.6e-3;                  // V, nUT / trim_units, the step at code 0
+    parameter real lsb_l        = 1.6e-3;                  // V, nUT / trim_units, the step at code 0
+    parameter real trim_units   = 20      from (0:inf);    // pair width over one trim unit
     parameter real tau_latch    = 60e-6   from (0:inf);    // s
     parameter real latch_gain   = 20      from (1:inf);
     parameter real r_drive      = 10e3    from (0:inf);    // Ohm
@@ -67,7 +68,7 @@ module saddle_watch(VDD, VSS, EN, SETTLE, VIN, CSET, AOUT, CIN, VCTR,
 
     real vdd, mid, enable, hold, settle;
     real tau1, tau2, v_slew, clamp_gain, v_diff, v_high, drive, clamp;
-    real step, code_h, code_l, x_h, x_l;
+    real step, units_h, units_l, trim_h, trim_l, x_h, x_l;
     real fold, feedback_h, feedback_l, gain_h, gain_l;
 
     // Smooth max(x, 0) of width w, written so that exp() never overflows
@@ -164,11 +165,14 @@ module saddle_watch(VDD, VSS, EN, SETTLE, VIN, CSET, AOUT, CIN, VCTR,
         // ------------------------------------------------------------
         // Trim
         // ------------------------------------------------------------
-        // two's complement, -8 to +7
-        code_h = -8 * is_high(V(TH3, VSS), mid, v_logic) + 4 * is_high(V(TH2, VSS), mid, v_logic)
-                + 2 * is_high(V(TH1, VSS), mid, v_logic) +     is_high(V(TH0, VSS), mid, v_logic);
-        code_l = -8 * is_high(V(TL3, VSS), mid, v_logic) + 4 * is_high(V(TL2, VSS), mid, v_logic)
-                + 2 * is_high(V(TL1, VSS), mid, v_logic) +     is_high(V(TL0, VSS), mid, v_logic);
+        // two's complement, -8 to +7: bits 0 to 2 add units beside the INP
+        // device, bit 3 adds eight beside the INN device, each 1/trim_units of it
+        units_h = 4 * is_high(V(TH2, VSS), mid, v_logic) + 2 * is_high(V(TH1, VSS), mid, v_logic)
+                +     is_high(V(TH0, VSS), mid, v_logic);
+        units_l = 4 * is_high(V(TL2, VSS), mid, v_logic) + 2 * is_high(V(TL1, VSS), mid, v_logic)
+                +     is_high(V(TL0, VSS), mid, v_logic);
+        trim_h = trim_units * lsb_h * ln((trim_units + units_h) / (trim_units + 8 * is_high(V(TH3, VSS), mid, v_logic)));
+        trim_l = trim_units * lsb_l * ln((trim_units + units_l) / (trim_units + 8 * is_high(V(TL3, VSS), mid, v_logic)));
 
         // ------------------------------------------------------------
         // Comparators
@@ -185,8 +189,8 @@ module saddle_watch(VDD, VSS, EN, SETTLE, VIN, CSET, AOUT, CIN, VCTR,
 
         // x > 0 past the centre of each hysteresis loop
         // A positive code moves both thresholds away from VCTR.
-        x_h =  V(CIN, VCTR) - step - offset_h - code_h * lsb_h;
-        x_l = -V(CIN, VCTR) - step - offset_l - code_l * lsb_l;
+        x_h =  V(CIN, VCTR) - step - offset_h - trim_h;
+        x_l = -V(CIN, VCTR) - step - offset_l - trim_l;
 
         I(LATCH_H) <+ ddt(tau_latch * V(LATCH_H));
         I(LATCH_H) <+ V(LATCH_H) - tanh(gain_h * (x_h + feedback_h * V(LATCH_H)));

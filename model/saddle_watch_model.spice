@@ -29,7 +29,7 @@ N1 VDD VSS EN SETTLE VIN CSET AOUT CIN VCTR TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0 OUTH
 + limit_knee   = 0.01
 * window
 + i_string     = 100n
-+ r_unit       = 102k
++ r_unit       = 104k
 + string_units = 3
 + v_centre     = 0.485
 + r_centre     = 0.36meg
@@ -38,8 +38,9 @@ N1 VDD VSS EN SETTLE VIN CSET AOUT CIN VCTR TH3 TH2 TH1 TH0 TL3 TL2 TL1 TL0 OUTH
 + offset_l     = 0.5m
 + hyst_h       = 9.8m
 + hyst_l       = 9.8m
-+ lsb_h        = 1.0m
-+ lsb_l        = 1.0m
++ lsb_h        = 1.6m
++ lsb_l        = 1.6m
++ trim_units   = 20
 + tau_latch    = 60u
 + latch_gain   = 20
 + r_drive      = 10k

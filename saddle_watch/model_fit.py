@@ -11,7 +11,7 @@ from saddle_watch.spice_die import FAILURE, SpiceError, newton_pa
 CLOSED_LOOP_UNITS = 145
 R1_OHM = 100e3
 STRING_UNITS = 3
-R_UNIT_OHM = 102e3
+R_UNIT_OHM = 104e3
 
 # Lobe search at the comparators: one 1 Hz sine cycle on CIN about VCTR,
 # whose positive half trips OUTH and whose negative half trips OUTL
@@ -21,7 +21,8 @@ LOBE_PERIODS = 0.33
 LOBE_BRACKET_MV = (-1.5, 2.5)
 LOBE_STEPS = 6
 LSB_CODE = 4
-NOMINAL_LSB_MV = 1.0
+NOMINAL_LSB_MV = 1.6
+TRIM_UNITS = 20
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -183,6 +184,11 @@ def amplifier(loop_1hz_db, beta_100hz_db, ugf_hz, pm_deg):
             "r1": R1_OHM, "r2": R1_OHM * (1 / beta - 1)}
 
 
+def trim_law(units):
+    """Offset of a positive code, in steps at code 0: the units share the pair's tail by width."""
+    return TRIM_UNITS * math.log((TRIM_UNITS + units) / TRIM_UNITS)
+
+
 def comparators(step_h_mv, step_l_mv, hyst_h_mv, hyst_l_mv, trip_h_mv, trip_l_mv, trip4_h_mv, trip4_l_mv):
     """Window step, hysteresis, offset and LSB, in volts; offsets are taken from lobe trips."""
     step = (step_h_mv + step_l_mv) / 2
@@ -192,8 +198,8 @@ def comparators(step_h_mv, step_l_mv, hyst_h_mv, hyst_l_mv, trip_h_mv, trip_l_mv
         "hyst_l": hyst_l_mv * 1e-3,
         "offset_h": (trip_h_mv - step - hyst_h_mv / 2) * 1e-3,
         "offset_l": (trip_l_mv - step - hyst_l_mv / 2) * 1e-3,
-        "lsb_h": (trip4_h_mv - trip_h_mv) / LSB_CODE * 1e-3,
-        "lsb_l": (trip4_l_mv - trip_l_mv) / LSB_CODE * 1e-3,
+        "lsb_h": (trip4_h_mv - trip_h_mv) / trim_law(LSB_CODE) * 1e-3,
+        "lsb_l": (trip4_l_mv - trip_l_mv) / trim_law(LSB_CODE) * 1e-3,
     }
 
 

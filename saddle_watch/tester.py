@@ -11,12 +11,17 @@ TRIM_VSENS = 0.6
 CODE_MIN = -8
 CODE_MAX = 7
 
-# Trim target. Trimmed thresholds at the corners sat at 0.887 (slow_cold) and
-# 1.164 (fast_hot) times their 27 C figure on the schematic, so the target that
-# leaves equal ratio margins to 0.22 and 0.35 mV is sqrt(0.22 * 0.35 / (0.887 * 1.164)).
-TARGET_MV = 0.273
-NOMINAL_LSB_MV = 0.0075
+# Trim target. Trimmed to 0.273 mV, the threshold rows' draws (sensor 0.6 V,
+# extracted amplifier, rppd reference) spread to 0.2594 mV at slow_cold and
+# 0.2927 mV at fast_hot, so the target that leaves equal ratio margins to 0.22
+# and 0.35 mV is 0.273 * sqrt(0.22 * 0.35 / (0.2594 * 0.2927)).
+TARGET_MV = 0.275
+NOMINAL_LSB_MV = 0.012
 LSB_PROBE_CODE = 4
+
+# A die is binned a reject where its code would leave the range, or where its
+# trimmed threshold at 27 C misses the target by more than this many LSB.
+REJECT_LSB = 1.0
 
 # Pulse amplitudes. The comparator's delay makes a pulse far above
 # threshold read high, so a coarse estimate is refined by a pulse just
@@ -90,6 +95,7 @@ class Trim:
     code: int
     trimmed_mv: float
     moved: bool = False
+    reject: str = ""
 
 
 @dataclass
@@ -164,7 +170,8 @@ def trim_side(die, side):
         raise TrimError(f"{side}: LSB of {lsb * 1e3:.2f} uV, so a positive code does not raise the threshold")
 
     # Code, check and at most one move
-    code = clamp(round((TARGET_MV - zero) / lsb))
+    wanted = round((TARGET_MV - zero) / lsb)
+    code = clamp(wanted)
     trimmed = near(die, side, code, "trim", zero + code * lsb)
     moved = False
     if abs(trimmed - TARGET_MV) > 0.5 * lsb:
@@ -173,7 +180,18 @@ def trim_side(die, side):
             other_mv = near(die, side, other, "trim", zero + other * lsb)
             if abs(other_mv - TARGET_MV) < abs(trimmed - TARGET_MV):
                 code, trimmed, moved = other, other_mv, True
-    return Trim(side, untrimmed, lsb, code, trimmed, moved)
+    return Trim(side, untrimmed, lsb, code, trimmed, moved, reject_reason(wanted, trimmed, lsb))
+
+
+def reject_reason(wanted, trimmed_mv, lsb_mv):
+    """Why a die is binned a reject, or an empty string for a good die."""
+    reasons = []
+    if wanted != clamp(wanted):
+        reasons.append(f"code {wanted} leaves {CODE_MIN} to {CODE_MAX}")
+    miss = abs(trimmed_mv - TARGET_MV) / lsb_mv
+    if miss > REJECT_LSB:
+        reasons.append(f"trimmed {trimmed_mv:.4f} mV misses {TARGET_MV} mV by {miss:.1f} LSB")
+    return ", ".join(reasons)
 
 
 def trim(die):

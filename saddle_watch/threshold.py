@@ -48,7 +48,10 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C, untrimmed_everywher
             (f"lsb_{short}_uv", trim.lsb_mv * 1e3),
             (f"code_{short}", trim.code),
             (f"trim_{short}_mv", trim.trimmed_mv),
+            (f"reject_{short}", int(bool(trim.reject))),
         ]
+        if trim.reject:
+            sys.stderr.write(f"threshold: {side} side binned a reject: {trim.reject}\n")
 
     # Trimmed threshold at the corner
     for side, trim in result.sides.items():

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------
 # test_model.py  behavioural model: compile and comparator trips
 # ----------------------------------------------------------------
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -141,13 +142,17 @@ def test_low_comparator_trips_at_the_window_edge(plain, parameters):
     assert plain["low_fall"] == pytest.approx(edge + hyst / 2, abs=0.1 * hyst)
 
 
-def test_positive_code_raises_both_thresholds(osdi, tmp_path, plain, parameters):
-    code = 4
+# Units beside the INP device for bits 0 to 2, eight beside INN for bit 3.
+# A straight line through code 0 would miss code +4 by 0.6 mV and code -8 by 2 mV.
+@pytest.mark.parametrize("code, inp_units, inn_units", [(4, 4, 0), (-8, 0, 8), (-1, 7, 8)])
+def test_code_moves_both_thresholds_by_the_trim_law(osdi, tmp_path, plain, parameters, code, inp_units, inn_units):
     trimmed = trips(osdi, tmp_path, code)
+    units = parameters["trim_units"]
+    law = units * math.log((units + inp_units) / (units + inn_units))
     high_shift = trimmed["high_rise"] - plain["high_rise"]
     low_shift = trimmed["low_rise"] - plain["low_rise"]
-    assert high_shift == pytest.approx(code * parameters["lsb_h"], abs=0.1 * parameters["hyst_h"])
-    assert low_shift == pytest.approx(-code * parameters["lsb_l"], abs=0.1 * parameters["hyst_l"])
+    assert high_shift == pytest.approx(law * parameters["lsb_h"], abs=0.02 * parameters["hyst_h"])
+    assert low_shift == pytest.approx(-law * parameters["lsb_l"], abs=0.02 * parameters["hyst_l"])
 
 
 def test_settle_holds_both_outputs_low(osdi, tmp_path):

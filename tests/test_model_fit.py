@@ -52,11 +52,12 @@ def test_amplifier_out_of_range_fails():
 
 def test_comparator_figures():
     fitted = comparators(30.7, 30.5, 9.8, 9.6, 36.2, 35.9, 40.2, 39.5)
-    assert fitted["i_string"] == pytest.approx(30.6e-3 / (3 * 102e3), rel=1e-9)
+    assert fitted["i_string"] == pytest.approx(30.6e-3 / (3 * 104e3), rel=1e-9)
     assert fitted["offset_h"] == pytest.approx((36.2 - 30.6 - 4.9) * 1e-3, rel=1e-9)
     assert fitted["offset_l"] == pytest.approx((35.9 - 30.6 - 4.8) * 1e-3, rel=1e-9)
-    assert fitted["lsb_h"] == pytest.approx(1.0e-3, rel=1e-9)
-    assert fitted["lsb_l"] == pytest.approx(0.9e-3, rel=1e-9)
+    # Four units of 1/20 move the trip by 20 ln(24/20) = 3.646 steps at code 0
+    assert fitted["lsb_h"] == pytest.approx(4.0e-3 / 3.6464311, rel=1e-6)
+    assert fitted["lsb_l"] == pytest.approx(3.6e-3 / 3.6464311, rel=1e-6)
     assert fitted["hyst_h"] == pytest.approx(9.8e-3) and fitted["hyst_l"] == pytest.approx(9.6e-3)
 
 

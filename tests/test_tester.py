@@ -40,7 +40,7 @@ def die(high=0.250, low=0.250, lsb_high=0.0075, lsb_low=0.0075, **options):
 
 
 def test_known_code_is_picked():
-    # (0.273 - 0.250) / 0.0075 = 3.07, so code 3
+    # (0.275 - 0.250) / 0.0075 = 3.33, so code 3
     result = tester.trim(die())
     assert result.sides["high"].code == 3
     assert result.sides["high"].lsb_mv == pytest.approx(0.0075, rel=1e-6)
@@ -52,14 +52,14 @@ def test_lsb_of_twice_the_size_halves_the_code():
 
 
 def test_high_threshold_gets_negative_code():
-    # (0.273 - 0.300) / 0.0075 = -3.6, so code -4
-    assert tester.trim(die(high=0.300)).sides["high"].code == -4
+    # (0.275 - 0.303) / 0.0075 = -3.73, so code -4
+    assert tester.trim(die(high=0.303)).sides["high"].code == -4
 
 
 def test_sides_kept_apart_in_both_orders():
-    first = tester.trim(die(high=0.250, low=0.300))
+    first = tester.trim(die(high=0.250, low=0.303))
     assert (first.sides["high"].code, first.sides["low"].code) == (3, -4)
-    second = tester.trim(die(high=0.300, low=0.250))
+    second = tester.trim(die(high=0.303, low=0.250))
     assert (second.sides["high"].code, second.sides["low"].code) == (-4, 3)
 
 
@@ -71,6 +71,34 @@ def test_swapped_code_direction_fails():
 def test_code_clamped_to_range():
     assert tester.trim(die(high=0.150)).sides["high"].code == tester.CODE_MAX
     assert tester.trim(die(high=0.400)).sides["high"].code == tester.CODE_MIN
+
+
+@pytest.mark.parametrize("offset_lsb, code, clipped", [(-12, 7, True), (12, -8, True), (-7, 7, False), (8, -8, False)])
+def test_die_that_clips_at_either_end_is_a_reject(offset_lsb, code, clipped):
+    # Threshold offset_lsb LSB off the target at code 0; the range is -8 to +7
+    trim = tester.trim(die(high=tester.TARGET_MV + offset_lsb * 0.0075)).sides["high"]
+    assert trim.code == code
+    if clipped:
+        assert f"code {-offset_lsb} leaves" in trim.reject and "misses" in trim.reject
+    else:
+        assert trim.reject == "" and trim.trimmed_mv == pytest.approx(tester.TARGET_MV)
+
+
+def test_trimmed_miss_of_more_than_one_lsb_is_a_reject():
+    # Code 5 lands 1.67 LSB low and code 6 2.33 LSB high, so code 5 stays and misses
+    start = tester.TARGET_MV - 5 * 0.0075
+    trim = tester.trim(die(high=start, step_error={5: -0.0125, 6: 0.010})).sides["high"]
+    assert trim.code == 5 and not trim.moved
+    assert "misses" in trim.reject and "1.7 LSB" in trim.reject and "leaves" not in trim.reject
+    # A miss of 0.9 LSB is kept
+    assert tester.trim(die(high=start, step_error={5: -0.00675, 6: 0.010})).sides["high"].reject == ""
+
+
+def test_rejected_side_is_flagged_in_the_threshold_figures():
+    figures = dict(threshold.run(die(high=tester.TARGET_MV - 12 * 0.0075, low=0.250), corner_is_trim=False))
+    assert (figures["reject_hi"], figures["reject_lo"]) == (1, 0)
+    figures = dict(threshold.run(die(high=0.250, low=tester.TARGET_MV + 12 * 0.0075), corner_is_trim=False))
+    assert (figures["reject_hi"], figures["reject_lo"]) == (0, 1)
 
 
 def test_check_moves_one_code_on_a_bowed_trim():
@@ -100,10 +128,10 @@ def test_transient_limit_is_enforced():
 
 
 def test_threshold_run_figures():
-    figures = dict(threshold.run(die(high=0.250, low=0.300, corner_scale=1.1), corner_is_trim=False))
+    figures = dict(threshold.run(die(high=0.250, low=0.303, corner_scale=1.1), corner_is_trim=False))
     assert figures["code_hi"] == 3 and figures["code_lo"] == -4
     assert figures["thr_hi_mv"] == pytest.approx(0.2725 * 1.1, abs=0.0075 / 4)
-    assert figures["thr_lo_mv"] == pytest.approx(0.2700 * 1.1, abs=0.0075 / 4)
+    assert figures["thr_lo_mv"] == pytest.approx(0.2730 * 1.1, abs=0.0075 / 4)
     assert figures["redo_hi_uv"] == 0 and figures["redo_lo_uv"] == 0
     assert figures["transients"] <= tester.TRANSIENT_LIMIT
     assert "thr0_hi_mv" not in figures

@@ -14,29 +14,29 @@ from test_tester import die
 
 
 def test_second_run_of_a_die_takes_both_sides(tmp_path):
-    first = Counted(die(high=0.250, low=0.300))
+    first = Counted(die(high=0.250, low=0.303))
     result, pulses, shared = TrimStore(tmp_path, "a").trim(first)
     assert shared == {"high": False, "low": False}
     assert (result.sides["high"].code, result.sides["low"].code) == (3, -4)
     assert sum(pulses.values()) == first.count > 0
 
     # a die with other thresholds would pick other codes: the store's are kept
-    second = Counted(die(high=0.300, low=0.250))
+    second = Counted(die(high=0.303, low=0.250))
     again, again_pulses, again_shared = TrimStore(tmp_path, "a").trim(second)
     assert again_shared == {"high": True, "low": True} and second.count == 0
     assert again.sides == result.sides and again_pulses == pulses
 
 
 def test_another_key_is_trimmed_again(tmp_path):
-    TrimStore(tmp_path, "a").trim(Counted(die(high=0.250, low=0.300)))
-    result, _, shared = TrimStore(tmp_path, "b").trim(Counted(die(high=0.300, low=0.250)))
+    TrimStore(tmp_path, "a").trim(Counted(die(high=0.250, low=0.303)))
+    result, _, shared = TrimStore(tmp_path, "b").trim(Counted(die(high=0.303, low=0.250)))
     assert shared == {"high": False, "low": False}
     assert (result.sides["high"].code, result.sides["low"].code) == (-4, 3)
 
 
 def test_a_side_being_trimmed_elsewhere_waits_while_the_other_is_trimmed(tmp_path):
     store = TrimStore(tmp_path, "a")
-    synthetic = die(high=0.250, low=0.300)
+    synthetic = die(high=0.250, low=0.303)
     outcome = {}
     with open(tmp_path / "a_high.lock", "w") as held:
         fcntl.flock(held, fcntl.LOCK_EX)

@@ -24,8 +24,9 @@ into the feedback network. R1 and R2 are 145 equal rhigh units and C1 is externa
 a follower and the sensor's idle level (0.3 to 1.0 V) does not reach the window. An external C2 and R3
 couple the amplified pulse onto the centre tap VCTR of an rhigh string (sw_window). Two OTA comparators
 (sw_cmp) with about 10 mV of hysteresis compare CIN with VH and VL. A weak-inversion beta multiplier
-(sw_bias) feeds every block with a 50 nA PTAT unit, so the window step, the hysteresis and the trim step
-follow the thermal voltage and the trimmed threshold is PTAT by construction.
+(sw_bias) feeds every block with a 50 nA unit, PTAT over an rppd resistor, so the window step follows UT x
+R_rhigh/R_rppd and stays within about 3% from 0 to 70 C, and the trimmed threshold moves by -4% at
+slow_cold and +7% at fast_hot (section 5).
 
 While EN is low, AOUT is held at VIN and a switch in series with R2 at AOUT opens, so C1, R1 and R2 float and
 C1 keeps its charge through a disable of any length. A warm-up mode (SETTLE) lets the amplifier charge C1
@@ -215,10 +216,11 @@ the extracted amplifier with the other three blocks on their schematics.
      - fast_hot (ranges 9.2 to 10.9 mV)
      - extracted amplifier, CI
 
-The bias block draws 150.6 nA at tt and 3.3 V, within its 0.2 uA share of the budget there. Its PTAT unit
-current and the falling rhigh resistance take it to 102.6 nA at slow_cold and 258 nA at fast_hot, 3.3 V (266 nA
-at 3.6 V), from ``signoff sim benches/blocks/blocks.toml sw_bias_op`` on the schematic at each corner (commit 8951549, whose
-sw_bias is unchanged since).
+The bias block draws 150.7 nA at tt and 3.3 V, within its 0.2 uA share of the budget there. Its unit
+current is PTAT over an rppd resistor, 50.2 nA at tt, 41.7 nA at slow_cold and 63.3 nA at fast_hot, so the
+block draws 125.0 nA at slow_cold and 193.8 nA at fast_hot (3.3 V), from ``signoff sim
+benches/blocks/blocks.toml sw_bias_op`` on the schematic at each corner (commit 40c34b4). With the rhigh
+resistor of the earlier circuit the same block drew 102.6 nA at slow_cold and 258 nA at fast_hot.
 
 5. Thresholds before and after trim
 ===================================
@@ -382,8 +384,16 @@ then applies one-cycle 1 Hz test pulses with 30 s of idle before each, because e
 about 0.8 LSB that decays with 7.6 s. For each comparator it estimates the code-0000 threshold from one
 pulse (the chain is linear, so the threshold is the pulse amplitude times the CIN level at the output edge
 over the first-lobe peak), refines it with a pulse 3% above, and confirms it with pulses a quarter LSB either
-side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.273 mV, checks it with
+side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.275 mV, checks it with
 one more pulse and moves one code if the neighbour lands nearer. The procedure is ``saddle_watch/tester.py``.
+
+The target of 0.275 mV leaves equal ratio margins to 0.22 and 0.35 mV at the corner extremes of the trimmed
+threshold (design notes, section 10.3). A code moves the threshold by nUT ln((20 + p)/(20 + n)), where p
+trim units of 1/20 of the input device sit beside INP (bits 0 to 2) and n beside INN (bit 3), so the LSB is
+about 12 uV at the sensor (1.6 mV at CIN) and the range covers +28% and -31% of the window. A die is binned
+as a reject, with its reason, where its computed code leaves -8 to +7 or where its trimmed threshold at 27 C
+misses the target by more than one LSB. A Monte Carlo over the independent rhigh and rppd sheet draws and the
+mismatch puts the reject rate at 0.03% (design notes, section 10.2).
 
 A die takes 12 to 14 pulses, so the tester time is 572 to 634 s (population runs of section 5, transistors). In simulation each pulse
 starts from the DC operating point. ``make trim-sequence`` ran the whole sequence of one die as one

@@ -607,3 +607,56 @@ fingers of 1 um beside an input device of 40 fingers (1/20, 160 um2 a device), a
 The threshold runs at tt measured an LSB of 11.6 to 12.7 uV at the sensor (1.6 to 1.7 mV at CIN) against
 7.5 to 7.9 uV with the 1/32 unit.
 
+
+10.3 Trim target and corners
+----------------------------
+
+With the trim target at 0.273 mV and the string unit at 31.4 um, ``signoff sim`` of the threshold bench at
+slow_cold and fast_hot (sensor 0.6 V, the 5 draws of the threshold rows, extracted amplifier) gave the
+trimmed thresholds below. Each corner's figure is divided by the same die's trimmed threshold at 27 C on the
+corner's process, so the ratio holds temperature and supply alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Trimmed threshold
+     - Ratio to 27 C
+     - Codes
+   * - slow_cold
+     - 0.2594 to 0.2678 mV
+     - 0.963 to 0.973
+     - -4 to -1
+   * - fast_hot
+     - 0.2828 to 0.2927 mV
+     - 1.053 to 1.067
+     - +2 to +4
+
+With the rhigh reference the same ratios were 0.887 and 1.164. The target that leaves equal ratio margins to
+0.22 and 0.35 mV is 0.273 x sqrt(0.22 x 0.35 / (0.2594 x 0.2927)) = 0.275 mV, a little above the planned
+0.271 mV, because the corners moved less than the budget's worst signs. The string unit was then made 32 um,
+and the rerun of the same draws (commit 40c34b4) gave an untrimmed mean at tt of 0.272 mV over the 5 draws,
+trimmed thresholds of 0.271 to 0.280 mV at tt, 0.261 to 0.271 mV at slow_cold and 0.287 to 0.297 mV at
+fast_hot, which lie 18.7% above 0.22 mV and 18.0% below 0.35 mV as ratios, and model agreement of 0.8% at
+tt and 2.5% at fast_hot.
+
+10.4 Failures
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Sized as UT ln 8 over 50 nA (20 strips of 0.5 um by 105.6 um, 1.075 MOhm), the rppd reference gave
+       51.3 nA at tt.
+     - VRES sits at 55.1 mV in the operating point, 2.5% above UT ln 8.
+     - The strips are 108 um long (1.10 MOhm), which gives 50.2 nA.
+   * - With a unit of 1/32 of the pair, the trim range covered +19% and -21% of the window, and the
+       Monte Carlo over the independent sheet draws rejected 1.6% of dice.
+     - The string step follows R_rhigh/R_rppd, which the kit draws with 8.33% and 3.3% one sigma
+       independently. The corners, which move both sheets together, hide it.
+     - A unit of 1/20 (0.03% rejects), with the pair at 40 fingers so that a unit is two whole fingers.

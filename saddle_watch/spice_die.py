@@ -200,7 +200,15 @@ def supply_steps(start, target):
             for step in range(1, count)] + [tuple(target)]
 
 
-def solve_operating_point(work, name, fields, start):
+# Where gmin and source stepping both fail, ngspice falls back to a transient
+# operating point, which can leave the comparators' latches unsettled, so it
+# never stands as the point. Its node voltages start a second DC operating
+# point instead, and only a point that the second run solves stands. Slow_cold
+# draw 16 of the population failed its first point at the trim condition so.
+TRANSIENT_OP = re.compile(r"transient op finished successfully", re.IGNORECASE)
+
+
+def solve_operating_point(work, name, fields, start, restart=True):
     """One run of OP_DECK in work, Newton starting from the nodesets in start.
     A failed point is returned with its reason, not raised, and leaves no nodesets."""
     try:
@@ -211,7 +219,10 @@ def solve_operating_point(work, name, fields, start):
     iterations = int(iterations.group(1)) if iterations else None
     failure = FAILURE.search(log)
     if failure:
-        return OperatingPoint(name, False, "failed", iterations, f"ngspice says {failure.group(0)!r}")
+        point = OperatingPoint(name, False, "failed", iterations, f"ngspice says {failure.group(0)!r}")
+        if restart and TRANSIENT_OP.search(log):
+            return restart_from_transient(work, name, fields, point)
+        return point
     try:
         text = (work / f"{name}.dat").read_text()
     except OSError:
@@ -223,6 +234,23 @@ def solve_operating_point(work, name, fields, start):
     path = work / f"{name}.inc"
     path.write_text(nodesets)
     return OperatingPoint(name, True, convergence_method(log), iterations, nodesets=path)
+
+
+def restart_from_transient(work, name, fields, failed):
+    """A second DC operating point from the node voltages of a transient one."""
+    try:
+        nodesets = nodesets_from_op((work / f"{name}.dat").read_text())
+    except (OSError, SpiceError) as problem:
+        failed.failure += f"; no transient point to restart from ({problem})"
+        return failed
+    path = work / f"{name}_transient.inc"
+    path.write_text(nodesets)
+    point = solve_operating_point(work, f"{name}b", fields, f".include {path}", restart=False)
+    if point.converged:
+        point.method = f"transient, then {point.method}"
+    else:
+        point.failure = f"{failed.failure}; restarted from the transient point: {point.failure}"
+    return point
 
 
 def lobe_from_table(table, side, start, freq):

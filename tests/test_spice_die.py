@@ -308,6 +308,37 @@ def test_a_first_operating_point_at_the_corner_is_reached_from_the_trim_conditio
     assert other.solve("corner", 0, 0).steps == 0
 
 
+@pytest.mark.parametrize("second, converged", [("good", True), ("fails", False)])
+def test_a_transient_operating_point_restarts_a_dc_one(tmp_path, cases, monkeypatch, second, converged):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    # op01 falls back to a transient point; op01b starts from it
+    good = "echo 'Total iterations = 14'"
+    fails = "echo 'Warning: source stepping failed'; echo 'Note: Transient op finished successfully'"
+    fake_ngspice(bin_dir, f"""printf '{OP_TABLE}' > "${{2%.sp}}.dat"
+if [ "$2" = op01.sp ]; then
+  echo 'Warning: source stepping failed'; echo 'Note: Transient op finished successfully'; exit 0
+fi
+{good if second == "good" else fails}
+""", op=False)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 27, 3.3, 0.6)
+    point = die.solve("trim", 0, 0)
+    assert point.converged is converged and point.name == "op01b"
+    assert f".include {work / 'op01_transient.inc'}" in (work / "op01b.sp").read_text()
+    assert ".nodeset v(cin)=0.48" in (work / "op01_transient.inc").read_text()
+    if converged:
+        assert point.method == "transient, then newton" and point.iterations == 14
+    else:
+        assert "source stepping failed" in point.failure and "restarted" in point.failure
+        assert not (work / "op01b_transient.inc").exists()
+        with pytest.raises(SpiceError):
+            die.operating_point("trim", 0, 0)
+
+
 @pytest.mark.parametrize("start, target, steps", [
     ((27, 3.3, 0.6), (0, 3.0, 0.4), [(18, 3.2, 0.533333), (9, 3.1, 0.466667), (0, 3.0, 0.4)]),
     ((27, 3.3, 0.6), (70, 3.6, 1.0), [(41.333333, 3.4, 0.733333), (55.666667, 3.5, 0.866667), (70, 3.6, 1.0)]),

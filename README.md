@@ -22,9 +22,10 @@ stage is class AB: the output PMOS is driven from the first-stage output through
 stacked gate-source voltages, so the output sources and sinks far more than its 100 nA idle current. An
 external C2 and R3 move the amplified pulse onto VCTR, the centre tap of an rhigh string (sw_window). Two OTA
 comparators with about 10 mV of hysteresis (sw_cmp) compare the coupled signal CIN with VH and VL. A
-weak-inversion beta multiplier (sw_bias) feeds every block with a 50 nA PTAT unit. The window step, the
-hysteresis and the trim step all follow the thermal voltage, so the trimmed threshold is PTAT by
-construction. Every device is sg13_hv, every resistor rhigh and every capacitor cap_cmim.
+weak-inversion beta multiplier (sw_bias) feeds every block with a 50 nA unit, PTAT over an rppd resistor.
+The window step is the unit times an rhigh segment, so it follows UT x R_rhigh/R_rppd and stays within
+about 3% from 0 to 70 C, while the hysteresis and the trim step follow UT. Every device is sg13_hv, every
+capacitor cap_cmim, and every resistor rhigh except the bias reference (rppd).
 
 ```
  sensor 100k        +-------------------- sw_amp ---------------------+
@@ -144,9 +145,12 @@ a tail of about 0.8 LSB that decays with a 7.6 s time constant (worked by hand f
 simulated). For each comparator it finds the code-0000
 threshold from one pulse (the chain is linear, so the threshold is the pulse amplitude times the CIN level at
 the output edge over the first-lobe peak), refines it with a pulse 3% above, and confirms it with pulses a
-quarter LSB either side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.273 mV,
-checks it with one more pulse and moves one code if the neighbour lands nearer. The codes then hold at every
-corner. In simulation every pulse starts from the DC operating point, which stands for the tester's waits.
+quarter LSB either side. It measures the LSB at code +4 or -4, computes the code for a threshold of 0.275 mV,
+checks it with one more pulse and moves one code if the neighbour lands nearer. A die whose code would leave
+-8 to +7, or whose trimmed threshold at 27 C misses 0.275 mV by more than one LSB, is binned as a reject with
+its reason. The codes then hold at every corner. In simulation every pulse starts from the DC operating
+point, which stands for the tester's waits, and the threshold bench's three runs of one die (one per sensor
+level) share its trim, as a tester trims a die once.
 
 ## 6. Running it
 
@@ -174,11 +178,13 @@ runs the project's own LU.b measurement on it (`make lub`, every part of every N
 substrate tie) and prints each channel bench's longest run (`make bench-times`).
 
 The records too long for CI are make targets whose results are committed: `make modes` (operating modes,
-`doc/modes.csv`), `make operating-points` (the threshold bench's operating points at every sensor level from
+`doc/modes.csv`), `make modes-warmup` (the power-up SETTLE records alone, `doc/modes_warmup.csv`), `make operating-points` (the threshold bench's operating points at every sensor level from
 0.3 to 1.0 V in 0.05 V steps, every corner and five draws, `doc/operating_points.csv`), `make population` (30 dice trimmed at 27 C, thresholds before and after trim at every
 corner, `doc/population.csv` and `doc/population.png`), `make records` (the model's detection against
 amplitude from 0.15 to 12 Hz, `doc/records.csv` and `doc/records.png`) and `make trim-sequence` (the trim's
-pulse sequence in one continuous model run, `doc/trim_sequence.txt`). The model is compiled by `make model`
+pulse sequence in one continuous model run, `doc/trim_sequence.txt`). The trim unit's size comes from
+`python3 -m saddle_watch.trim_range doc/population.csv`, a Monte Carlo of the reject rate over the rhigh and
+rppd sheet draws and the population's mismatch (design notes, section 10.2). The model is compiled by `make model`
 with `openvaf`, which the sign-off needs too. The same target compiles the benches' Newton clamp
 (`benches/newton_clamp.va`), a simulation aid and no part of the macro: the channel decks put it on every
 node of both comparators, where it carries no current from -1 to 4.6 V and keeps Newton's iterates bounded
@@ -196,7 +202,7 @@ point, and project rows hold it under 1 pA.
 | `benches/blocks/` | block testbenches used while sizing each block, with the crossing corners |
 | `benches/modes/`, `benches/operating_points/`, `benches/population/`, `benches/records/`, `benches/trim_sequence/` | configurations of the records too long for CI |
 | `model/` | Verilog-A behavioural model and its SPICE wrapper |
-| `saddle_watch/` | trim procedure (`tester.py`), its ngspice driver, the threshold, model and record benches, the model's parameter fit and the alarm event count |
+| `saddle_watch/` | trim procedure (`tester.py`), its ngspice driver, the threshold, model and record benches, the die's shared trim (`trim_store.py`), the trim range's Monte Carlo (`trim_range.py`), the model's parameter fit and the alarm event count |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design notes and the committed records |

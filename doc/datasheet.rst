@@ -229,11 +229,14 @@ The threshold is the least amplitude of one full cycle of a 1 Hz sine at the sen
 source, that makes the comparator of the first lobe give a pulse. The tables below give it before trim (code
 0000) and after trim (the codes picked at 27 C) for each corner.
 
+5.1 Population
+--------------
+
 The first table comes from ``make population``: 30 mismatch draws, each trimmed at 27 C and 3.3 V on its
 corner's process and then measured at the corner with the sensor at 0.6 V (transistors, extracted
-amplifier, ``doc/population.csv``). The tt draws ran in one ``signoff sim`` call and the slow_cold and
-fast_hot draws in a second call of the same configuration and seeds, both on commit a0e4b10 with the channel
-options before Newton's tolerance was tightened.
+amplifier, ``doc/population.csv``). The tt and fast_hot draws ran on commit 40c34b4 and the slow_cold draws
+on commit e345423, whose only change to the bench is the restart of an operating point from a transient one
+(design notes, section 10.4).
 
 .. list-table::
    :header-rows: 1
@@ -245,30 +248,88 @@ options before Newton's tolerance was tightened.
      - OUTL before trim
      - OUTL after trim
    * - tt
-     - 0.249 to 0.289 mV
-     - 0.269 to 0.277 mV
-     - 0.241 to 0.280 mV
-     - 0.269 to 0.276 mV
+     - 0.254 to 0.294 mV
+     - 0.269 to 0.280 mV
+     - 0.250 to 0.285 mV
+     - 0.268 to 0.281 mV
    * - slow_cold
-     - 0.223 to 0.264 mV
-     - 0.242 to 0.253 mV
-     - 0.214 to 0.253 mV
-     - 0.242 to 0.252 mV
+     - 0.270 to 0.316 mV
+     - 0.261 to 0.271 mV
+     - 0.266 to 0.302 mV
+     - 0.261 to 0.270 mV
    * - fast_hot
-     - 0.293 to 0.334 mV
-     - 0.309 to 0.320 mV
-     - 0.287 to 0.325 mV
-     - 0.310 to 0.320 mV
+     - 0.232 to 0.266 mV
+     - 0.285 to 0.299 mV
+     - 0.228 to 0.261 mV
+     - 0.287 to 0.299 mV
 
-All 30 draws lie inside 0.22 to 0.35 mV after trim at every corner, and 29 before trim (one draw reads
-0.214 mV on OUTL at slow_cold untrimmed). The codes picked run from -3 to +4. The trimmed spread over the
-three corners is 0.242 to 0.320 mV, which leaves 9.8% to the lower limit and 8.6% to the upper one.
+Every draw lies inside 0.22 to 0.35 mV after trim at every corner, and inside the margin rows' 0.2464 to
+0.308 mV too. The trimmed spread over the three corners is 0.261 to 0.299 mV, 18.6% above 0.22 mV and 14.6%
+below 0.35 mV, against 0.242 to 0.320 mV with the rhigh reference. No die was binned as a reject. The codes
+run from -2 to +2 at tt, -5 to 0 at slow_cold and +2 to +5 at fast_hot, where the die with the largest code
+(draw 10, OUTL at +5) reads 0.295 mV. The untrimmed mean at tt is 0.273 mV on OUTH and 0.269 mV on OUTL, within
+half an LSB of the 0.275 mV target.
 
 .. image:: population.png
    :alt: threshold histograms before and after trim
 
-The sign-off rows measure the same figures at sensor levels of 0.3, 0.6 and 1.0 V on 5 draws
-(``threshold`` bench). Its figures are in the rows of section 4.
+The LSB that the tester measured at 27 C was 11.5 to 13.0 uV at the sensor where it probed code +4 and 9.2 to
+10.8 uV where it probed code -4, because code -4 keeps the eight units of bit 3 beside INN (section 7). The
+model fit of the nominal die gives the step at code 0 as 1.76 mV at CIN at tt, 1.64 mV at slow_cold and 1.96
+mV at fast_hot (model bench, CI run of section 10), a PTAT LSB. The sign-off rows measure the trimmed
+threshold at sensor levels of 0.3, 0.6 and 1.0 V on 5 draws (``threshold`` bench), with the project's margin
+rows 12% inside the specification's limits. Their figures are in section 4.
+
+5.2 Budget from the trim point to the corners
+---------------------------------------------
+
+The planned terms take each at its worst sign. The measured string step and hysteresis come from
+``signoff sim benches/population/population.toml budget`` (the nominal die's window and comparators on the
+schematic, at the corner against 27 C and 3.3 V on the same process, commit e345423). The trim terms follow
+from the population's codes and LSB, and the total from its trimmed thresholds at the corner against the same
+draw's at 27 C. Every figure is in percent of the threshold at the trim point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Term
+     - slow_cold, planned
+     - slow_cold, measured
+     - fast_hot, planned
+     - fast_hot, measured
+   * - String step, UT x R_rhigh/R_rppd, with the supply
+     - -2.4%
+     - -2.4%
+     - +1.9%
+     - +2.3%
+   * - Half the hysteresis, PTAT, with the supply
+     - -1.3%
+     - -0.9%
+     - +2.0%
+     - +1.9%
+   * - Comparators' DC trip at code 0000, all of the above with the offset
+     - -3.7%
+     - -3.4%
+     - +3.9%
+     - +4.1%
+   * - Trim residual, half an LSB
+     - -2.2%
+     - SPAN_SC
+     - +2.2%
+     - SPAN_FH
+   * - Trim offset, PTAT, at the largest code
+     - 0
+     - TRIM_SC
+     - +3.9%
+     - TRIM_FH
+   * - Total, trimmed threshold at the corner against 27 C
+     - -7.9%
+     - TOTAL_SC
+     - +12.0%
+     - TOTAL_FH
+
+The planned DC trip is the sum of the string step, the hysteresis and the supply terms of the plan.
 
 6. Operating modes
 ==================

@@ -660,3 +660,11 @@ tt and 2.5% at fast_hot.
      - The string step follows R_rhigh/R_rppd, which the kit draws with 8.33% and 3.3% one sigma
        independently. The corners, which move both sheets together, hide it.
      - A unit of 1/20 (0.03% rejects), with the pair at 40 fingers so that a unit is two whole fingers.
+   * - ``make population`` on commit 40c34b4 lost slow_cold draw 16: its first operating point, at the trim
+       condition, failed gmin and source stepping (11625 iterations) and fell back to a transient one.
+     - The first point of a run starts from the netlist's few nodesets, and on this draw of the ss process
+       Newton, gmin and source stepping all wandered off from them. The transient fallback found the
+       point, but it is never taken as one, because it can leave the latches unsettled.
+     - The transient point's node voltages now start a second DC operating point, and only that one
+       stands (``restart_from_transient`` in ``saddle_watch/spice_die.py``). On draw 16 it converged by
+       gmin stepping in 1477 iterations.

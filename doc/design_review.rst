@@ -244,9 +244,12 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Serious
      - Newton jumped from the trim point straight to slow_cold and diverged, since the kit's PSP models have
        no voltage limiting. A new condition is now reached in supply steps of at most 0.1 V (design notes,
-       section 9).
+       section 9). A run's first point, which starts from the netlist's few nodesets, failed on one
+       population draw of the rppd circuit. Where ngspice falls back to a transient point, its node voltages
+       now start a second DC point, and only that one stands (design notes, section 10.4).
      - ``make operating-points`` (every sensor level from 0.3 to 1.0 V in 0.05 V steps, every corner, five
-       draws), ``doc/operating_points.csv``.
+       draws), ``doc/operating_points.csv``; ``make population`` (30 draws at every corner);
+       ``tests/test_spice_die.py`` (the restart, converging and failing).
    * - R27
      - No run showed that the Newton clamps carry no current at an accepted time point.
      - Minor

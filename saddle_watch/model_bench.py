@@ -64,6 +64,14 @@ def bisect_threshold(counted, side, code, predicted_mv):
     return (low + high) / 2
 
 
+def trim_and_search(die, side, temp):
+    """One comparator's trim at 27 C and its trimmed threshold at the corner, on the transistors."""
+    counted = tester.Counted(die)
+    trim = tester.trim_side(counted, side)
+    predicted = trim.trimmed_mv * ptat(temp)
+    return trim, corner_threshold(counted, side, trim.code, trim.lsb_mv, predicted), counted.count
+
+
 def run(env, root):
     temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
     work = Path(env["SIGNOFF_DIR"])
@@ -72,22 +80,24 @@ def run(env, root):
     header = work / "header_model.spice"
     header.write_text(header_with_sensor(Path(env["SIGNOFF_HEADER"]).read_text(), temp, vdd, SENSOR_V))
 
-    # The block runs for the model's parameters and the transistors' trim at
-    # 27 C do not depend on each other, so they run side by side, one ngspice
-    # process each, which takes the fit's time off the bench's wall time.
+    # The block runs for the model's parameters and each comparator's trim and
+    # corner search on the transistors do not depend on each other, so they run
+    # side by side, one ngspice process each, which takes the fit's time and
+    # one side's off the bench's wall time.
     fit_dir = work / "fit"
     fit_dir.mkdir(exist_ok=True)
-    transistors = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
-                           workdir=str(work / "transistors"), corner_temp=temp, corner_vdd=vdd,
-                           corner_vsens=SENSOR_V)
-    Path(transistors.workdir).mkdir(exist_ok=True)
-    counted = tester.Counted(transistors)
     fitter = Fitter(str(header), env["SIGNOFF_NETLIST"], root, fit_dir)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    dies = {}
+    for side in tester.SIDES:
+        dies[side] = SpiceDie(header=str(header), netlist=env["SIGNOFF_NETLIST"], root=root,
+                              workdir=str(work / f"transistors_{side}"), corner_temp=temp, corner_vdd=vdd,
+                              corner_vsens=SENSOR_V)
+        Path(dies[side].workdir).mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=1 + len(dies)) as pool:
         fitting = pool.submit(fitter.fit)
-        trimming = pool.submit(tester.trim, counted)
+        sides = {side: pool.submit(trim_and_search, die, side, temp) for side, die in dies.items()}
         parameters, measured = fitting.result()
-        result = trimming.result()
+        found = {side: future.result() for side, future in sides.items()}
 
     card = work / "model_card.spice"
     # The loop turns CSET's operating-point error into 145 times as much at AOUT,
@@ -103,18 +113,18 @@ def run(env, root):
     figures = [(name, value) for name, value in sorted(parameters.items())]
     figures += [(f"fit_{name}", value) for name, value in sorted(measured.items())]
     errors = []
-    for side, trim in result.sides.items():
+    for side, (trim, transistor_mv, _) in found.items():
         short = SHORT[side]
-        predicted = trim.trimmed_mv * ptat(temp)
-        transistor_mv = corner_threshold(counted, side, trim.code, trim.lsb_mv, predicted)
         model_mv = bisect_threshold(model_counted, side, trim.code, transistor_mv)
         errors.append(error_pct(model_mv, transistor_mv))
         figures += [(f"code_{short}", trim.code), (f"transistor_{short}_mv", transistor_mv),
                     (f"model_{short}_mv", model_mv), (f"err_{short}_pct", errors[-1])]
-    figures += [("transients", counted.count), ("model_transients", model_counted.count),
-                ("operating_points", transistors.operating_points + model.operating_points),
-                ("reruns", transistors.reruns + model.reruns),
-                ("newton_pa", max(transistors.newton_pa, fitter.newton_pa)), ("err_pct", max(errors))]
+    figures += [("transients", sum(count for _, _, count in found.values())),
+                ("model_transients", model_counted.count),
+                ("operating_points", sum(die.operating_points for die in dies.values()) + model.operating_points),
+                ("reruns", sum(die.reruns for die in dies.values()) + model.reruns),
+                ("newton_pa", max(fitter.newton_pa, *(die.newton_pa for die in dies.values()))),
+                ("err_pct", max(errors))]
     return figures
 
 

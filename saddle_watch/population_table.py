@@ -20,8 +20,8 @@ LARGEST_CODE_CORNER = "fast_hot"
 SIDES = ("hi", "lo")
 SIDE_NAMES = {"high": "hi", "low": "lo"}
 FIGURES = tuple(f"{name}_{side}{unit}" for side in SIDES
-                for name, unit in (("trim0", "_mv"), ("lsb", "_uv"), ("code", ""), ("reject", ""),
-                                   ("thr0", "_mv"), ("thr", "_mv")))
+                for name, unit in (("trim0", "_mv"), ("lsb", "_uv"), ("code", ""), ("trim", "_mv"),
+                                   ("reject", ""), ("thr0", "_mv"), ("thr", "_mv")))
 RUN = re.compile(r"^(\w+?)_vsens_[\d.]+_sample_(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 REJECT = re.compile(r"^threshold: (high|low) side binned a reject: (.+)$")

@@ -23,8 +23,10 @@ RECORD_TAIL = 2e-3
 # A pulse that stops with "timestep too small" is run again with a shorter
 # step limit, a bounded number of times, and each rerun is counted and
 # printed. Since the comparators are clamped for Newton (benches/newton.inc)
-# none has been needed; the count shows it.
-STEP_LIMITS = ("1m", "0.5m", "0.25m")
+# none has been needed; the count shows it. The first lobe lasts 0.33 s, so
+# 2 ms still gives it 165 steps; against 1 ms it moved a fast_hot pulse's
+# estimate by 0.03% and took 14% fewer Newton iterations.
+STEP_LIMITS = ("2m", "1m", "0.5m")
 TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
 
 # The Newton clamps must stay inert: a run whose clamps carried more than

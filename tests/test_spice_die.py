@@ -190,7 +190,7 @@ def test_timestep_failure_is_rerun_with_a_shorter_step(tmp_path, cases, monkeypa
     fake_ngspice(bin_dir, f"""if [ "$2" = pulse01.sp ]; then
   echo 'doAnalyses: TRAN:  Timestep too small'; exit 1
 fi
-grep -q 'tran 0.25m 0.382 0 0.5m' "$2" || exit 3
+grep -q 'tran 0.25m 0.382 0 1m' "$2" || exit 3
 cp {tmp_path / 'good.dat'} pulse01.dat
 echo 'newton_pa = 0'
 """)

@@ -240,7 +240,7 @@ def test_deck_sets_each_word_in_the_idle_span():
             ahead = min(start - float(time) for start in starts if start > float(time))
             assert ahead >= 5 and ahead <= CODE_LEAD_S
             assert not any(start - 1 <= float(time) <= start + 1 for start in starts)
-    assert f"tran 0.25m {stop_time(3):.6g} 0 1m" in deck
+    assert f"tran 0.25m {stop_time(3):.6g} 0 2m" in deck
     assert not re.search(r"^\.ic", deck, re.MULTILINE | re.IGNORECASE)
     sensor = re.findall(r"^\+ ([+-]) (\S+) \* sin\(2 \* pi \* 1.0 \* \(time - (\S+)\)\)", deck, re.MULTILINE)
     assert sensor == [("+", "5.000000000e-04", "230"), ("+", "3.000000000e-04", "261"),

@@ -14,8 +14,8 @@ saddle-watch: trimmed PIR detection channel, datasheet
 saddle-watch is a passive-infrared detection channel, a hard macro on IHP SG13G2 for a battery-powered
 intrusion-sensor chip. It amplifies a pyroelectric sensor's pulses by 145 and compares the result with a
 window of about 30 mV either side of its centre, so a pulse of 0.35 mV or more at 0.15 to 12 Hz raises one of
-two alarm bits (OUTH for a rising first lobe, OUTL for a falling one). The channel draws 0.82 uA at 3.3 V and
-27 C (extracted amplifier, CI run of commit 0a39950). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
+two alarm bits (OUTH for a rising first lobe, OUTL for a falling one). The channel draws 0.83 uA at 3.3 V and
+27 C (extracted amplifier, CI run of commit 5998a4c). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
 production procedure in section 7, and then holds at every corner.
 
 The amplifier (sw_amp) is a Miller OTA with a class-AB second stage whose pull-up is driven from the first
@@ -105,11 +105,11 @@ channel testbench.
 4. Electrical characteristics
 =============================
 
-The table gives every row of the specification with its limit and the worst figure over the corners, sensor
-levels and mismatch samples that the row asks for. Figures marked CI come from ``signoff run
-signoff/saddle_watch.toml`` in the CI run named in section 10. The source says whether the figure comes from
-the schematic, from the channel with the extracted amplifier, or from the model. Every channel row simulates
-the extracted amplifier with the other three blocks on their schematics.
+The table gives every row of the specification, and the project's own rows after it, with its limit and the
+worst figure over the corners, sensor levels and mismatch samples that the row asks for. Figures marked CI
+come from ``signoff run signoff/saddle_watch.toml`` in the CI run named in section 10. The source says
+whether the figure comes from the schematic, from the channel with the extracted amplifier, or from the
+model. Every channel row simulates the extracted amplifier with the other three blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -122,48 +122,48 @@ the extracted amplifier with the other three blocks on their schematics.
      - Source
    * - Trimmed threshold, 1 Hz pulse, OUTH, sensor 0.3, 0.6 and 1.0 V, 5 draws
      - 0.22 to 0.35 mV
-     - 0.245 mV
-     - slow_cold, 1.0 V, draw 2 (range 0.245 to 0.317 mV)
+     - 0.262 mV
+     - slow_cold, 1.0 V, draw 1 (range 0.262 to 0.297 mV)
      - extracted amplifier, CI
    * - Trimmed threshold, 1 Hz pulse, OUTL, as above
      - 0.22 to 0.35 mV
-     - 0.245 mV
-     - slow_cold, 1.0 V, draw 3 (range 0.245 to 0.315 mV)
+     - 0.261 mV
+     - slow_cold, 1.0 V, draw 2 (range 0.261 to 0.296 mV)
      - extracted amplifier, CI
    * - Closed-loop gain at 1 Hz
      - 42.2 to 44.2 dB
-     - 43.205 dB
-     - slow_cold, 1.0 V (range 43.196 to 43.205 dB)
+     - 43.208 dB
+     - slow_cold, 1.0 V (range 43.196 to 43.208 dB)
      - extracted amplifier, CI
    * - Upper -3 dB corner
      - 100 Hz or more
-     - 503 Hz
-     - slow_cold, 1.0 V (range 503 to 1229 Hz)
+     - 611 Hz
+     - slow_cold, 1.0 V (range 611 to 934 Hz)
      - extracted amplifier, CI
    * - Loop phase margin at a gain of 145
      - 60 deg or more
-     - 87.4 deg
-     - fast_hot, 0.3 V (range 87.4 to 88.1 deg)
+     - 87.5 deg
+     - fast_hot, 0.3 V (range 87.5 to 88.0 deg)
      - extracted amplifier, CI
    * - Quiescent supply current, 3.3 V, 27 C
      - 3.5 uA at most
-     - 0.823 uA
+     - 0.825 uA
      - tt
      - extracted amplifier, CI
    * - Bias within 5% of final after a 100 us supply ramp, and after a brown-out
      - 5 ms at most
-     - 76.6 us
-     - slow_cold (range 11.4 to 76.6 us)
+     - 75.8 us
+     - slow_cold (range 12.4 to 75.8 us)
      - extracted amplifier, CI
    * - Input noise, 0.15 to 12 Hz, estimate from .noise
      - 20 uV rms at most
-     - 5.94 uV rms
-     - fast_hot (range 5.83 to 5.94 uV)
+     - 6.02 uV rms
+     - fast_hot (range 5.76 to 6.02 uV)
      - extracted amplifier, CI
    * - Model against transistors, trimmed threshold, worse of OUTH and OUTL
      - 10% at most
      - 2.5%
-     - fast_hot (tt 0.8%), sensor 0.6 V, nominal draw
+     - slow_cold and fast_hot (tt 0.8%), sensor 0.6 V, nominal draw
      - model and extracted amplifier, CI
    * - Alarm errors, 0.35 mV 1 Hz pulses of both polarities, code 0000
      - 0
@@ -185,36 +185,52 @@ the extracted amplifier with the other three blocks on their schematics.
      - 0
      - every corner, 0.3 and 1.0 V
      - extracted amplifier, CI
-   * - Current that C1 loses while EN is low (second transient with CSET held)
+   * - Untrimmed threshold over mismatch, OUTH / OUTL (stretch)
+     - 0.24 to 0.33 mV
+     - 0.260 / 0.262 mV
+     - tt, 1.0 V, draws 4 and 2 (ranges 0.260 to 0.287 and 0.262 to 0.280 mV)
+     - extracted amplifier, CI
+   * - Hysteresis at the comparator input, OUTH / OUTL (stretch)
+     - 5 to 15 mV
+     - 9.2 / 9.1 mV
+     - slow_cold (ranges 9.2 to 10.8 mV)
+     - extracted amplifier, CI
+   * - Project row: trimmed threshold 12% inside the limits, OUTH / OUTL, as the threshold rows
+     - 0.2464 to 0.308 mV
+     - 0.297 / 0.296 mV
+     - fast_hot, 0.3 V, draw 3 (ranges 0.262 to 0.297 and 0.261 to 0.296 mV)
+     - extracted amplifier, CI
+   * - Project row: dice binned as a reject by the trim, OUTH / OUTL, as the threshold rows
+     - 0
+     - 0 / 0
+     - every corner, sensor level and draw (codes -1 to +1 at tt, -4 to -2 at slow_cold, +2 to +4 at fast_hot)
+     - extracted amplifier, CI
+   * - Project row: quiescent supply current at every corner, from a transient
+     - 3.5 uA at most
+     - 1.054 uA
+     - fast_hot (slow_cold 0.684 uA, tt 0.825 uA)
+     - extracted amplifier, CI
+   * - Project row: current that C1 loses while EN is low (second transient with CSET held)
      - 1 pA at most
      - 0.027 pA
      - tt, 1.0 V (range 0.006 to 0.027 pA, near the solver's 10 fA current tolerance)
-     - extracted amplifier, ``signoff sim`` of the enable bench on commit 1f99e85 (not CI, section 10)
-   * - Loop phase margin with SETTLE high, the amplifier a follower on C1
-     - 45 deg or more
-     - 67.1 deg
-     - slow_cold, 0.3 V (range 67.1 to 77.4 deg)
      - extracted amplifier, CI
-   * - No edge from a SETTLE pulse of 100 ms from the settled channel
+   * - Project row: loop phase margin with SETTLE high, the amplifier a follower on C1
+     - 45 deg or more
+     - 58.0 deg
+     - fast_hot, 0.6 V (range 58.0 to 77.4 deg)
+     - extracted amplifier, CI
+   * - Project row: no edge from a SETTLE pulse of 100 ms from the settled channel
      - 0 edges
      - 0
      - every corner, 0.3 and 1.0 V
      - extracted amplifier, CI
-   * - Largest Newton clamp current at an accepted time point, alarm, enable, dip and SETTLE transients
+   * - Project row: largest Newton clamp current at an accepted time point, alarm, enable, dip and SETTLE
+       transients
      - 1 pA at most
      - 0
      - every corner, 0.3 and 1.0 V
      - extracted amplifier, CI (simulation aid, not part of the macro)
-   * - Untrimmed threshold over mismatch, OUTH / OUTL (stretch)
-     - 0.24 to 0.33 mV
-     - 0.244 / 0.258 mV
-     - tt, 1.0 V, draws 3 and 1 (ranges 0.244 to 0.273 and 0.258 to 0.274 mV)
-     - extracted amplifier, CI
-   * - Hysteresis at the comparator input, OUTH / OUTL (stretch)
-     - 5 to 15 mV
-     - 10.9 / 10.9 mV
-     - fast_hot (ranges 9.2 to 10.9 mV)
-     - extracted amplifier, CI
 
 The bias block draws 150.7 nA at tt and 3.3 V, within its 0.2 uA share of the budget there. Its unit
 current is PTAT over an rppd resistor, 50.2 nA at tt, 41.7 nA at slow_cold and 63.3 nA at fast_hot, so the
@@ -308,28 +324,42 @@ draw's at 27 C. Every figure is in percent of the threshold at the trim point.
      - -0.9%
      - +2.0%
      - +1.9%
-   * - Comparators' DC trip at code 0000, all of the above with the offset
-     - -3.7%
+   * - Supply at 3.0 and 3.6 V
+     - -1.0%
+     - in the rows above
+     - +1.0%
+     - in the rows above
+   * - Comparators' DC trip at code 0000, the rows above with the offset's drift
+     - -4.7%
      - -3.4%
-     - +3.9%
+     - +4.9%
      - +4.1%
    * - Trim residual, half an LSB
      - -2.2%
-     - SPAN_SC
+     - RES_SC
      - +2.2%
-     - SPAN_FH
+     - -2.1 to +2.2%
    * - Trim offset, PTAT, at the largest code
      - 0
-     - TRIM_SC
+     - PT_SC
      - +3.9%
-     - TRIM_FH
-   * - Total, trimmed threshold at the corner against 27 C
+     - +3.1% (draw 10, code +5)
+   * - Gain, first-lobe factor and R1 drift
+     - -1.0%
+     - in the total
+     - +1.0%
+     - in the total
+   * - Total, trimmed threshold at the corner against the target
      - -7.9%
-     - TOTAL_SC
+     - TOT_SC
      - +12.0%
-     - TOTAL_FH
+     - +8.7%
 
-The planned DC trip is the sum of the string step, the hysteresis and the supply terms of the plan.
+The planned DC trip is the sum of the string step, the hysteresis and the supply terms of the plan. The
+measured residual is the spread of the trimmed thresholds at 27 C about the target, and the measured trim
+offset is the largest code's offset at 27 C (its trimmed threshold less its code-0000 one) scaled by the
+absolute temperature. The measured total is the lowest (slow_cold) or highest (fast_hot) trimmed
+threshold of the population against the 0.275 mV target.
 
 6. Operating modes
 ==================
@@ -456,8 +486,10 @@ as a reject, with its reason, where its computed code leaves -8 to +7 or where i
 misses the target by more than one LSB. A Monte Carlo over the independent rhigh and rppd sheet draws and the
 mismatch puts the reject rate at 0.03% (design notes, section 10.2).
 
-A die takes 12 to 14 pulses, so the tester time is 572 to 634 s (population runs of section 5, transistors). In simulation each pulse
-starts from the DC operating point. ``make trim-sequence`` ran the whole sequence of one die as one
+A die takes 12 or 13 pulses, so the tester time is 572 or 603 s (population runs of section 5, transistors). In simulation each pulse
+starts from the DC operating point. The threshold bench runs each die at three sensor levels, and as on a
+tester the die is trimmed once: its runs share each comparator's trim, and each run repeats the code-0000
+search at 27 C to show that the shared trim is its own die's. ``make trim-sequence`` ran the whole sequence of one die as one
 continuous model transient from power-up, with the 200 s warm-up and 30 s idle spans (572 s simulated). It
 picked the same codes (OUTH +1, OUTL +1) as the model's per-pulse runs, and no estimate moved by more than
 0.019 uV (``doc/trim_sequence.txt``, model, committed with commit a0e4b10). The transistors of the same die
@@ -528,9 +560,9 @@ run named in section 10).
 10. Verification
 ================
 
-The figures of section 4 come from ``.ci/run`` in a clean clone of commit 0a39950 with an empty HOME, run
+The figures of section 4 come from ``.ci/run`` in a clean clone of commit 5998a4c with an empty HOME, run
 from a shell whose ``python3`` was Debian's own Python 3.13 on 2026-12-25. It made the virtual environment
-under ``build/venv``, ran 243 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
+under ``build/venv``, ran 318 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
 compiled the model and the benches' Newton clamp, and ran ``signoff run`` on ``signoff/saddle_watch.toml``
 and ``signoff/sw_amp.toml``. Its checks are given below.
 
@@ -541,39 +573,33 @@ and ``signoff/sw_amp.toml``. Its checks are given below.
    * - Check
      - Result
    * - Tests
-     - 243 pytest tests passed
+     - 318 pytest tests passed
    * - Project's LU.b measurement on the built core
      - 0 N+ parts beyond 20 um of a tie
    * - ``signoff/saddle_watch.toml``, rows
-     - 19 of 20 items passed in 1930 s: every row of the specification met at every corner, the stretch rows
-       too, every threshold run and model run printed ``reruns = 0`` and ``newton_pa = 0``. The project row
-       ``c1_hold`` gave no figure at slow_cold, where its operating point with EN low failed; commit 1f99e85
-       measures it by a second transient instead (0.006 to 0.027 pA at every corner, ``signoff sim``, not a
-       CI run)
+     - 25 of 25 items passed in 1395 s: every row of the specification and every project row met at every
+       corner, the stretch rows too. Every threshold and model run printed ``reruns = 0`` and ``newton_pa =
+       0``, and 30 of the 45 threshold runs took both comparators' trims from the other runs of their die
    * - ``signoff/saddle_watch.toml``, planted faults, and ``signoff/sw_amp.toml``
-     - planted faults 3 of 3 in 389 s (the Miller capacitor in femtofarads fails ``phase_margin``, R1's tap
+     - planted faults 3 of 3 in 237 s (the Miller capacitor in femtofarads fails ``phase_margin``, R1's tap
        one unit off fails ``closed_loop_gain``, the whole hysteresis in the model fails ``model_agreement``);
-       ``signoff/sw_amp.toml`` SIGNOFF PASS with zero DRC errors, an LVS match and the phase margin met at
-       every corner and sensor level on the extraction. ``signoff/saddle_watch.toml`` gave SIGNOFF FAIL on
-       ``c1_hold`` alone
+       both configurations SIGNOFF PASS, ``signoff/sw_amp.toml`` with zero DRC errors, an LVS match and the
+       phase margin met at every corner and sensor level on the extraction
    * - Wall time
-     - 2353 s (39.2 min) on 8 cores, over the 30 min aimed at. The threshold runs took 235 to 280 s each, against
-       145 s in the run of commit 21b315d: one test pulse of the new circuit took 37% longer than of the
-       old one in a side-by-side run of both schematics, and the corner is reached in supply steps
+     - 1661 s (27.7 min) on 8 cores. The run of commit e345423, before the model bench trimmed its two
+       comparators side by side and before the 2 ms step limit of the test pulses, took 1809 s
 
 What was not run in CI, and why:
 
 * The operating modes (section 6), the operating points over the sensor range (``make operating-points``),
   the trim population (section 5), the model's records (section 8) and the continuous trim sequence
-  (section 7) are too long for CI. The committed ``doc/operating_points.csv`` (4275 points, none failed)
-  ran on the schematic of an intermediate circuit with the supply-stepped operating points, before the
-  SETTLE and series switches lost their PMOS halves and before the spare bias leg was tied off; a rerun on
-  the final circuit stays pending. They are make targets whose results are
-  committed, each named with its run. The modes ran every block on its schematic, and the population, the
-  records and the trim sequence ran with the channel options of their own configurations, which differ from
-  the sign-off's in the solver settings only. The population, the records and the trim sequence ran before
-  XMhold was added, which only acts while EN is low, and before the benches' Newton clamps, which carry no
-  current from -1 to 4.6 V and so none at a solution; they were not rerun with the clamps.
+  (section 7) are too long for CI. They are make targets whose results are committed, each named with its
+  run. The operating points, the population and the power-up records of section 6 ran on the circuit with
+  the rppd reference. The other mode records ran on the circuit of commit 1d79ca2, and the model's records
+  and the trim sequence ran before XMhold, the benches' Newton clamps and the rppd reference; they were not
+  rerun. The modes ran every block on its schematic, and the population, the records and the trim sequence
+  ran with the channel options of their own configurations, which differ from the sign-off's in the solver
+  settings only.
 * The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are run by the kit's deck that signoff runs,
   as the kit words them. The specification asks for a second measurement in a script of the project's own,
   which was not written; it stays on the pending list.

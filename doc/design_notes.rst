@@ -668,3 +668,11 @@ tt and 2.5% at fast_hot.
      - The transient point's node voltages now start a second DC operating point, and only that one
        stands (``restart_from_transient`` in ``saddle_watch/spice_die.py``). On draw 16 it converged by
        gmin stepping in 1477 iterations.
+   * - ``.ci/run`` of commit e345423 took 1809 s, at the 30 min aimed at with no margin. The planted model
+       fault's run of the model bench (342 s) was the longest of the planted faults, and the band and model
+       runs ended the sign-off rows.
+     - The model bench trimmed its two comparators one after the other, beside the model fit. The
+       threshold runs, 7130 s of the rows' 10650 s, ran their test pulses with a 1 ms step limit.
+     - The model bench trims and searches each comparator in a process of its own, beside the fit, and
+       test pulses run with a 2 ms step limit (0.03% on a fast_hot estimate). ``.ci/run`` of commit 5998a4c
+       took 1661 s: rows 1395 s, planted faults 237 s, the longest model run 246 s.

@@ -9,14 +9,16 @@ from pathlib import Path
 
 from saddle_watch.operating_points import NODES, STEPS
 
-METHODS = ("newton", "gmin", "source", "failed", "not_run")
+# A restart is a DC point solved from the node voltages of ngspice's transient fallback
+CONVERGED = ("newton", "gmin", "source", "restart_newton", "restart_gmin", "restart_source")
+METHODS = CONVERGED + ("failed", "not_run")
 COLUMNS = ("corner", "vsens", "sample", "point", "condition", "th_code", "tl_code", "converged", "method",
            "iterations", "steps", *(f"{node}_v" for node in NODES), "failure")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
 RUN = re.compile(r"^(\w+?)_vsens_([\d.]+)_sample_(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-REASON = re.compile(r"^operating_points: (\w+) \((op\d+)\): (.+)$")
+REASON = re.compile(r"^operating_points: (\w+) \((op\d+b?)\): (.+)$")
 NOT_RUN = "not run, an earlier point failed"
 
 
@@ -58,7 +60,7 @@ def parse_run(key, log_text):
         where_step = f"{where} {name}"
         converged = number(figures, f"{name}_converged", where_step, int)
         method = figures.get(f"{name}_method")
-        if converged not in (0, 1) or method not in METHODS or (converged == 1) != (method in METHODS[:3]):
+        if converged not in (0, 1) or method not in METHODS or (converged == 1) != (method in CONVERGED):
             raise TableError(f"{where_step}: converged = {converged} with method {method!r}")
         if method == "not_run":
             rows.append(failed_row(key, step, method, NOT_RUN))
@@ -113,10 +115,12 @@ def summary(rows):
     for corner in corners:
         mine = [row for row in rows if row["corner"] == corner]
         methods = {method: sum(1 for row in mine if row["method"] == method) for method in METHODS}
-        converged = sum(methods[method] for method in METHODS[:3])
+        converged = sum(methods[method] for method in CONVERGED)
         failed = len(failures(mine)) - methods["not_run"]
+        restarts = sum(methods[method] for method in CONVERGED[3:])
         yield (f"{corner}: {converged} converged, {failed} failed, {methods['not_run']} not run of {len(mine)} "
-               f"(newton {methods['newton']}, gmin {methods['gmin']}, source {methods['source']})")
+               f"(newton {methods['newton']}, gmin {methods['gmin']}, source {methods['source']}, "
+               f"restarted from a transient point {restarts})")
     for row in failures(rows):
         yield (f"failed: {row['corner']} vsens={row['vsens']:g} sample {row['sample']} {row['point']}: "
                f"{row['failure']}")

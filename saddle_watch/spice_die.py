@@ -249,7 +249,7 @@ def restart_from_transient(work, name, fields, failed):
     path.write_text(nodesets)
     point = solve_operating_point(work, f"{name}b", fields, f".include {path}", restart=False)
     if point.converged:
-        point.method = f"transient, then {point.method}"
+        point.method = f"restart_{point.method}"
     else:
         point.failure = f"{failed.failure}; restarted from the transient point: {point.failure}"
     return point

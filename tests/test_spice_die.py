@@ -331,7 +331,7 @@ fi
     assert f".include {work / 'op01_transient.inc'}" in (work / "op01b.sp").read_text()
     assert ".nodeset v(cin)=0.48" in (work / "op01_transient.inc").read_text()
     if converged:
-        assert point.method == "transient, then newton" and point.iterations == 14
+        assert point.method == "restart_newton" and point.iterations == 14
     else:
         assert "source stepping failed" in point.failure and "restarted" in point.failure
         assert not (work / "op01b_transient.inc").exists()

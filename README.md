@@ -56,7 +56,7 @@ later supply monitor, tied off so that it draws nothing.
 The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (input pair as a common-centroid
 quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim, the
 enable, series and SETTLE switches beside the mirror) and writes `build/gds/sw_amp.gds`, 15,042 um2 (drawn
-layout, sw_amp sign-off in the CI run of commit 0a39950). Every channel
+layout, sw_amp sign-off in the CI run of commit 5998a4c). Every channel
 bench simulates its extraction.
 
 The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA
@@ -87,20 +87,30 @@ The macro has the pins below. Levels are relative to VSS.
 ## 3. Results
 
 Every row of the specification, with its limit, worst figure, corner and source, is in section 4 of
-`doc/datasheet.rst`, and the thresholds before and after trim are in its section 5. The figures there come
-from `.ci/run` in a clean clone of commit 0a39950 (see the datasheet's section 10 for the exact run), where
-every channel row simulates the extracted amplifier with the other blocks on their schematics. In that run
-every row of the specification was met at every corner, with every channel transient run to its end and no
-test pulse rerun. The trimmed thresholds spanned 0.245 to 0.317 mV over the corners, sensor levels and 5
-mismatch draws (extracted amplifier), the closed-loop gain 43.20 to 43.21 dB, the phase margin 87.4 to 88.1
-deg, the follower's margin with SETTLE high 67.1 to 77.4 deg, the quiescent current 0.823 uA, and the model
-agreed with the transistors within 2.5%. The project row on C1's loss while EN is low failed there at
-slow_cold, where its operating point with EN low did not converge; measured since by a second transient
-(commit 1f99e85, `signoff sim` of the enable bench at every corner, extracted amplifier) it is 0.006 to
-0.027 pA against 1 pA. That run took 2353 s (39.2 min) on 8 cores, over the 30 min aimed at (`signoff/pending`), and its planted
-faults and the drawn core's sign-off (DRC, LVS, extracted phase margin) passed.
-The 30-die population of `make population` (commit a0e4b10, extracted amplifier; the datasheet's section 5)
-is inside 0.22 to 0.35 mV after trim at every corner.
+`doc/datasheet.rst`, and the thresholds before and after trim are in its section 5. The figures below come
+from `.ci/run` in a clean clone of commit 5998a4c (the datasheet's section 10 gives the run), where every
+channel row simulates the extracted amplifier with the other blocks on their schematics. Every row of the
+specification and every project row was met at every corner, with every channel transient run to its end
+and no test pulse rerun. The run took 1661 s (27.7 min) on 8 cores.
+
+| Row | Limit | Worst (range) |
+|---|---|---|
+| Trimmed threshold, OUTH / OUTL, sensor 0.3 to 1.0 V, 5 draws | 0.22 to 0.35 mV | 0.262 to 0.297 / 0.261 to 0.296 mV |
+| Project margin rows on the same figures | 0.2464 to 0.308 mV | met at every corner, sensor level and draw |
+| Dice binned as a reject by the trim | 0 | 0 |
+| Closed-loop gain at 1 Hz | 42.2 to 44.2 dB | 43.196 to 43.208 dB |
+| Upper -3 dB corner | 100 Hz or more | 611 Hz |
+| Loop phase margin | 60 deg or more | 87.5 deg |
+| Follower's margin with SETTLE high | 45 deg or more | 58.0 deg |
+| Quiescent current, 3.3 V, 27 C | 3.5 uA at most | 0.825 uA (0.684 uA at slow_cold, 1.054 uA at fast_hot) |
+| Input noise, 0.15 to 12 Hz | 20 uV rms at most | 6.02 uV |
+| Model against transistors | 10% at most | 2.5% |
+| Current that C1 loses while EN is low | 1 pA at most | 0.027 pA |
+
+The 30-die population of `make population` (extracted amplifier, the datasheet's section 5) lies inside
+0.261 to 0.299 mV after trim at every corner, with codes from -5 to +5 and no reject. The bias reference is
+rppd, so the trimmed threshold moves by -3 to -4% at slow_cold and +5 to +7% at fast_hot from its 27 C
+figure, against -11% and +16% with the rhigh reference it replaced.
 
 ## 4. Operating modes
 

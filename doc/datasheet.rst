@@ -336,12 +336,12 @@ draw's at 27 C. Every figure is in percent of the threshold at the trim point.
      - +4.1%
    * - Trim residual, half an LSB
      - -2.2%
-     - RES_SC
+     - -2.0 to +1.8%
      - +2.2%
      - -2.1 to +2.2%
    * - Trim offset, PTAT, at the largest code
      - 0
-     - PT_SC
+     - +1.7% (draw 18, code -5)
      - +3.9%
      - +3.1% (draw 10, code +5)
    * - Gain, first-lobe factor and R1 drift
@@ -351,7 +351,7 @@ draw's at 27 C. Every figure is in percent of the threshold at the trim point.
      - in the total
    * - Total, trimmed threshold at the corner against the target
      - -7.9%
-     - TOT_SC
+     - -5.1%
      - +12.0%
      - +8.7%
 
@@ -393,8 +393,11 @@ settled. The host drives SETTLE as the table below gives.
      - high for 10 s as EN rises
      - 10.5 s after EN rises
 
-The times come from the records of section 6.2. With SETTLE high from power-up, C1 came within 0.1 mV of VIN
-after 0.08 s (tt, 0.3 V) to 0.50 s (slow_cold, 1.0 V), so 10 s leaves a wide margin. The follower's loop with
+The times come from the records of section 6.2. The power-up records were rerun at slow_cold and fast_hot on
+the circuit with the rppd reference (``make modes-warmup`` on commit 5998a4c, every block on its schematic,
+``doc/modes_warmup.csv``): with SETTLE high for 10 s from power-up, every probe from 10.5 s on was caught at
+both corners and sensor levels of 0.3 and 1.0 V, no edge followed SETTLE's fall, and C1 came within 0.1 mV of
+VIN after 0.07 s (fast_hot, 0.3 V) to 0.50 s (slow_cold, 1.0 V), so 10 s leaves a wide margin. The follower's loop with
 C1 on AOUT keeps at least 45 deg of phase margin at every corner (row ``settle_margin``), and a 100 ms SETTLE
 pulse from the settled channel raises no edge (row ``settle_quiet``). SETTLE acts only with EN high. While EN
 is low, R2 is open at AOUT, so C1 loses no more than the current of row ``c1_hold`` (section 4) and keeps its
@@ -405,7 +408,8 @@ string off, so a disable of more than 60 s ends with the short SETTLE.
 -----------
 
 The records below come from ``make modes`` with every block on its schematic, on the circuit of commit
-1d79ca2 (``doc/modes.csv``). The spare bias leg was tied to VSS afterwards, which moves no current. A probe is a 0.35 mV 1 Hz pulse. The stray time is the last alarm edge
+1d79ca2 (``doc/modes.csv``), before the rppd reference; the power-up rows were rerun on the rppd circuit at
+slow_cold and fast_hot with the same figures (section 6.1). The spare bias leg was tied to VSS afterwards, which moves no current. A probe is a 0.35 mV 1 Hz pulse. The stray time is the last alarm edge
 that no probe explains, and detection is the start of the first probe from which every later one is caught,
 both counted from the event named. All 49 records ran to their end, and no Newton clamp carried current
 in any of them.

@@ -601,7 +601,9 @@ n)). It has the same end points, which set the rejects, and smaller steps betwee
      - 20.8% of W
      - 1.6%
 
-The landed unit was 1/32, which the sheet draws alone would reject on 1.6% of dice. The unit is now two
+The same calculation on the population of the rppd circuit (``doc/population.csv`` now, 3.75% one sigma at tt
+with the 40-finger pair) gives 0.030% at 1/20. The landed unit was 1/32, which the sheet draws alone would
+reject on 1.6% of dice. The unit is now two
 fingers of 1 um beside an input device of 40 fingers (1/20, 160 um2 a device), and the rejects fall to
 0.03%.
 The threshold runs at tt measured an LSB of 11.6 to 12.7 uV at the sensor (1.6 to 1.7 mV at CIN) against
@@ -667,7 +669,8 @@ tt and 2.5% at fast_hot.
        point, but it is never taken as one, because it can leave the latches unsettled.
      - The transient point's node voltages now start a second DC operating point, and only that one
        stands (``restart_from_transient`` in ``saddle_watch/spice_die.py``). On draw 16 it converged by
-       gmin stepping in 1477 iterations.
+       gmin stepping in 1477 iterations. The rerun of the 30 slow_cold draws (commit e345423) measured every
+       draw, and draw 16 was the only one restarted.
    * - ``.ci/run`` of commit e345423 took 1809 s, at the 30 min aimed at with no margin. The planted model
        fault's run of the model bench (342 s) was the longest of the planted faults, and the band and model
        runs ended the sign-off rows.

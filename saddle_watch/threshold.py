@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------
 import os
 import sys
-
 from pathlib import Path
 
 from saddle_watch import tester

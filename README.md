@@ -120,7 +120,9 @@ longer one ends with 1 s of SETTLE as EN rises. After the sensor's idle level ha
 SETTLE is held for 10 s as at power-up.
 
 The records below come from `make modes` on the circuit of commit 1d79ca2 (every block on its schematic; the
-spare bias leg was tied to VSS afterwards, which moves no current), collected in `doc/modes.csv`. Times count from the event named. A probe is a 0.35 mV 1 Hz pulse.
+spare bias leg was tied to VSS afterwards, which moves no current), collected in `doc/modes.csv`. The
+power-up rows were rerun at slow_cold and fast_hot on the circuit with the rppd reference (`make
+modes-warmup`, commit 5998a4c, `doc/modes_warmup.csv`) and gave the same figures. Times count from the event named. A probe is a 0.35 mV 1 Hz pulse.
 The stray time is the last alarm edge that no probe explains, and detection is the start of the first probe
 from which every later one is caught. All 49 records ran to their end; the datasheet's section 6 gives
 every case.
@@ -139,7 +141,7 @@ every case.
 | 20 mV pulse at 0.15 Hz, sensor 0.3 / 1.0 V | tt, slow_cold | 17.3 to 19.6 s / 6.6 s | 35.5 s / 23.5 to 29.5 s |
 
 No record showed chatter (edges closer than 1 ms), and no Newton clamp carried current in any of them. With
-SETTLE high from power-up, C1 came within 0.1 mV of VIN after 0.08 to 0.50 s, so the 10 s stated leave a wide
+SETTLE high from power-up, C1 came within 0.1 mV of VIN after 0.07 to 0.50 s, so the 10 s stated leave a wide
 margin. After 300 s of EN low at fast_hot, C2 has drifted with the window's leakage, so the probes of the
 first seconds are missed, although no edge follows EN; this is why a disable of more than 60 s ends with the
 short SETTLE. The warm-ups without SETTLE (`make modes-unsettled`) were not rerun on this circuit. On the

@@ -679,3 +679,13 @@ tt and 2.5% at fast_hot.
      - The model bench trims and searches each comparator in a process of its own, beside the fit, and
        test pulses run with a 2 ms step limit (0.03% on a fast_hot estimate). ``.ci/run`` of commit 5998a4c
        took 1661 s: rows 1395 s, planted faults 237 s, the longest model run 246 s.
+   * - ``make operating-points`` on commit 5998a4c lost one point of 4275: slow_cold, sensor 0.5 V, draw 2,
+       the corner with OUTL at code -1. Gmin and source stepping failed, and the DC point restarted from
+       ngspice's transient fallback failed the same way, and the draw's last point was not run. Five other
+       points (one at slow_cold, four at fast_hot) converged only after the restart.
+     - Not found. The transient point leaves each comparator's ready node uncharged (its 2.9 pF fills
+       with 1/32 of the bias current), so ARMED and HOLD start on the wrong side for the restart, while in
+       DC they sit at the rails. The point before it, at the same condition with the code on OUTH
+       instead, converged by Newton.
+     - Not fixed; ``operating_points_record`` stays in ``signoff/pending``. No threshold run in CI or in the
+       population failed an operating point after the restart was built.

@@ -249,7 +249,8 @@ The table below gives each finding with its severity, the fix, and the test, run
        now start a second DC point, and only that one stands (design notes, section 10.4).
      - ``make operating-points`` (every sensor level from 0.3 to 1.0 V in 0.05 V steps, every corner, five
        draws), ``doc/operating_points.csv``; ``make population`` (30 draws at every corner);
-       ``tests/test_spice_die.py`` (the restart, converging and failing).
+       ``tests/test_spice_die.py`` (the restart, converging and failing). Pending row
+       ``operating_points_record``: one corner point of 4275 still fails at slow_cold.
    * - R27
      - No run showed that the Newton clamps carry no current at an accepted time point.
      - Minor

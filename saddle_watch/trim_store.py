@@ -63,6 +63,9 @@ class TrimStore:
     def path(self, side):
         return self.folder / f"{self.key}_{side}.json"
 
+    def lock_path(self, side):
+        return self.folder / f"{self.key}_{side}.lock"
+
     def side(self, counted, side):
         """The side's trim, with its lock held: read where stored, else trimmed here."""
         path = self.path(side)
@@ -88,7 +91,7 @@ class TrimStore:
         found = {}
         waiting = []
         for side in tester.SIDES:
-            with open(self.folder / f"{self.key}_{side}.lock", "w") as lock:
+            with open(self.lock_path(side), "w") as lock:
                 try:
                     fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
                 except BlockingIOError:
@@ -96,7 +99,7 @@ class TrimStore:
                     continue
                 found[side] = self.side(counted, side)
         for side in waiting:
-            with open(self.folder / f"{self.key}_{side}.lock", "w") as lock:
+            with open(self.lock_path(side), "w") as lock:
                 fcntl.flock(lock, fcntl.LOCK_EX)
                 found[side] = self.side(counted, side)
         result = tester.TrimResult()

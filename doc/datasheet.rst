@@ -25,7 +25,7 @@ a follower and the sensor's idle level (0.3 to 1.0 V) does not reach the window.
 couple the amplified pulse onto the centre tap VCTR of an rhigh string (sw_window). Two OTA comparators
 (sw_cmp) with about 10 mV of hysteresis compare CIN with VH and VL. A weak-inversion beta multiplier
 (sw_bias) feeds every block with a 50 nA unit, PTAT over an rppd resistor, so the window step follows UT x
-R_rhigh/R_rppd and stays within about 3% from 0 to 70 C, and the trimmed threshold moves by -4% at
+R_rhigh/R_rppd and moves by -2.4% at slow_cold and +2.3% at fast_hot (schematic, section 5.2), and the trimmed threshold moves by -4% at
 slow_cold and +7% at fast_hot (section 5).
 
 While EN is low, AOUT is held at VIN and a switch in series with R2 at AOUT opens, so C1, R1 and R2 float and

@@ -23,8 +23,8 @@ stacked gate-source voltages, so the output sources and sinks far more than its 
 external C2 and R3 move the amplified pulse onto VCTR, the centre tap of an rhigh string (sw_window). Two OTA
 comparators with about 10 mV of hysteresis (sw_cmp) compare the coupled signal CIN with VH and VL. A
 weak-inversion beta multiplier (sw_bias) feeds every block with a 50 nA unit, PTAT over an rppd resistor.
-The window step is the unit times an rhigh segment, so it follows UT x R_rhigh/R_rppd and stays within
-about 3% from 0 to 70 C, while the hysteresis and the trim step follow UT. Every device is sg13_hv, every
+The window step is the unit times an rhigh segment, so it follows UT x R_rhigh/R_rppd and moves by -2.4%
+at slow_cold and +2.3% at fast_hot from 27 C (budget bench, schematic, the datasheet's section 5.2), while the hysteresis and the trim step follow UT. Every device is sg13_hv, every
 capacitor cap_cmim, and every resistor rhigh except the bias reference (rppd).
 
 ```

@@ -9,8 +9,12 @@ from pathlib import Path
 
 from saddle_watch.operating_points import NODES, STEPS
 
-# A restart is a DC point solved from the node voltages of ngspice's transient fallback
-CONVERGED = ("newton", "gmin", "source", "restart_newton", "restart_gmin", "restart_source")
+# A restart is a DC point solved from the node voltages of ngspice's transient
+# fallback, a neighbour one solved from the die's point at the nearest trim codes
+DIRECT = ("newton", "gmin", "source")
+RESTARTS = tuple(f"restart_{method}" for method in DIRECT)
+NEIGHBOURS = tuple(f"neighbour_{method}" for method in DIRECT)
+CONVERGED = DIRECT + RESTARTS + NEIGHBOURS
 METHODS = CONVERGED + ("failed", "not_run")
 COLUMNS = ("corner", "vsens", "sample", "point", "condition", "th_code", "tl_code", "converged", "method",
            "iterations", "steps", *(f"{node}_v" for node in NODES), "failure")
@@ -117,10 +121,11 @@ def summary(rows):
         methods = {method: sum(1 for row in mine if row["method"] == method) for method in METHODS}
         converged = sum(methods[method] for method in CONVERGED)
         failed = len(failures(mine)) - methods["not_run"]
-        restarts = sum(methods[method] for method in CONVERGED[3:])
+        restarts = sum(methods[method] for method in RESTARTS)
+        neighbours = sum(methods[method] for method in NEIGHBOURS)
         yield (f"{corner}: {converged} converged, {failed} failed, {methods['not_run']} not run of {len(mine)} "
                f"(newton {methods['newton']}, gmin {methods['gmin']}, source {methods['source']}, "
-               f"restarted from a transient point {restarts})")
+               f"from a nearer code's point {neighbours}, restarted from a transient point {restarts})")
     for row in failures(rows):
         yield (f"failed: {row['corner']} vsens={row['vsens']:g} sample {row['sample']} {row['point']}: "
                f"{row['failure']}")

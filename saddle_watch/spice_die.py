@@ -184,6 +184,7 @@ class OperatingPoint:
     failure: str = ""
     nodesets: Optional[Path] = None
     steps: int = 0
+    transient: bool = False
 
 
 def convergence_method(log):
@@ -209,6 +210,13 @@ def supply_steps(start, target):
 # draw 16 of the population failed its first point at the trim condition so.
 TRANSIENT_OP = re.compile(r"transient op finished successfully", re.IGNORECASE)
 
+# A point whose trim codes flip many bits from its start can fail where one
+# a bit or two away converges: slow_cold, 0.5 V, draw 2 failed at code 0/-1
+# from -1/0 (eight bits) and took 25 Newton steps from 0/7 (one bit). Such a
+# point tries the die's solved points at the same condition, nearest codes
+# first, before the transient restart.
+NEIGHBOUR_TRIES = 2
+
 
 def solve_operating_point(work, name, fields, start, restart=True):
     """One run of OP_DECK in work, Newton starting from the nodesets in start.
@@ -221,8 +229,9 @@ def solve_operating_point(work, name, fields, start, restart=True):
     iterations = int(iterations.group(1)) if iterations else None
     failure = FAILURE.search(log)
     if failure:
-        point = OperatingPoint(name, False, "failed", iterations, f"ngspice says {failure.group(0)!r}")
-        if restart and TRANSIENT_OP.search(log):
+        point = OperatingPoint(name, False, "failed", iterations, f"ngspice says {failure.group(0)!r}",
+                               transient=bool(TRANSIENT_OP.search(log)))
+        if restart and point.transient:
             return restart_from_transient(work, name, fields, point)
         return point
     try:
@@ -253,6 +262,11 @@ def restart_from_transient(work, name, fields, failed):
     else:
         point.failure = f"{failed.failure}; restarted from the transient point: {point.failure}"
     return point
+
+
+def trim_bits_apart(codes, other):
+    """How many of the eight trim bits (two 4-bit two's-complement codes) differ."""
+    return sum(bin((a ^ b) & 0xF).count("1") for a, b in zip(codes, other))
 
 
 def lobe_from_table(table, side, start, freq):
@@ -389,7 +403,7 @@ class SpiceDie:
             self.operating_points += 1
             name = f"op{self.operating_points:02d}"
             fields = self.channel_fields(label, th_code, tl_code, values)
-            point = solve_operating_point(Path(self.workdir), name, fields, start)
+            point = self.solve_from_neighbours(name, fields, start, values, (th_code, tl_code))
             if not point.converged:
                 point.failure = f"{label}: {point.failure}" if label != condition else point.failure
                 break
@@ -400,6 +414,32 @@ class SpiceDie:
         if point.converged:
             self.nodesets[key] = start
         return point
+
+    def neighbours(self, values, codes, tried):
+        """Starts of the die's solved points at the same condition, fewest trim bits
+        apart first and the latest first among equals, leaving out the one tried."""
+        found = [(trim_bits_apart(codes, (th, tl)), start)
+                 for (condition, th, tl), start in reversed(self.nodesets.items())
+                 if self.condition(condition) == tuple(values) and start != tried]
+        found.sort(key=lambda item: item[0])
+        return list(dict.fromkeys(start for _, start in found))[:NEIGHBOUR_TRIES]
+
+    def solve_from_neighbours(self, name, fields, start, values, codes):
+        """One operating point from start; where it fails, from the nearest codes'
+        points at the same condition, and last from ngspice's transient point."""
+        work = Path(self.workdir)
+        first = solve_operating_point(work, name, fields, start, restart=False)
+        if first.converged:
+            return first
+        for number, other in enumerate(self.neighbours(values, codes, start), 1):
+            point = solve_operating_point(work, f"{name}n{number}", fields, other, restart=False)
+            if point.converged:
+                point.method = f"neighbour_{point.method}"
+                return point
+            first.failure += f"; from a nearer code's point: {point.failure}"
+        if first.transient:
+            return restart_from_transient(work, name, fields, first)
+        return first
 
     def operating_point(self, condition, th_code, tl_code):
         """An .include of nodesets for this condition and code."""

@@ -71,9 +71,9 @@ def test_missing_run_folder_is_a_failed_row(tmp_path, cases):
 def test_summary_counts_per_corner(sweep):
     lines = list(operating_points_table.summary(operating_points_table.parse([sweep])))
     assert lines[0] == ("tt: 19 converged, 19 failed, 0 not run of 38 (newton 15, gmin 4, source 0, "
-                        "restarted from a transient point 0)")
+                        "from a nearer code's point 0, restarted from a transient point 0)")
     assert lines[1] == ("slow_cold: 20 converged, 1 failed, 17 not run of 38 (newton 15, gmin 5, source 0, "
-                        "restarted from a transient point 0)")
+                        "from a nearer code's point 0, restarted from a transient point 0)")
     assert sum(line.startswith("failed: ") for line in lines) == 37
 
 
@@ -84,11 +84,26 @@ def test_point_restarted_from_a_transient_one_counts_as_converged(tmp_path, case
     trim = next(row for row in rows if row["point"] == "trim" and row["sample"] == 16)
     assert trim["converged"] == 1 and trim["method"] == "restart_gmin"
     lines = list(operating_points_table.summary(rows))
-    assert lines[0].endswith("(newton 15, gmin 3, source 0, restarted from a transient point 1)")
+    assert lines[0].endswith("(newton 15, gmin 3, source 0, from a nearer code's point 0, "
+                             "restarted from a transient point 1)")
     # a restart that did not converge is a contradiction in the log, so it fails
     bad = text.replace("trim_converged = 1", "trim_converged = 0", 1)
     with pytest.raises(TableError):
         operating_points_table.parse([runs(tmp_path / "other", cases, {("slow_cold", 0.3, 16): bad})])
+
+
+def test_point_solved_from_a_nearer_code_counts_as_converged(tmp_path, cases):
+    text = (cases / "op_run_ok.log").read_text().replace("trim_method = gmin", "trim_method = neighbour_newton", 1)
+    rows = operating_points_table.parse([runs(tmp_path / "spec", cases, {("slow_cold", 0.5, 2): text})])
+    trim = next(row for row in rows if row["point"] == "trim" and row["sample"] == 2)
+    assert trim["converged"] == 1 and trim["method"] == "neighbour_newton"
+    lines = list(operating_points_table.summary(rows))
+    assert lines[0].endswith("(newton 15, gmin 3, source 0, from a nearer code's point 1, "
+                             "restarted from a transient point 0)")
+    # a method the table does not know fails
+    odd = text.replace("neighbour_newton", "neighbor_newton", 1)
+    with pytest.raises(TableError):
+        operating_points_table.parse([runs(tmp_path / "other", cases, {("slow_cold", 0.5, 2): odd})])
 
 
 def test_missing_log_fails(tmp_path, cases):

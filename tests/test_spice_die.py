@@ -7,7 +7,8 @@ import stat
 
 import pytest
 
-from saddle_watch.spice_die import SpiceDie, SpiceError, header_for, lobe_from_table, newton_pa, nodesets_from_op
+from saddle_watch.spice_die import (SpiceDie, SpiceError, header_for, lobe_from_table, newton_pa, nodesets_from_op,
+                                    trim_bits_apart)
 from saddle_watch.waveform import Table, WaveformError
 
 VDD = 3.3
@@ -337,6 +338,79 @@ fi
         assert not (work / "op01b_transient.inc").exists()
         with pytest.raises(SpiceError):
             die.operating_point("trim", 0, 0)
+
+
+@pytest.mark.parametrize("codes, other, bits", [
+    ((0, -1), (-1, 0), 8), ((-1, 0), (0, -1), 8), ((0, -1), (0, 7), 1), ((0, 7), (0, -1), 1),
+    ((0, -1), (0, 0), 4), ((0, -8), (0, 7), 4), ((5, 0), (4, 0), 1), ((3, 0), (0, 3), 4),
+])
+def test_trim_bits_apart(codes, other, bits):
+    assert trim_bits_apart(codes, other) == bits
+
+
+FAILS_TRANSIENT = "echo 'Warning: source stepping failed'; echo 'Note: Transient op finished successfully'"
+FAILS_GMIN = "echo 'Warning: source stepping failed'"
+CONVERGES = "echo 'Total iterations = 25'"
+
+
+@pytest.mark.parametrize("first, second, method, name", [
+    (CONVERGES, CONVERGES, "neighbour_newton", "op04n1"),
+    (FAILS_GMIN, CONVERGES, "neighbour_newton", "op04n2"),
+    (FAILS_GMIN, FAILS_GMIN, "restart_newton", "op04b"),
+])
+def test_a_failed_point_tries_the_nearest_codes_then_the_transient_one(tmp_path, cases, monkeypatch,
+                                                                        first, second, method, name):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    # op04 (code 0/-1) fails from op03 (code -1/0, eight bits apart)
+    fake_ngspice(bin_dir, f"""printf '{OP_TABLE}' > "${{2%.sp}}.dat"
+case "$2" in
+  op04.sp) {FAILS_TRANSIENT}; exit 0;;
+  op04n1.sp) {first}; exit 0;;
+  op04n2.sp) {second}; exit 0;;
+esac
+{CONVERGES}
+""", op=False)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 27, 3.3, 0.6)
+    for codes in ((0, 0), (0, 7), (-1, 0)):
+        assert die.solve("corner", *codes).converged
+    point = die.solve("corner", 0, -1)
+    assert point.converged and (point.method, point.name) == (method, name)
+    assert f".include {work / 'op03.inc'}" in (work / "op04.sp").read_text()
+    # code 0/7 is one bit away, 0/0 four; the start already tried is not repeated
+    assert f".include {work / 'op02.inc'}" in (work / "op04n1.sp").read_text()
+    if name != "op04n1":
+        assert f".include {work / 'op01.inc'}" in (work / "op04n2.sp").read_text()
+    assert (work / "op04b.sp").exists() is (name == "op04b")
+    assert not (work / "op04n3.sp").exists()
+    assert die.operating_point("corner", 0, -1) == f".include {work / (name + '.inc')}"
+
+
+def test_a_failed_point_without_a_transient_one_keeps_every_reason(tmp_path, cases, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, f"""case "$2" in
+  op03*) {FAILS_GMIN}; exit 0;;
+esac
+printf '{OP_TABLE}' > "${{2%.sp}}.dat"
+{CONVERGES}
+""", op=False)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 27, 3.3, 0.6)
+    die.solve("corner", 0, 0), die.solve("trim", 2, 0)
+    point = die.solve("corner", 3, 0)
+    # one neighbour only: the other solved point was the start
+    assert not point.converged and point.name == "op03" and not (work / "op03b.sp").exists()
+    assert point.failure.count("source stepping failed") == 2 and "nearer code" in point.failure
+    with pytest.raises(SpiceError, match="op03"):
+        die.operating_point("corner", 3, 0)
 
 
 @pytest.mark.parametrize("start, target, steps", [

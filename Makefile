@@ -147,9 +147,19 @@ pytest:
 lub: gds
 	$(PYTHON) layout/lu_b.py build/gds/sw_amp.gds sw_amp
 
-# Every configuration runs, whatever the verdict of the one before.
+# Every configuration runs, whatever the verdict of another. The channel's
+# takes most of the time, so the others run beside it, each into a log of
+# its own that is printed after it.
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff: gds model
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(OTHER_CONFIGS); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # Wall time of each channel bench in the last sign-off run
 bench-times:

@@ -4,6 +4,8 @@
 import math
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from saddle_watch.spice_die import FAILURE, SpiceError, newton_pa
@@ -154,6 +156,10 @@ class FitError(Exception):
     pass
 
 
+class BracketError(FitError):
+    """A lobe search whose bracket does not hold the trip."""
+
+
 def figures(log, names):
     """Values printed as 'name = number'; every name must be there."""
     found = {}
@@ -220,10 +226,12 @@ class Fitter:
         self.work = Path(workdir)
         self.count = 0
         self.newton_pa = 0.0
+        self.lock = threading.Lock()
 
     def run(self, deck, names):
-        self.count += 1
-        name = f"fit{self.count:02d}"
+        with self.lock:
+            self.count += 1
+            name = f"fit{self.count:02d}"
         (self.work / f"{name}.sp").write_text(deck)
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.work, capture_output=True, text=True)
         log = done.stdout + done.stderr
@@ -234,9 +242,11 @@ class Fitter:
             raise FitError(f"{name}: ngspice says {reason!r}")
         if "newton_current.ngs" in deck:
             try:
-                self.newton_pa = max(self.newton_pa, newton_pa(log, name))
+                carried = newton_pa(log, name)
             except SpiceError as problem:
                 raise FitError(str(problem)) from None
+            with self.lock:
+                self.newton_pa = max(self.newton_pa, carried)
         return figures(log, names)
 
     def comparator_deck(self, what, code, drive, control, extra=""):
@@ -267,19 +277,34 @@ class Fitter:
                     low[side] = middle[side]
         for side, name in enumerate(("OUTH", "OUTL")):
             if seen[side] != {True, False}:
-                raise FitError(f"{name} at code {code}: the lobe bracket does not hold the trip")
+                raise BracketError(f"{name} at code {code}: the lobe bracket does not hold the trip")
         return high
 
     def fit(self):
-        amp = self.run(AMP_DECK.format(header=self.header, netlist=self.netlist, root=self.root),
-                       ("loop_1hz_db", "beta_100hz_db", "ugf_hz", "pm_deg"))
-        window = self.run(self.comparator_deck("operating point", 0, "0", OPERATING_POINT, "IPROBE 0 vctr dc 0 ac 1"),
-                          ("step_h_mv", "step_l_mv", "vctr_v", "r_centre_ohm"))
-        ramp = self.run(self.comparator_deck("ramp", 0, RAMP, HYSTERESIS),
-                        ("hi_rise_mv", "hi_fall_mv", "lo_rise_mv", "lo_fall_mv"))
-        trip_h, trip_l = self.lobe_trips(0, ramp["hi_rise_mv"], -ramp["lo_rise_mv"])
+        # The amplifier, the window's operating point and the ramp do not
+        # depend on each other, and the two lobe searches start from the ramp,
+        # so each group runs side by side, one ngspice process a run.
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            amp = pool.submit(self.run, AMP_DECK.format(header=self.header, netlist=self.netlist, root=self.root),
+                              ("loop_1hz_db", "beta_100hz_db", "ugf_hz", "pm_deg"))
+            window = pool.submit(self.run, self.comparator_deck("operating point", 0, "0", OPERATING_POINT,
+                                                                "IPROBE 0 vctr dc 0 ac 1"),
+                                 ("step_h_mv", "step_l_mv", "vctr_v", "r_centre_ohm"))
+            ramp = pool.submit(self.run, self.comparator_deck("ramp", 0, RAMP, HYSTERESIS),
+                               ("hi_rise_mv", "hi_fall_mv", "lo_rise_mv", "lo_fall_mv"))
+            amp, window, ramp = amp.result(), window.result(), ramp.result()
+        rise_h, rise_l = ramp["hi_rise_mv"], -ramp["lo_rise_mv"]
         shift = LSB_CODE * NOMINAL_LSB_MV
-        trip4_h, trip4_l = self.lobe_trips(LSB_CODE, trip_h + shift, trip_l + shift)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            zero = pool.submit(self.lobe_trips, 0, rise_h, rise_l)
+            four = pool.submit(self.lobe_trips, LSB_CODE, rise_h + shift, rise_l + shift)
+            trip_h, trip_l = zero.result()
+            try:
+                trip4_h, trip4_l = four.result()
+            except BracketError:
+                # The code-4 trip left the bracket about the ramp's: search
+                # again about the code-0 trips, as one search after the other
+                trip4_h, trip4_l = self.lobe_trips(LSB_CODE, trip_h + shift, trip_l + shift)
 
         parameters = amplifier(**amp)
         parameters.update(comparators(

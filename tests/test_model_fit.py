@@ -127,3 +127,60 @@ def test_bisection_outside_its_widest_bracket_fails():
         bisect_threshold(Counted(Step(0.50), 40), "low", 0, 0.27)
     with pytest.raises(TrimError):
         bisect_threshold(Counted(Step(0.10), 40), "low", 0, 0.27)
+
+
+# A stand-in for ngspice that answers the fit's decks: fixed block figures,
+# and lobe decks that trip where the drive passes a trip level of each code.
+FAKE_FIT_NGSPICE = r'''
+import re, sys
+deck = open(sys.argv[2]).read()
+trips = {0: (32.2, 32.1), 4: (39.4, 39.2)}
+if "loop gain" in deck:
+    print("loop_1hz_db = 55.8\nbeta_100hz_db = -43.2\nugf_hz = 885\npm_deg = 87.5")
+elif "operating point" in deck:
+    print("step_h_mv = 26.9\nstep_l_mv = 26.8\nvctr_v = 0.39\nr_centre_ohm = 330000")
+elif "ramp" in deck:
+    print("hi_rise_mv = HI_RISE\nhi_fall_mv = 21.5\nlo_rise_mv = -32.3\nlo_fall_mv = -21.5")
+else:
+    code = int(re.search(r"lobes at code (\d+)", deck).group(1))
+    high, low = (abs(float(x)) * 1e3 for x in re.findall(r"([-+]?\d\.\d+e[-+]\d+) \* sin", deck))
+    print(f"tripped_h = {int(high >= trips[code][0])}\ntripped_l = {int(low >= trips[code][1])}")
+if "newton_current.ngs" in deck:
+    print("newton_pa = 0")
+'''
+
+
+def fake_fitter(tmp_path, monkeypatch, hi_rise):
+    import os
+    import stat
+    import sys
+    from saddle_watch.model_fit import Fitter
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = FAKE_FIT_NGSPICE.replace("HI_RISE", str(hi_rise))
+    (bin_dir / "ngspice").write_text(f"#!{sys.executable}\n{script}")
+    (bin_dir / "ngspice").chmod(0o755 | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    return Fitter("header.spice", "netlist.spice", str(tmp_path), str(work)), work
+
+
+@pytest.mark.parametrize("hi_rise, runs", [(32.3, 15), (30.0, 21)])
+def test_fit_searches_both_codes_side_by_side(tmp_path, monkeypatch, hi_rise, runs):
+    fitter, work = fake_fitter(tmp_path, monkeypatch, hi_rise)
+    _, measured = fitter.fit()
+    # a 4 mV bracket in six steps ends within 62.5 uV above the trip
+    for name, trip in (("trip_h_mv", 32.2), ("trip_l_mv", 32.1), ("trip4_h_mv", 39.4), ("trip4_l_mv", 39.2)):
+        assert trip <= measured[name] <= trip + 0.0626, name
+    assert measured["pm_deg"] == 87.5 and measured["step_l_mv"] == 26.8 and measured["hi_fall_mv"] == 21.5
+    # 3 block runs and 6 a search; where the ramp reads 2.3 mV low, the
+    # code-4 trip lies above the ramp's bracket (30.0 + 6.4 + 2.5 mV) and is
+    # searched again about the code-0 trip
+    assert fitter.count == runs and len(list(work.glob("fit*.sp"))) == runs
+
+
+def test_fit_whose_code_0_bracket_misses_the_trip_fails(tmp_path, monkeypatch):
+    fitter, _ = fake_fitter(tmp_path, monkeypatch, 20.0)
+    with pytest.raises(FitError, match="OUTH at code 0"):
+        fitter.fit()

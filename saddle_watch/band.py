@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------
-# band.py  band bench: its two records side by side
+# band.py  band bench: its five records side by side
 # ----------------------------------------------------------------
 # The band record was one 113 s transient that the sign-off started late,
 # since it starts benches in the order of the specification's rows, and
-# that then ran alone for five minutes. Its valid pulses and its silent
-# ones have no bearing on each other once each tail has decayed, so they
-# are two records that start from the same operating point and run at the
-# same time, one ngspice process each.
+# that then ran alone for five minutes. Its pulses have no bearing on each
+# other once each tail has decayed, so they are five records that start
+# from the same operating point and run at the same time, one ngspice
+# process each in a folder of its own: each valid and each silent 0.15 Hz
+# pulse (26 s each) and the 12 Hz pulses (9 s).
 import os
 import re
 import subprocess
@@ -18,11 +19,14 @@ from saddle_watch.events import record_errors
 from saddle_watch.spice_die import FAILURE, SpiceError, newton_pa
 from saddle_watch.waveform import WaveformError
 
-DECKS = ("benches/band_valid.sp", "benches/band_silent.sp")
+DECKS = ("benches/band_slow_high.sp", "benches/band_slow_low.sp", "benches/band_fast.sp",
+         "benches/band_silent_high.sp", "benches/band_silent_low.sp")
+
+# The table that benches/band.inc writes in each record's folder
+TABLE = "band.dat"
 
 NOISE = re.compile(r"^noise_rms_uv\s*=\s*(\S+)", re.MULTILINE)
 INCLUDE = re.compile(r"^(\.include\s+)(?!/)(\S+)", re.MULTILINE | re.IGNORECASE)
-DATA = re.compile(r"^wrdata\s+(\S+)", re.MULTILINE)
 
 
 class BandError(Exception):
@@ -48,25 +52,24 @@ def run(env, root):
     started = []
     for source in DECKS:
         name = Path(source).stem
+        folder = work / name
+        folder.mkdir(exist_ok=True)
+        (folder / TABLE).unlink(missing_ok=True)
         text = (Path(root) / source).read_text()
-        data = DATA.search(text)
-        if not data:
-            raise BandError(f"{source}: no wrdata line")
-        (work / data.group(1)).unlink(missing_ok=True)
-        (work / f"{name}.sp").write_text(deck_for_run(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root))
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work,
+        (folder / f"{name}.sp").write_text(deck_for_run(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root))
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        started.append((source, name, work / data.group(1), process))
+        started.append((source, name, folder, process))
 
     figures, errors = [], 0
-    for source, name, table, process in started:
+    for source, name, folder, process in started:
         log = process.communicate()[0]
-        (work / f"{name}.log").write_text(log)
+        (folder / f"{name}.log").write_text(log)
         failure = FAILURE.search(log)
         if process.returncode != 0 or failure:
             raise BandError(f"{name}: ngspice says {failure.group(0) if failure else f'exit {process.returncode}'!r}")
         clamps = newton_pa(log, name)
-        found = record_errors(Path(root) / source, table)
+        found = record_errors(Path(root) / source, folder / TABLE)
         errors += found
         short = name.removeprefix("band_")
         figures += [(f"errors_{short}", found), (f"noise_{short}_uv", noise_uv(log, name)),

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# test_band.py  the band bench's two records and their sum
+# test_band.py  the band bench's five records and their sum
 # ----------------------------------------------------------------
 import stat
 
@@ -23,8 +23,14 @@ def table(stop, high=(), low=()):
     return "\n".join(rows) + "\n"
 
 
-# Alarms that the schedules of benches/band_valid.sp and band_silent.sp expect
-VALID_CLEAN = dict(high=[(5.0, 5.5), (53.05, 53.1)], low=[(31.0, 31.5), (55.05, 55.1)])
+# Alarms that the schedules of the band decks expect, with each record's length
+CLEAN = {
+    "band_slow_high": table(27, high=[(5.0, 5.5)]),
+    "band_slow_low": table(27, low=[(5.0, 5.5)]),
+    "band_fast": table(9, high=[(1.05, 1.1)], low=[(3.05, 3.1)]),
+    "band_silent_high": table(27),
+    "band_silent_low": table(27),
+}
 
 
 def fake_ngspice(directory, tables, noise="noise_rms_uv        =  2.30891e+01", extra="", clamps="newton_pa = 0"):
@@ -35,7 +41,7 @@ def fake_ngspice(directory, tables, noise="noise_rms_uv        =  2.30891e+01", 
     path.parent.mkdir(exist_ok=True)
     path.write_text(f"""#!/bin/sh
 name="${{2%.sp}}"
-cp "{directory}/$name.table" "$name.dat"
+cp "{directory}/$name.table" band.dat
 echo '{noise}'
 echo '{clamps}'
 {extra}
@@ -65,46 +71,70 @@ def test_deck_gets_the_header_and_netlist_and_root_includes():
 
 
 def test_clean_records_give_no_error(tmp_path, monkeypatch, signoff_env):
-    figures = run_with(tmp_path, monkeypatch, signoff_env,
-                       {"band_valid": table(61, **VALID_CLEAN), "band_silent": table(53)})
+    figures = run_with(tmp_path, monkeypatch, signoff_env, CLEAN)
     assert figures["errors"] == 0
-    assert figures["noise_valid_uv"] == pytest.approx(23.0891)
+    assert figures["noise_slow_high_uv"] == pytest.approx(23.0891)
+    assert {name for name in figures if name.startswith("errors_")} == {
+        "errors_slow_high", "errors_slow_low", "errors_fast", "errors_silent_high", "errors_silent_low"}
+    # each record runs in a folder of its own
+    assert (band.Path(signoff_env["SIGNOFF_DIR"]) / "band_fast" / "band.dat").is_file()
 
 
 def test_each_record_is_judged_on_its_own_schedule(tmp_path, monkeypatch, signoff_env):
-    # An alarm at 2 s answers the valid record's first pulse but is a false alarm in the silent one
-    figures = run_with(tmp_path, monkeypatch, signoff_env,
-                       {"band_valid": table(61, **VALID_CLEAN), "band_silent": table(53, high=[(2.0, 2.5)])})
-    assert (figures["errors_valid"], figures["errors_silent"], figures["errors"]) == (0, 1, 1)
+    # An alarm at 5 s answers a valid 0.15 Hz pulse but is a false alarm in a silent record
+    tables = dict(CLEAN, band_silent_high=table(27, high=[(5.0, 5.5)]))
+    figures = run_with(tmp_path, monkeypatch, signoff_env, tables)
+    assert (figures["errors_slow_high"], figures["errors_silent_high"], figures["errors"]) == (0, 1, 1)
 
 
-def test_errors_add_over_both_records(tmp_path, monkeypatch, signoff_env):
-    missing_fast = dict(high=[(5.0, 5.5)], low=[(31.0, 31.5)])
-    figures = run_with(tmp_path, monkeypatch, signoff_env,
-                       {"band_valid": table(61, **missing_fast), "band_silent": table(53, low=[(30.0, 30.5)])})
-    assert (figures["errors_valid"], figures["errors_silent"], figures["errors"]) == (2, 1, 3)
+def test_errors_add_over_the_records(tmp_path, monkeypatch, signoff_env):
+    # the 12 Hz record misses both valid pulses, and a silent one alarms on the wrong side
+    tables = dict(CLEAN, band_fast=table(9), band_silent_low=table(27, low=[(3.0, 3.5)]))
+    figures = run_with(tmp_path, monkeypatch, signoff_env, tables)
+    assert (figures["errors_fast"], figures["errors_silent_low"], figures["errors"]) == (2, 1, 3)
+
+
+def test_a_missed_slow_pulse_and_a_late_false_alarm_are_errors(tmp_path, monkeypatch, signoff_env):
+    # no alarm on the negative valid pulse; an alarm at 20 s, outside its 1 to 11 s window
+    tables = dict(CLEAN, band_slow_low=table(27, low=[(20.0, 20.5)]))
+    figures = run_with(tmp_path, monkeypatch, signoff_env, tables)
+    assert (figures["errors_slow_low"], figures["errors"]) == (2, 2)
 
 
 def test_a_stopped_record_fails(tmp_path, monkeypatch, signoff_env):
     with pytest.raises(BandError):
-        run_with(tmp_path, monkeypatch, signoff_env,
-                 {"band_valid": table(61, **VALID_CLEAN), "band_silent": table(53)},
+        run_with(tmp_path, monkeypatch, signoff_env, CLEAN,
                  extra="echo 'doAnalyses: TRAN:  Timestep too small; time = 20'")
+
+
+def test_a_record_without_its_table_fails(tmp_path, monkeypatch, signoff_env):
+    from saddle_watch.waveform import WaveformError
+    tables = {name: text for name, text in CLEAN.items() if name != "band_fast"}
+    with pytest.raises((OSError, WaveformError, BandError)):
+        run_with(tmp_path, monkeypatch, signoff_env, tables)
 
 
 def test_a_log_without_the_noise_figure_fails():
     with pytest.raises(BandError):
-        noise_uv("Circuit: band\nno measure here\n", "band_valid")
+        noise_uv("Circuit: band\nno measure here\n", "band_fast")
 
 
 @pytest.mark.parametrize("clamps", ["newton_pa = 2.5", "newton clamps: 40 of 44 nets saved, no newton_pa"])
 def test_a_record_whose_clamps_conducted_or_went_unread_fails(tmp_path, monkeypatch, signoff_env, clamps):
     with pytest.raises(SpiceError):
-        run_with(tmp_path, monkeypatch, signoff_env,
-                 {"band_valid": table(61, **VALID_CLEAN), "band_silent": table(53)}, clamps=clamps)
+        run_with(tmp_path, monkeypatch, signoff_env, CLEAN, clamps=clamps)
 
 
 def test_clamp_currents_are_printed(tmp_path, monkeypatch, signoff_env):
-    figures = run_with(tmp_path, monkeypatch, signoff_env,
-                       {"band_valid": table(61, **VALID_CLEAN), "band_silent": table(53)}, clamps="newton_pa = 0.25")
-    assert figures["newton_valid_pa"] == 0.25 and figures["newton_silent_pa"] == 0.25
+    figures = run_with(tmp_path, monkeypatch, signoff_env, CLEAN, clamps="newton_pa = 0.25")
+    assert figures["newton_fast_pa"] == 0.25 and figures["newton_silent_low_pa"] == 0.25
+
+
+def test_every_deck_has_a_schedule_and_a_length():
+    from saddle_watch.events import read_schedule
+    root = band.Path(__file__).resolve().parent.parent
+    for source in band.DECKS:
+        text = (root / source).read_text()
+        assert read_schedule(root / source), source
+        assert band.re.search(r"^\.csparam band_stop = \d+", text, band.re.MULTILINE), source
+        assert ".include benches/band.inc" in text, source

@@ -1,0 +1,22 @@
+alarm across the band under input noise, 0.35 mV at 0.15 Hz, negative
+*------------------------------------------------------------
+* band_slow_low.sp  a valid negative pulse at 0.15 Hz
+*------------------------------------------------------------
+* One of the five records of the band bench (saddle_watch/band.py runs
+* them side by side). A 0.15 Hz pulse is caught on its second lobe,
+* so the alarm there is either bit. The record runs 26 s past the
+* pulse's start, as before the next pulse in a single record.
+.include cells/saddle_watch.spice
+.include benches/channel.inc
+.include benches/newton_channel.inc
+.include benches/newton_current.inc
+.include benches/board.inc
+
+*------------------------------------------------------------
+* Pulse schedule, one full sine cycle each
+*------------------------------------------------------------
+.param p1_start = 1    p1_freq = 0.15  p1_amp = -0.35m
+.csparam band_stop = 27
+BSENS emf_clean 0 V = vsens + cycle(p1_start, p1_freq, p1_amp)
+.include benches/band.inc
+.end

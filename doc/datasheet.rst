@@ -599,15 +599,13 @@ What was not run in CI, and why:
   the trim population (section 5), the model's records (section 8) and the continuous trim sequence
   (section 7) are too long for CI. They are make targets whose results are committed, each named with its
   run. The operating points, the population and the power-up records of section 6 ran on the circuit with
-  the rppd reference. ``make operating-points`` (commit 5998a4c; the slow_cold runs at 0.85 V and the
-  fast_hot runs at 0.75 to 0.9 V again on commit a1f9a0f, which only renames the restart in the log)
-  converged 4273 of 4275 points, 5 of them after a restart from ngspice's transient point. The corner point
-  of slow_cold, 0.5 V, draw 2 with OUTL at code -1 failed, and the draw's last point was not run; it stays
-  pending (design notes, section 10.4). The other mode records ran on the circuit of commit 1d79ca2, and the model's records
-  and the trim sequence ran before XMhold, the benches' Newton clamps and the rppd reference; they were not
-  rerun. The modes ran every block on its schematic, and the population, the records and the trim sequence
-  ran with the channel options of their own configurations, which differ from the sign-off's in the solver
-  settings only.
+  the rppd reference. ``make operating-points`` (commit 323f7f2, schematic with the extracted amplifier)
+  converged all 4275 points: 3680 by Newton, 589 by gmin stepping and 6 from the die's point at the
+  nearest trim codes (design notes, section 10.4); none fell back to a transient point. The other mode
+  records ran on the circuit of commit 1d79ca2, and the model's records and the trim sequence ran before
+  XMhold, the benches' Newton clamps and the rppd reference; they were not rerun. The modes ran every block
+  on its schematic, and the population, the records and the trim sequence ran with the channel options of
+  their own configurations, which differ from the sign-off's in the solver settings only.
 * The wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are run by the kit's deck that signoff runs,
   as the kit words them. The specification asks for a second measurement in a script of the project's own,
   which was not written; it stays on the pending list.

@@ -683,9 +683,12 @@ tt and 2.5% at fast_hot.
        the corner with OUTL at code -1. Gmin and source stepping failed, and the DC point restarted from
        ngspice's transient fallback failed the same way, and the draw's last point was not run. Five other
        points (one at slow_cold, four at fast_hot) converged only after the restart.
-     - Not found. The transient point leaves each comparator's ready node uncharged (its 2.9 pF fills
-       with 1/32 of the bias current), so ARMED and HOLD start on the wrong side for the restart, while in
-       DC they sit at the rails. The point before it, at the same condition with the code on OUTH
-       instead, converged by Newton.
-     - Not fixed; ``operating_points_record`` stays in ``signoff/pending``. No threshold run in CI or in the
-       population failed an operating point after the restart was built.
+     - The point started from the one before it, the corner with OUTH at code -1, so all eight trim bits
+       flipped at once. Run again from the draw's other corner points, the same deck converged by Newton in
+       25 iterations from code 0/+7 (one bit away) and by gmin stepping in 2326 iterations from code 0/0
+       (four bits), and failed again from code -1/0.
+     - A point that fails from its start tries the die's solved points at the same condition, fewest trim
+       bits apart first (at most two), before the restart from the transient point (``solve_from_neighbours``
+       in ``saddle_watch/spice_die.py``). ``make operating-points`` on commit 323f7f2 converged all 4275
+       points: 6 from a nearer code's point (the failed one and the five restarted ones before), none from a
+       transient point.

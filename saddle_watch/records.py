@@ -45,7 +45,7 @@ STEP_DIVISORS = (1, 2, 4)
 # ----------------------------------------------------------------
 # Noise case
 # ----------------------------------------------------------------
-# The staircase of the band bench (benches/band_valid.sp): 23 uV at 24 Hz is 20 uV rms from
+# The staircase of the band bench (benches/band.inc): 23 uV at 24 Hz is 20 uV rms from
 # 0.15 to 12 Hz. Each repeat of the train is its own run with its own
 # seed, so no two repeats of one amplitude see the same noise.
 NOISE_RMS_UV = 20

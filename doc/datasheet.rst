@@ -15,7 +15,7 @@ saddle-watch is a passive-infrared detection channel, a hard macro on IHP SG13G2
 intrusion-sensor chip. It amplifies a pyroelectric sensor's pulses by 145 and compares the result with a
 window of about 30 mV either side of its centre, so a pulse of 0.35 mV or more at 0.15 to 12 Hz raises one of
 two alarm bits (OUTH for a rising first lobe, OUTL for a falling one). The channel draws 0.83 uA at 3.3 V and
-27 C (extracted amplifier, CI run of commit 5998a4c). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
+27 C (extracted amplifier, CI run of commit a9bd8c5). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
 production procedure in section 7, and then holds at every corner.
 
 The amplifier (sw_amp) is a Miller OTA with a class-AB second stage whose pull-up is driven from the first
@@ -564,11 +564,12 @@ run named in section 10).
 10. Verification
 ================
 
-The figures of section 4 come from ``.ci/run`` in a clean clone of commit 5998a4c with an empty HOME, run
+The figures of section 4 come from ``.ci/run`` in a clean clone of commit a9bd8c5 with an empty HOME, run
 from a shell whose ``python3`` was Debian's own Python 3.13 on 2026-12-25. It made the virtual environment
-under ``build/venv``, ran 318 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
+under ``build/venv``, ran 338 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
 compiled the model and the benches' Newton clamp, and ran ``signoff run`` on ``signoff/saddle_watch.toml``
-and ``signoff/sw_amp.toml``. Its checks are given below.
+and, beside it, ``signoff/sw_amp.toml``. Its checks are given below. Every figure of section 4 equals that of
+the run of commit 5998a4c.
 
 .. list-table::
    :header-rows: 1
@@ -577,21 +578,23 @@ and ``signoff/sw_amp.toml``. Its checks are given below.
    * - Check
      - Result
    * - Tests
-     - 318 pytest tests passed
+     - 338 pytest tests passed
    * - Project's LU.b measurement on the built core
      - 0 N+ parts beyond 20 um of a tie
    * - ``signoff/saddle_watch.toml``, rows
-     - 25 of 25 items passed in 1395 s: every row of the specification and every project row met at every
+     - 25 of 25 items passed in 1503 s: every row of the specification and every project row met at every
        corner, the stretch rows too. Every threshold and model run printed ``reruns = 0`` and ``newton_pa =
-       0``, and 30 of the 45 threshold runs took both comparators' trims from the other runs of their die
+       0``; 23 of the 45 threshold runs took both comparators' trims from the other runs of their die and 14
+       took one
    * - ``signoff/saddle_watch.toml``, planted faults, and ``signoff/sw_amp.toml``
-     - planted faults 3 of 3 in 237 s (the Miller capacitor in femtofarads fails ``phase_margin``, R1's tap
+     - planted faults 3 of 3 in 253 s (the Miller capacitor in femtofarads fails ``phase_margin``, R1's tap
        one unit off fails ``closed_loop_gain``, the whole hysteresis in the model fails ``model_agreement``);
        both configurations SIGNOFF PASS, ``signoff/sw_amp.toml`` with zero DRC errors, an LVS match and the
        phase margin met at every corner and sensor level on the extraction
    * - Wall time
-     - 1661 s (27.7 min) on 8 cores. The run of commit e345423, before the model bench trimmed its two
-       comparators side by side and before the 2 ms step limit of the test pulses, took 1809 s
+     - 1778 s (29.6 min) on 8 cores, 214 min of CPU. The run of commit 5998a4c took 1661 s (188 min of CPU)
+       with the same rows and figures. The changes since run more processes at once but no more
+       simulation, and did not shorten the run (design notes, section 10.4)
 
 What was not run in CI, and why:
 

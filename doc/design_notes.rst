@@ -692,3 +692,20 @@ tt and 2.5% at fast_hot.
        in ``saddle_watch/spice_die.py``). ``make operating-points`` on commit 323f7f2 converged all 4275
        points: 6 from a nearer code's point (the failed one and the five restarted ones before), none from a
        transient point.
+   * - A CI run of commit f87e915 took 2042 s on the machine that ran it, over the 30 min (1661 s here for
+       commit 5998a4c).
+     - In the run of commit 5998a4c every core was busy from the first threshold run to about 1300 s; the
+       band record (322 s) then started at 1072 s and ended the rows alone, and the planted model fault
+       was bound by the model fit's 15 block runs one after another (210 s at fast_hot). The runs are bound
+       by the memory the cores share: one test pulse took 6.7 s alone, 7.8 s with four at once and 11.5 s
+       with eight (``ngspice -b`` of one fast_hot pulse deck), so eight at once finish only 4.7 times as
+       many as one.
+     - The band bench runs five records side by side (each 0.15 Hz pulse, valid and silent, 26 s each, and
+       the 12 Hz pulses, 9 s), the model fit runs its three block runs and then its two lobe searches side
+       by side (the code-4 one bracketed about the ramp's trip plus four nominal LSB, and searched again
+       about the code-0 trip where that misses), and ``signoff/sw_amp.toml`` runs beside the channel's
+       configuration. None adds simulation. ``.ci/run`` of commit a9bd8c5 took 1778 s (rows 1503 s, planted
+       faults 253 s, 214 min of CPU against 188 min): the band now ended at 1453 s, 50 s before the rows,
+       but the threshold runs, whose work did not change and which ran before any changed bench, took 7%
+       longer, and the runs beside the band's five and the model's five processes up to 58% longer. The
+       run stays at the 30 min with little margin; only less simulation would shorten it.

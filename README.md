@@ -56,7 +56,7 @@ later supply monitor, tied off so that it draws nothing.
 The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (input pair as a common-centroid
 quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim, the
 enable, series and SETTLE switches beside the mirror) and writes `build/gds/sw_amp.gds`, 15,042 um2 (drawn
-layout, sw_amp sign-off in the CI run of commit 5998a4c). Every channel
+layout, sw_amp sign-off in the CI run of commit a9bd8c5). Every channel
 bench simulates its extraction.
 
 The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA
@@ -88,10 +88,11 @@ The macro has the pins below. Levels are relative to VSS.
 
 Every row of the specification, with its limit, worst figure, corner and source, is in section 4 of
 `doc/datasheet.rst`, and the thresholds before and after trim are in its section 5. The figures below come
-from `.ci/run` in a clean clone of commit 5998a4c (the datasheet's section 10 gives the run), where every
+from `.ci/run` in a clean clone of commit a9bd8c5 (the datasheet's section 10 gives the run), where every
 channel row simulates the extracted amplifier with the other blocks on their schematics. Every row of the
 specification and every project row was met at every corner, with every channel transient run to its end
-and no test pulse rerun. The run took 1661 s (27.7 min) on 8 cores.
+and no test pulse rerun. The run took 1778 s (29.6 min) on 8 cores, at the 30 min aimed at with little
+margin (design notes, section 10.4).
 
 | Row | Limit | Worst (range) |
 |---|---|---|

@@ -77,33 +77,28 @@ def test_summary_counts_per_corner(sweep):
     assert sum(line.startswith("failed: ") for line in lines) == 37
 
 
-def test_point_restarted_from_a_transient_one_counts_as_converged(tmp_path, cases):
-    text = (cases / "op_run_ok.log").read_text().replace("trim_method = gmin", "trim_method = restart_gmin", 1)
+@pytest.mark.parametrize("method, counts", [
+    ("restart_gmin", "from a nearer code's point 0, restarted from a transient point 1"),
+    ("neighbour_newton", "from a nearer code's point 1, restarted from a transient point 0"),
+])
+def test_point_solved_after_a_first_failure_counts_as_converged(tmp_path, cases, method, counts):
+    text = (cases / "op_run_ok.log").read_text().replace("trim_method = gmin", f"trim_method = {method}", 1)
     folder = runs(tmp_path / "spec", cases, {("slow_cold", 0.3, 16): text})
     rows = operating_points_table.parse([folder])
     trim = next(row for row in rows if row["point"] == "trim" and row["sample"] == 16)
-    assert trim["converged"] == 1 and trim["method"] == "restart_gmin"
+    assert trim["converged"] == 1 and trim["method"] == method
     lines = list(operating_points_table.summary(rows))
-    assert lines[0].endswith("(newton 15, gmin 3, source 0, from a nearer code's point 0, "
-                             "restarted from a transient point 1)")
-    # a restart that did not converge is a contradiction in the log, so it fails
+    assert lines[0].endswith(f"(newton 15, gmin 3, source 0, {counts})")
+    # such a point that did not converge is a contradiction in the log, so it fails
     bad = text.replace("trim_converged = 1", "trim_converged = 0", 1)
     with pytest.raises(TableError):
         operating_points_table.parse([runs(tmp_path / "other", cases, {("slow_cold", 0.3, 16): bad})])
 
 
-def test_point_solved_from_a_nearer_code_counts_as_converged(tmp_path, cases):
-    text = (cases / "op_run_ok.log").read_text().replace("trim_method = gmin", "trim_method = neighbour_newton", 1)
-    rows = operating_points_table.parse([runs(tmp_path / "spec", cases, {("slow_cold", 0.5, 2): text})])
-    trim = next(row for row in rows if row["point"] == "trim" and row["sample"] == 2)
-    assert trim["converged"] == 1 and trim["method"] == "neighbour_newton"
-    lines = list(operating_points_table.summary(rows))
-    assert lines[0].endswith("(newton 15, gmin 3, source 0, from a nearer code's point 1, "
-                             "restarted from a transient point 0)")
-    # a method the table does not know fails
-    odd = text.replace("neighbour_newton", "neighbor_newton", 1)
+def test_a_method_the_table_does_not_know_fails(tmp_path, cases):
+    text = (cases / "op_run_ok.log").read_text().replace("trim_method = gmin", "trim_method = neighbor_newton", 1)
     with pytest.raises(TableError):
-        operating_points_table.parse([runs(tmp_path / "other", cases, {("slow_cold", 0.5, 2): odd})])
+        operating_points_table.parse([runs(tmp_path / "spec", cases, {("slow_cold", 0.5, 2): text})])
 
 
 def test_missing_log_fails(tmp_path, cases):

@@ -348,6 +348,18 @@ def test_trim_bits_apart(codes, other, bits):
     assert trim_bits_apart(codes, other) == bits
 
 
+def die_at_trim(tmp_path, cases, monkeypatch, script):
+    """A die whose corner is the trim condition, run by a fake ngspice of the script given."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, script, op=False)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    return SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                    str(work), 27, 3.3, 0.6), work
+
+
 FAILS_TRANSIENT = "echo 'Warning: source stepping failed'; echo 'Note: Transient op finished successfully'"
 FAILS_GMIN = "echo 'Warning: source stepping failed'"
 CONVERGES = "echo 'Total iterations = 25'"
@@ -360,22 +372,15 @@ CONVERGES = "echo 'Total iterations = 25'"
 ])
 def test_a_failed_point_tries_the_nearest_codes_then_the_transient_one(tmp_path, cases, monkeypatch,
                                                                         first, second, method, name):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
     # op04 (code 0/-1) fails from op03 (code -1/0, eight bits apart)
-    fake_ngspice(bin_dir, f"""printf '{OP_TABLE}' > "${{2%.sp}}.dat"
+    die, work = die_at_trim(tmp_path, cases, monkeypatch, f"""printf '{OP_TABLE}' > "${{2%.sp}}.dat"
 case "$2" in
   op04.sp) {FAILS_TRANSIENT}; exit 0;;
   op04n1.sp) {first}; exit 0;;
   op04n2.sp) {second}; exit 0;;
 esac
 {CONVERGES}
-""", op=False)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    work = tmp_path / "work"
-    work.mkdir()
-    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
-                   str(work), 27, 3.3, 0.6)
+""")
     for codes in ((0, 0), (0, 7), (-1, 0)):
         assert die.solve("corner", *codes).converged
     point = die.solve("corner", 0, -1)
@@ -391,19 +396,12 @@ esac
 
 
 def test_a_failed_point_without_a_transient_one_keeps_every_reason(tmp_path, cases, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake_ngspice(bin_dir, f"""case "$2" in
+    die, work = die_at_trim(tmp_path, cases, monkeypatch, f"""case "$2" in
   op03*) {FAILS_GMIN}; exit 0;;
 esac
 printf '{OP_TABLE}' > "${{2%.sp}}.dat"
 {CONVERGES}
-""", op=False)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    work = tmp_path / "work"
-    work.mkdir()
-    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
-                   str(work), 27, 3.3, 0.6)
+""")
     die.solve("corner", 0, 0), die.solve("trim", 2, 0)
     point = die.solve("corner", 3, 0)
     # one neighbour only: the other solved point was the start

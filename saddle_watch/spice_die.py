@@ -218,9 +218,10 @@ TRANSIENT_OP = re.compile(r"transient op finished successfully", re.IGNORECASE)
 NEIGHBOUR_TRIES = 2
 
 
-def solve_operating_point(work, name, fields, start, restart=True):
+def solve_operating_point(work, name, fields, start):
     """One run of OP_DECK in work, Newton starting from the nodesets in start.
-    A failed point is returned with its reason, not raised, and leaves no nodesets."""
+    A failed point is returned with its reason, not raised, and leaves no nodesets;
+    it notes whether ngspice fell back to a transient point (SpiceDie restarts from it)."""
     try:
         log = SpiceDie.simulate(work, name, OP_DECK.format(data=f"{name}.dat", nodesets=start, **fields))
     except SpiceError as problem:
@@ -229,11 +230,8 @@ def solve_operating_point(work, name, fields, start, restart=True):
     iterations = int(iterations.group(1)) if iterations else None
     failure = FAILURE.search(log)
     if failure:
-        point = OperatingPoint(name, False, "failed", iterations, f"ngspice says {failure.group(0)!r}",
-                               transient=bool(TRANSIENT_OP.search(log)))
-        if restart and point.transient:
-            return restart_from_transient(work, name, fields, point)
-        return point
+        return OperatingPoint(name, False, "failed", iterations, f"ngspice says {failure.group(0)!r}",
+                              transient=bool(TRANSIENT_OP.search(log)))
     try:
         text = (work / f"{name}.dat").read_text()
     except OSError:
@@ -256,7 +254,7 @@ def restart_from_transient(work, name, fields, failed):
         return failed
     path = work / f"{name}_transient.inc"
     path.write_text(nodesets)
-    point = solve_operating_point(work, f"{name}b", fields, f".include {path}", restart=False)
+    point = solve_operating_point(work, f"{name}b", fields, f".include {path}")
     if point.converged:
         point.method = f"restart_{point.method}"
     else:
@@ -428,11 +426,11 @@ class SpiceDie:
         """One operating point from start; where it fails, from the nearest codes'
         points at the same condition, and last from ngspice's transient point."""
         work = Path(self.workdir)
-        first = solve_operating_point(work, name, fields, start, restart=False)
+        first = solve_operating_point(work, name, fields, start)
         if first.converged:
             return first
         for number, other in enumerate(self.neighbours(values, codes, start), 1):
-            point = solve_operating_point(work, f"{name}n{number}", fields, other, restart=False)
+            point = solve_operating_point(work, f"{name}n{number}", fields, other)
             if point.converged:
                 point.method = f"neighbour_{point.method}"
                 return point

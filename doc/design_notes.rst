@@ -689,9 +689,9 @@ tt and 2.5% at fast_hot.
        (four bits), and failed again from code -1/0.
      - A point that fails from its start tries the die's solved points at the same condition, fewest trim
        bits apart first (at most two), before the restart from the transient point (``solve_from_neighbours``
-       in ``saddle_watch/spice_die.py``). ``make operating-points`` on commit 323f7f2 converged all 4275
-       points: 6 from a nearer code's point (the failed one and the five restarted ones before), none from a
-       transient point.
+       in ``saddle_watch/spice_die.py``). ``make operating-points`` on commit 323f7f2 (schematic, extracted
+       amplifier) converged all 4275 points: 6 from a nearer code's point (the failed one and the five
+       restarted ones before), none from a transient point.
    * - A CI run of commit f87e915 took 2042 s on the machine that ran it, over the 30 min (1661 s here for
        commit 5998a4c).
      - In the run of commit 5998a4c every core was busy from the first threshold run to about 1300 s; the

@@ -251,8 +251,9 @@ The table below gives each finding with its severity, the fix, and the test, run
        its start failed at slow_cold on one draw (eight bits); a failed point now tries the die's points at
        the same condition with the nearest codes first (design notes, section 10.4).
      - ``make operating-points`` (every sensor level from 0.3 to 1.0 V in 0.05 V steps, every corner, five
-       draws), ``doc/operating_points.csv``: 4275 of 4275 points on commit 323f7f2, 6 from a nearer code's
-       point, none from a transient one; ``make population`` (30 draws at every corner);
+       draws), ``doc/operating_points.csv``: 4275 of 4275 points on commit 323f7f2 (schematic, extracted
+       amplifier), 6 from a nearer code's point, none from a transient one; ``make population`` (30 draws
+       at every corner);
        ``tests/test_spice_die.py`` (the restart and the nearer codes, converging and failing).
    * - R27
      - No run showed that the Newton clamps carry no current at an accepted time point.

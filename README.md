@@ -108,10 +108,13 @@ margin (design notes, section 10.4).
 | Model against transistors | 10% at most | 2.5% |
 | Current that C1 loses while EN is low | 1 pA at most | 0.027 pA |
 
-The 30-die population of `make population` (extracted amplifier, the datasheet's section 5) lies inside
-0.261 to 0.299 mV after trim at every corner, with codes from -5 to +5 and no reject. The bias reference is
-rppd, so the trimmed threshold moves by -3 to -4% at slow_cold and +5 to +7% at fast_hot from its 27 C
-figure, against -11% and +16% with the rhigh reference it replaced.
+The 30-die population of `make population` (transistors with the extracted amplifier; tt and fast_hot on
+commit 40c34b4, slow_cold on commit e345423; the datasheet's section 5) lies inside 0.261 to 0.299 mV after
+trim at every corner, with codes from -5 to +5 and no reject. The bias reference is rppd, so each die's
+trimmed threshold moves from its 27 C figure by -2.2 to -4.3% at slow_cold and +4.9 to +7.4% at fast_hot
+(`doc/population.csv`). In the population with the rhigh reference it replaced (`make population` on
+commit 7188746, same procedure) the slow_cold and fast_hot means sat 9 to 10% below and 15% above the tt
+mean.
 
 ## 4. Operating modes
 

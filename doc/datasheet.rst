@@ -594,7 +594,11 @@ the run of commit 5998a4c.
    * - Wall time
      - 1778 s (29.6 min) on 8 cores, 214 min of CPU. The run of commit 5998a4c took 1661 s (188 min of CPU)
        with the same rows and figures. The changes since run more processes at once but no more
-       simulation, and did not shorten the run (design notes, section 10.4)
+       simulation, and did not shorten the run (design notes, section 10.4). A later clean clone of commit
+       f331a58, whose only code change since is in how ``spice_die.py`` passes a failed point on, ran
+       ``.ci/run`` with this machine's HOME and shell: 339 tests, rows 1387 s, planted faults 209 s,
+       SIGNOFF PASS on both configurations, every figure of section 4 the same, 1619 s (27.0 min) and
+       196 min of CPU
 
 What was not run in CI, and why:
 

@@ -707,5 +707,7 @@ tt and 2.5% at fast_hot.
        configuration. None adds simulation. ``.ci/run`` of commit a9bd8c5 took 1778 s (rows 1503 s, planted
        faults 253 s, 214 min of CPU against 188 min): the band now ended at 1453 s, 50 s before the rows,
        but the threshold runs, whose work did not change and which ran before any changed bench, took 7%
-       longer, and the runs beside the band's five and the model's five processes up to 58% longer. The
-       run stays at the 30 min with little margin; only less simulation would shorten it.
+       longer, and the runs beside the band's five and the model's five processes up to 58% longer. A
+       clean clone of commit f331a58, with the same simulation, took 1619 s (rows 1387 s, planted faults
+       209 s, 196 min of CPU), so runs of one tree on this machine differ by about 10%. The run stays near
+       the 30 min with little margin; only less simulation would shorten it.

@@ -185,9 +185,9 @@ The table below gives each finding with its severity, the fix, and the test, run
        prints its total. Test pulses share one operating point for each condition and trim code, the model
        bench fits and trims side by side, the runs of one die share its trim, and the band bench runs its
        pulses as five records side by side at ``trtol`` 20, because the sign-off starts it late (design
-       notes, sections 4, 9 and 10.4). The clean-clone run of commit a9bd8c5 took 1778 s on 8 cores
-       (sign-off rows 1503 s, planted faults 253 s); a run of commit f87e915 had taken 2042 s on the
-       machine that ran it.
+       notes, sections 4, 9 and 10.4). The clean-clone runs of commit a9bd8c5 and f331a58 took 1778 s and
+       1619 s on 8 cores (sign-off rows 1503 s and 1387 s, planted faults 253 s and 209 s); a run of commit
+       f87e915 had taken 2042 s on the machine that ran it.
      - CI log (``saddle_watch.bench_times``, ``tests/test_bench_times.py``).
    * - R20
      - Trimmed thresholds spanned 0.244 to 0.320 mV, so the margin was 10.9% at the bottom and 8.6% at the

@@ -92,7 +92,8 @@ from `.ci/run` in a clean clone of commit a9bd8c5 (the datasheet's section 10 gi
 channel row simulates the extracted amplifier with the other blocks on their schematics. Every row of the
 specification and every project row was met at every corner, with every channel transient run to its end
 and no test pulse rerun. The run took 1778 s (29.6 min) on 8 cores, at the 30 min aimed at with little
-margin (design notes, section 10.4).
+margin (design notes, section 10.4). A second clean clone, of commit f331a58 (run with this machine's HOME
+and shell), gave the same figures in 1619 s (27.0 min).
 
 | Row | Limit | Worst (range) |
 |---|---|---|

@@ -1,61 +1,17 @@
 # ----------------------------------------------------------------
 # sw_amp.py  layout of the class-AB Miller OTA
 # ----------------------------------------------------------------
-import os
-import sys
-
 import klayout.db as db
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+from kit import Drawing
 
-OUT = "build/gds/sw_amp.gds"
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("sw_amp")
-
-LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0), "SalBlock": (28, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
-    "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TopMetal1": (126, 0),
-    "V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0), "TopVia1": (125, 0),
-}
-layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+drawing = Drawing("sw_amp")
+rect, stack, pcell, label = drawing.rect, drawing.stack, drawing.pcell, drawing.label
 
 
 # ----------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------
-def rect(name, x1, y1, x2, y2, trans=db.DTrans()):
-    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(layer[name]).insert(box.transformed(trans))
-
-
-def stack(x, y, low, high):
-    """Square pads on metals low to high at (x, y), with the vias between them.
-    Pads between the two ends are 0.4 um wide, to meet the 0.144 um2 minimum area."""
-    for k in range(low, high + 1):
-        half = 0.2 if low < k < high else 0.155
-        rect(f"M{k}", x - half, y - half, x + half, y + half)
-    for k in range(low, high):
-        rect(f"V{k}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def pcell(name, trans, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-def label(net, metal, x, y, pin=True):
-    number = LAYERS[metal][0]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, x, y))
-    if pin:
-        top.shapes(layout.layer(number, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-
-
 def channel(bottom, slots):
     """Horizontal Metal3 tracks 0.72 um apart. Nets named in one slot share it end to end."""
     tracks = {net: [bottom + 0.5 + 0.72 * k, []] for k, slot in enumerate(slots) for net in slot.split()}
@@ -303,5 +259,4 @@ for net in ("AOUT", "EN", "SETTLE", "VIN", "INN", "IBIAS"):
     label(net, "M3", min(C2[net][1]) + 0.3, C2[net][0])
 label("r2_0", "M3", min(C2["r2_0"][1]) + 0.3, C2["r2_0"][0], pin=False)
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
+drawing.write()

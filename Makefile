@@ -13,7 +13,7 @@ CONFIG  := signoff/saddle_watch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: setup plots typical blocks modes modes-warmup modes-unsettled population operating-points records trim-sequence gds layout-png model pytest lub signoff bench-times test clean
+.PHONY: setup plots typical blocks merged linear-range modes modes-warmup modes-unsettled population operating-points records trim-sequence gds layout-png model pytest lub signoff bench-times test clean
 
 # Tools
 setup:
@@ -22,15 +22,16 @@ setup:
 	@command -v openvaf >/dev/null || (echo "openvaf is not installed; the model needs it" >&2; exit 1)
 	@test -x $(PYTHON) || $(SYSTEM_PYTHON) -m venv $(VENV) || \
 		(rm -rf $(VENV) && apt-get update && apt-get install -y python3-venv && $(SYSTEM_PYTHON) -m venv $(VENV))
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest klayout psutil
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || (echo "$(PYTHON_EXE) has no klayout module; the layout needs it" >&2; exit 1)
+	@$(PYTHON_EXE) -c "import psutil" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check psutil
 
 # Plotting, for the records only
 plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 # Channel at the typical corner
-typical: gds model
+typical: merged model
 	$(SIGNOFF) sim $(CONFIG) alarm --corner tt --at vsens=0.3
 	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --at vsens=0.6
 
@@ -74,13 +75,13 @@ MODES_ARGS_idle_move_settle := --corner tt,slow_cold,fast_hot --at t_settle=$(SE
 MODES_ARGS_brownout         := --corner tt,slow_cold,fast_hot --at vsens=0.6 -j 3
 MODES_ARGS_large            := --corner tt,slow_cold --at vsens=0.3,1.0 --at big_amp=5m,20m --at big_freq=0.15,1 -j 4
 
-build/modes/%.log: build/model/newton_clamp.osdi
+build/modes/%.log: build/model/newton_clamp.osdi | merged
 	@mkdir -p $(@D)
 	$(MODES_SIM) $* $(MODES_ARGS_$*) --out build/modes/$* > $@ || true
 
-# Trim population, 30 dice on the extracted amplifier, collected in doc/population.csv
+# Trim population, 30 dice on the drawn leaves, collected in doc/population.csv
 POPULATION_JOBS ?= 8
-population: gds model plots
+population: merged model plots
 	@mkdir -p build
 	$(SIGNOFF) sim benches/population/population.toml population -j $(POPULATION_JOBS) --out build/population > build/population.log || true
 	$(PYTHON) -m saddle_watch.population_table doc/population.csv build/population/spec/population > build/population.summary
@@ -92,7 +93,7 @@ population: gds model plots
 # corner and five draws, collected in doc/operating_points.csv. A failed
 # point stays in the table and fails the target.
 OPERATING_POINTS_JOBS ?= 4
-operating-points: gds model
+operating-points: merged model
 	@mkdir -p build
 	$(SIGNOFF) sim benches/operating_points/operating_points.toml operating_points -j $(OPERATING_POINTS_JOBS) \
 		--out build/operating_points > build/operating_points.log || true
@@ -102,29 +103,49 @@ operating-points: gds model
 
 # Model records across the band at every corner, collected in doc/records.csv
 RECORDS_JOBS ?= 2
-records: gds model plots
+records: merged model plots
 	@mkdir -p build
 	$(SIGNOFF) sim benches/records/records.toml records records_noise -j $(RECORDS_JOBS) --out build/records > build/records.log || true
 	$(PYTHON) -m saddle_watch.records_table doc/records.csv doc/records.png build/records > build/records.summary
 	cat build/records.summary
 
+# AOUT's linear range at every corner and sensor level, the runs' figure
+# lines in doc/linear_range.txt. A run without its figures fails the target.
+linear-range: merged model
+	@mkdir -p build
+	$(SIGNOFF) sim benches/records/records.toml linear_range --corner tt,slow_cold,fast_hot --at vsens=0.3,0.6,1.0 \
+		-j 8 --out build/linear_range > build/linear_range.log || true
+	grep "^linear_range .*limited_low=" build/linear_range.log > doc/linear_range.txt || true
+	cat doc/linear_range.txt
+	@test $$(wc -l < doc/linear_range.txt) -eq 9 || (echo "linear-range: $$(wc -l < doc/linear_range.txt) of 9 runs gave their figures" >&2; exit 1)
+
 # Trim sequence in one continuous model run, recorded in doc/trim_sequence.txt.
 # A missed row still writes the record, then fails the target.
-trim-sequence: gds model
+trim-sequence: merged model
 	@mkdir -p build
 	$(SIGNOFF) sim benches/trim_sequence/trim_sequence.toml trim_sequence --corner tt --out build/trim_sequence > build/trim_sequence.log; \
 	status=$$?; cat build/trim_sequence.log; \
 	$(PYTHON) -m saddle_watch.trim_sequence record build/trim_sequence.log doc/trim_sequence.txt && exit $$status
 
-# Layout of the drawn core. The kit's PCell library writes preprocessed
+# Layout of the drawn leaves. The kit's PCell library writes preprocessed
 # modules under the temporary folder by fixed names and removes them, so two
 # builds at once (planted faults) need a folder each.
+LEAVES := sw_amp sw_bias sw_window sw_cmp
 gds:
 	@mkdir -p build/tmp
-	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/sw_amp.py
+	@set -e; for leaf in $(LEAVES); do TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/$$leaf.py; done
+
+# Each leaf's extraction as the sign-off writes it, with its parallel fingers
+# merged, for the channel's configurations (doc/design_notes.rst, section 11)
+merged: gds
+	@mkdir -p build/merged
+	@set -e; for leaf in $(LEAVES); do \
+		$(SIGNOFF) extract signoff/$$leaf.toml $$leaf > build/merged/$$leaf.log; \
+		$(PYTHON) -m saddle_watch.merge_fingers build/extracted/$$leaf.spice build/merged/$$leaf.spice; \
+	done
 
 layout-png: gds
-	klayout -zz -r layout/render.py
+	@set -e; for leaf in $(LEAVES); do klayout -zz -rd leaf=$$leaf -r layout/render.py; done
 
 # Behavioural model and the benches' Newton clamp, compiled for ngspice
 model: build/model/saddle_watch.osdi build/model/newton_clamp.osdi
@@ -143,15 +164,15 @@ build/model/newton_clamp.osdi: benches/newton_clamp.va
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Own LU.b measurement on the drawn core
+# Own LU.b measurement on every drawn leaf
 lub: gds
-	$(PYTHON) layout/lu_b.py build/gds/sw_amp.gds sw_amp
+	@set -e; for leaf in $(LEAVES); do $(PYTHON) layout/lu_b.py build/gds/$$leaf.gds $$leaf; done
 
 # Every configuration runs, whatever the verdict of another. The channel's
 # takes most of the time, so the others run beside it, each into a log of
 # its own that is printed after it.
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
-signoff: gds model
+signoff: merged model
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(OTHER_CONFIGS); do \
 		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \

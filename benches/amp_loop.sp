@@ -2,10 +2,8 @@ loop gain of the drawn amplifier, fed by the bias reference
 *------------------------------------------------------------
 * amp_loop.sp  loop broken between FB and INN
 *------------------------------------------------------------
-* The amplifier's configuration lists sw_amp alone, so the deck
-* brings the bias reference itself. Its other legs feed the
-* diode loads that the comparators and the window present.
-.include cells/sw_bias.spice
+* The bias reference's other legs feed the diode loads that the
+* comparators and the window present.
 
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 {vdd}

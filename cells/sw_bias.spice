@@ -122,28 +122,4 @@ XMS2  VDD  X    VCN VSS sg13_hv_nmos w=3u l=1u       $ brings VCN near its 1.4 V
 XCNR  NR   VSS  cap_cmim w=46u l=46u                 $ 3.2 pF, with 1.1 pF of leg gates
 XCVCN VCN  VSS  cap_cmim w=38u l=38u                 $ 2.2 pF, the cascode gates add 0.15 pF
 
-*------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------
-Cw_PG  PG  VSS 20f                                   $ wire load estimate
-Cw_NG  NG  VSS 20f                                   $ wire load estimate
-Cw_NR  NR  VSS 30f                                   $ wire load estimate
-Cw_VCN VCN VSS 30f                                   $ wire load estimate
-
-* Every other net gets its few femtofarads too. Without them ENB and the leg
-* drains DA to DD held almost no charge, and a comparator edge elsewhere stopped
-* channel transients with "timestep too small" at those nodes.
-Cw_ENB ENB VSS 10f                                   $ wire load estimate
-Cw_DA  DA  VSS 5f                                    $ wire load estimate
-Cw_DB  DB  VSS 5f                                    $ wire load estimate
-Cw_DC  DC  VSS 5f                                    $ wire load estimate
-Cw_DD  DD  VSS 5f                                    $ wire load estimate
-Cw_N2  N2  VSS 10f                                   $ wire load estimate
-Cw_X   X   VSS 5f                                    $ wire load estimate
-Cw_XP  XP  VSS 2f                                    $ wire load estimate
-Cw_ST0 ST0 VSS 2f                                    $ wire load estimate
-Cw_ST1 ST1 VSS 2f                                    $ wire load estimate
-Cw_ST2 ST2 VSS 2f                                    $ wire load estimate
-Cw_ST3 ST3 VSS 2f                                    $ wire load estimate
-
 .ends sw_bias

@@ -122,28 +122,4 @@ XMNO1   OUT     stage2  VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; h
 XMNO2   OUT     hold    VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; as XMNO1
 XMNO3   OUT     SETTLE  VSS     VSS     sg13_hv_nmos w=1u    l=0.5u          ; as XMNO1
 
-*------------------------------------------------------------
-* wire loads
-*------------------------------------------------------------
-Cw_tail   tail    VSS  10f   ; wire load estimate
-Cw_left   left    VSS  10f   ; wire load estimate
-Cw_right  right   VSS  10f   ; wire load estimate
-Cw_ibias  IBIAS   VSS  15f   ; wire load estimate
-Cw_stage2 stage2  VSS  5f    ; wire load estimate
-Cw_trim0  trim0   VSS  2f    ; wire load estimate
-Cw_trim1  trim1   VSS  2f    ; wire load estimate
-Cw_trim2  trim2   VSS  3f    ; wire load estimate
-Cw_trim3  trim3   VSS  4f    ; wire load estimate
-Cw_T0B    T0B     VSS  2f    ; wire load estimate
-Cw_T1B    T1B     VSS  2f    ; wire load estimate
-Cw_T2B    T2B     VSS  2f    ; wire load estimate
-Cw_T3B    T3B     VSS  2f    ; wire load estimate
-Cw_dis    disable VSS  5f    ; wire load estimate
-Cw_readyb ready_b VSS  2f    ; wire load estimate
-Cw_armed  armed   VSS  2f    ; wire load estimate
-Cw_hold   hold    VSS  5f    ; wire load estimate
-Cw_stack  stack   VSS  2f    ; wire load estimate
-Cw_stack2 stack2  VSS  2f    ; wire load estimate
-Cw_OUT    OUT     VSS  5f    ; wire load estimate
-
 .ends sw_cmp

@@ -44,12 +44,4 @@ XMSIP  SET   SETB  VDD   VDD sg13_hv_pmos w=0.5u l=0.5u ; inverter, static logic
 XMSIN  SET   SETB  VSS   VSS sg13_hv_nmos w=0.5u l=0.5u ; inverter, static logic
 XMST   CIN   SET   VCTR  VSS sg13_hv_nmos w=0.5u l=2u   ; NMOS alone, as in sw_amp, tens of kOhm beside the 0.36 MOhm centre
 
-Cw_VH   VH   VSS 5f                                     ; wire load estimate
-Cw_VL   VL   VSS 5f                                     ; wire load estimate
-Cw_NF   NFOOT VSS 2f                                    ; wire load estimate
-Cw_IB   IBIAS VSS 10f                                   ; wire load estimate
-Cw_SET  SET   VSS 2f                                    ; wire load estimate
-Cw_SETB SETB  VSS 2f                                    ; wire load estimate
-Cw_SX   SX    VSS 1f                                    ; wire load estimate
-
 .ends sw_window

@@ -1,14 +1,18 @@
 # ----------------------------------------------------------------
-# render.py  picture of the sw_amp layout
+# render.py  picture of one drawn leaf
 # ----------------------------------------------------------------
-# Run as: klayout -zz -r layout/render.py
+# Run as: klayout -zz -rd leaf=sw_cmp -r layout/render.py
 import os
 
 import pya
 
-GDS = "build/gds/sw_amp.gds"
-PNG = "doc/sw_amp_layout.png"
+LEAF = globals().get("leaf", "sw_amp")
+GDS = f"build/gds/{LEAF}.gds"
+PNG = f"doc/{LEAF}_layout.png"
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+if not os.path.exists(GDS):
+    raise SystemExit(f"render.py: {GDS} is missing")
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
@@ -18,4 +22,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1000, 600)
+
+# Image size follows the cell's aspect ratio, 1000 pixels on the long side
+box = view.active_cellview().cell.dbbox()
+scale = 1000 / max(box.width(), box.height())
+view.save_image(PNG, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))

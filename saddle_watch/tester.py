@@ -128,6 +128,11 @@ def search(die, side, code, condition, lsb_mv, start_mv, refine=True):
         lobe = die.pulse(side, REFINE_MARGIN * coarse, code, condition)
         if lobe.tripped and lobe.trip_mv is not None and lobe.peak_mv > 0:
             first = REFINE_MARGIN * coarse * lobe.trip_mv / lobe.peak_mv
+    return bracket(die, side, code, condition, lsb_mv, first, coarse)
+
+
+def bracket(die, side, code, condition, lsb_mv, first, coarse):
+    """Confirm an estimate with pulses a quarter LSB either side of it."""
     step = abs(lsb_mv) / 4
     below, above = first - step, first + step
     below_trips = die.pulse(side, below, code, condition).tripped

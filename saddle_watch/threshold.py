@@ -28,7 +28,7 @@ DECK_SOURCES = ("cells/saddle_watch.spice", "benches/channel.inc", "benches/boar
 
 
 def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C, untrimmed_everywhere=False,
-        limit=tester.TRANSIENT_LIMIT, store=None):
+        limit=tester.TRANSIENT_LIMIT, store=None, corner_vsens=None):
     """Trim (or take the die's trim from the store), then the corner figures.
     Returns (name, value) pairs to print."""
     counted = tester.Counted(die, limit)
@@ -52,18 +52,27 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C, untrimmed_everywher
         if trim.reject:
             sys.stderr.write(f"threshold: {side} side binned a reject: {trim.reject}\n")
 
-    # Trimmed threshold at the corner
+    # Trimmed threshold at the corner. At the trim condition itself the trim's
+    # check of its code already gave the estimate, so only its bracket is run.
+    at_trim = corner_is_trim and corner_vsens == tester.TRIM_VSENS
     for side, trim in result.sides.items():
-        predicted = trim.trimmed_mv * ptat(corner_temp)
-        found = tester.search(counted, side, trim.code, "corner", trim.lsb_mv,
-                              tester.NEAR_MARGIN * predicted, refine=False)
+        if at_trim:
+            found = tester.bracket(counted, side, trim.code, "corner", trim.lsb_mv, trim.trimmed_mv, trim.trimmed_mv)
+        else:
+            predicted = trim.trimmed_mv * ptat(corner_temp)
+            found = tester.search(counted, side, trim.code, "corner", trim.lsb_mv,
+                                  tester.NEAR_MARGIN * predicted, refine=False)
         figures.append((f"thr_{SHORT[side]}_mv", found.threshold_mv))
 
-    # Untrimmed threshold, at the typical corner unless asked everywhere
+    # Untrimmed threshold, at the typical corner unless asked everywhere. At the
+    # trim condition it is the trim's own bracketed code-0000 search.
     if corner_is_trim or untrimmed_everywhere:
         for side, trim in result.sides.items():
-            predicted = trim.untrimmed.threshold_mv * ptat(corner_temp)
-            untrimmed = tester.near(counted, side, 0, "corner", predicted)
+            if at_trim:
+                untrimmed = trim.untrimmed.threshold_mv
+            else:
+                predicted = trim.untrimmed.threshold_mv * ptat(corner_temp)
+                untrimmed = tester.near(counted, side, 0, "corner", predicted)
             figures.append((f"thr0_{SHORT[side]}_mv", untrimmed))
 
     # Same die, same draw: the code-0000 estimate again at 27 C
@@ -101,7 +110,8 @@ def main(untrimmed_everywhere=False, limit=tester.TRANSIENT_LIMIT):
             corner_vsens=float(env["SIGNOFF_VSENS"]),
         )
         corner_is_trim = temp == tester.TRIM_TEMP_C and vdd == tester.TRIM_VDD
-        figures = run(die, corner_is_trim, temp, untrimmed_everywhere, limit, trim_store(env))
+        figures = run(die, corner_is_trim, temp, untrimmed_everywhere, limit, trim_store(env),
+                      float(env["SIGNOFF_VSENS"]))
     except (SpiceError, tester.TrimError, ValueError, OSError) as problem:
         sys.stderr.write(f"threshold: {problem}\n")
         return 1

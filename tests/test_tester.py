@@ -146,6 +146,21 @@ def test_threshold_run_at_the_trim_corner_gives_untrimmed():
     assert figures["transients"] <= tester.TRANSIENT_LIMIT
 
 
+def test_threshold_run_at_the_trim_condition_reuses_the_trim():
+    # Sensor at the trim level: the corner search is only the bracket about the
+    # trim's own check, and the untrimmed figure is the trim's code-0000 search
+    elsewhere = dict(threshold.run(die(high=0.250, low=0.300), corner_is_trim=True, corner_vsens=1.0))
+    synthetic = die(high=0.250, low=0.300)
+    figures = dict(threshold.run(synthetic, corner_is_trim=True, corner_vsens=tester.TRIM_VSENS))
+    assert figures["transients"] == elsewhere["transients"] - 4
+    assert figures["thr0_hi_mv"] == pytest.approx(0.250, abs=0.0075 / 4)
+    assert figures["thr0_lo_mv"] == pytest.approx(0.300, abs=0.0075 / 4)
+    assert figures["thr_hi_mv"] == pytest.approx(0.2725, abs=0.0075 / 4)
+    assert figures["thr_lo_mv"] == pytest.approx(0.2775, abs=0.0075 / 4)
+    corner = [call for call in synthetic.calls if call[3] == "corner"]
+    assert [call[2] for call in corner] == [3, 3, -3, -3]
+
+
 def test_late_comparator_is_refined():
     # From 0.5 mV a 5% late trip reads 12.5 uV high, over two quarter LSBs
     found = tester.search(die(late=0.05), "high", 0, "trim", 0.0075, 0.5)

@@ -111,10 +111,11 @@ records: merged model plots
 
 # AOUT's linear range at every corner and sensor level, the runs' figure
 # lines in doc/linear_range.txt. A run without its figures fails the target.
+LINEAR_RANGE_JOBS ?= 8
 linear-range: merged model
 	@mkdir -p build
 	$(SIGNOFF) sim benches/records/records.toml linear_range --corner tt,slow_cold,fast_hot --at vsens=0.3,0.6,1.0 \
-		-j 8 --out build/linear_range > build/linear_range.log || true
+		-j $(LINEAR_RANGE_JOBS) --out build/linear_range > build/linear_range.log || true
 	grep "^linear_range .*limited_low=" build/linear_range.log > doc/linear_range.txt || true
 	cat doc/linear_range.txt
 	@test $$(wc -l < doc/linear_range.txt) -eq 9 || (echo "linear-range: $$(wc -l < doc/linear_range.txt) of 9 runs gave their figures" >&2; exit 1)
@@ -135,13 +136,17 @@ gds:
 	@mkdir -p build/tmp
 	@set -e; for leaf in $(LEAVES); do TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/$$leaf.py; done
 
-# Each leaf's extraction as the sign-off writes it, with its parallel fingers
-# merged, for the channel's configurations (doc/design_notes.rst, section 11)
+# The extractions of sw_bias, sw_window and sw_cmp as the sign-off writes
+# them, with their parallel fingers merged, for the channel's configurations
+# (doc/design_notes.rst, section 11.3). sw_amp keeps the sign-off's own,
+# because the planted faults change its layout and a layout that does not
+# match its schematic is not extracted.
+MERGED := sw_bias sw_window sw_cmp
 merged: gds
 	@mkdir -p build/merged
-	@set -e; for leaf in $(LEAVES); do \
+	@set -e; for leaf in $(MERGED); do \
 		$(SIGNOFF) extract signoff/$$leaf.toml $$leaf > build/merged/$$leaf.log; \
-		$(PYTHON) -m saddle_watch.merge_fingers build/extracted/$$leaf.spice build/merged/$$leaf.spice; \
+		$(SYSTEM_PYTHON) -m saddle_watch.merge_fingers build/extracted/$$leaf.spice build/merged/$$leaf.spice; \
 	done
 
 layout-png: gds
@@ -182,9 +187,11 @@ signoff: merged model
 	for config in $(OTHER_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
-# Wall time of each channel bench in the last sign-off run
+# Wall time of each bench of every configuration in the last sign-off run
 bench-times:
-	$(PYTHON) -m saddle_watch.bench_times $(CONFIG) build/signoff/saddle_watch/spec
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "---- $$name"; \
+		$(PYTHON) -m saddle_watch.bench_times $$config build/signoff/$$name/spec || status=1; \
+	done; exit $$status
 
 # The bench times are printed whatever the verdict, and the verdict is kept.
 test: pytest lub

@@ -550,16 +550,67 @@ and 12 Hz, and there were no false alarms in 1170 spans.
 9. Layout
 =========
 
-sw_amp is drawn by ``layout/sw_amp.py``, which places the kit's PCells one at a time: the input pair as a
-common-centroid quad with dummies, the mirror and class-AB devices beside it, Cc as one cap_cmim, and 149
-rhigh units in one array with R1's unit at the centre and dummies at both ends. The EN switches, XMhold
-among them, sit at the right end of the lower NMOS row. The series switch in R2, the SETTLE switch and its
-gate sit in a row of their own right of the mirror, and the NAND's PMOS devices under Cc with a well tie of
-their own. The core is 15,042 um2, as before these devices were added (drawn layout, sw_amp sign-off in the CI
-run named in section 10).
+Each leaf is drawn by a klayout.db script of its own under ``layout/``, which places the kit's PCells one at
+a time and routes on straight Metal1 to Metal4 tracks. ``make gds`` writes the four GDS files under
+``build/gds``. The table gives each leaf's bounding box, as the sign-off of its own configuration measured it
+(``<leaf>.area_um2``, CI run of section 10). The macro uses sw_cmp twice, so its leaves hold 52,936 um2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 20 35
+
+   * - Leaf
+     - Size
+     - Area
+     - Matching
+   * - sw_amp
+     - 158.7 x 94.8 um
+     - 15,042 um2
+     - input pair as a common-centroid quad with dummies, 149 rhigh units with R1's unit at the centre
+   * - sw_cmp
+     - 174.0 x 77.5 um
+     - 13,485 um2
+     - input pair and trim units as one array of 1 um fingers, ABBA, every trim weight centred, dummies at
+       every row end; the four latch devices as one common-centroid array of 0.5 um fingers
+   * - sw_bias
+     - 86.4 x 113.0 um
+     - 9,763 um2
+     - XM1 at the centre of the 3 x 3 array of 20u/4u units; MR in the middle of the five output legs,
+       the spare leg at the row's end; 20 rppd strips side by side with a dummy at each end
+   * - sw_window
+     - 31.3 x 37.1 um
+     - 1,161 um2
+     - six rhigh units in string order with VCTR at the centre and a dummy at each end; the diode between
+       the two string sources
+   * - Sum, each leaf once
+     -
+     - 39,451 um2
+     -
+
+sw_amp places its input pair as a common-centroid quad, the mirror and class-AB devices beside it, Cc as
+one cap_cmim, and the EN, series and SETTLE switches beside the mirror. sw_cmp places its input array in five
+rows of eleven two-finger units, so that turning the array about its centre maps every unit onto one of the
+same device, and its latch in 29 rows of three 20 um fingers round a centre dummy. INP and INN leave on its
+east edge, which faces the window in the macro, and OUT and the trim bits on its west edge, about 170 um
+away. The ready capacitor is one 44 um cap_cmim. sw_window puts VH on its west edge and VL on its east edge,
+and runs CIN across the cell on one track. sw_bias brings its four output legs to its north edge and places
+the spare leg (XMOE, XMOCE), which LVS drops because every terminal is on VSS, at the end of MR's row.
+
+Every leaf passes the kit's DRC deck as the sign-off runs it with zero errors, matches its schematic in LVS,
+and has no part of any N+ area beyond 20 um of a substrate tie in the project's own LU.b measurement
+(``make lub``).
 
 .. image:: sw_amp_layout.png
    :alt: sw_amp layout
+
+.. image:: sw_cmp_layout.png
+   :alt: sw_cmp layout
+
+.. image:: sw_bias_layout.png
+   :alt: sw_bias layout
+
+.. image:: sw_window_layout.png
+   :alt: sw_window layout
 
 10. Verification
 ================

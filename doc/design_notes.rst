@@ -13,7 +13,8 @@ the block benches under ``benches/blocks`` (``make blocks``) with an ideal 50 nA
 channel benches of ``signoff/saddle_watch.toml`` run with ``signoff sim`` (on the schematic, and on the
 extracted amplifier from section 5 on), section 7 from the operating-mode records, section 8 from the
 behavioural model, section 9 from the runs that made the circuit final (series switch in R2, warm-up mode,
-spare bias leg), and section 10 from the runs that made the threshold flat over temperature.
+spare bias leg), section 10 from the runs that made the threshold flat over temperature, and section 11 from
+the layouts of the other three leaves and the channel on their extractions.
 
 1. Amplifier (sw_amp)
 =====================
@@ -711,3 +712,133 @@ tt and 2.5% at fast_hot.
        clean clone of commit f331a58, with the same simulation, took 1619 s (rows 1387 s, planted faults
        209 s, 196 min of CPU), so runs of one tree on this machine differ by about 10%. The run stays near
        the 30 min with little margin; only less simulation would shorten it.
+
+11. Drawn leaves
+================
+
+sw_cmp, sw_window and sw_bias are drawn by ``layout/sw_cmp.py``, ``layout/sw_window.py`` and
+``layout/sw_bias.py``. The notes below come from ``signoff run`` of each leaf's configuration
+(``signoff/sw_cmp.toml``, ``sw_window.toml``, ``sw_bias.toml``), from the project's own LU.b measurement
+(``make lub``), and from ``signoff sim`` runs of the channel benches on the extractions at the corners named.
+
+11.1 Layout failures
+--------------------
+
+Each failure below was met while the three leaves were drawn, in the kit's DRC deck as the sign-off runs it
+or in LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every leaf: LVS refused the schematic.
+     - The estimated wire loads (``Cw_`` lines) are ideal capacitors, which the sign-off's LVS refuses.
+     - The drawn leaves lose them. The extraction carries each net's capacitance in their place.
+   * - sw_cmp: TGO.b between the substrate taps and the thick-oxide cover.
+     - The nmosHV PCell draws its own ThickGateOx 0.52 um past the gate ends, so a tap outside the oxide
+       needed 0.8 um more for each rail.
+     - One ThickGateOx covers the whole cell, taps included. Magic extracts them as HV substrate contacts.
+   * - sw_cmp: pSD.j1 and M2.b between facing rows of the input array.
+     - Inside the oxide a tap's pSD must stay 0.4 um from an HV gate, and same-net Metal2 pads of facing
+       pair rows sat 0.17 um apart.
+     - Rows and rails are 1.4 um apart everywhere. The even pitch is also what puts the latch's four
+       centroids exactly on its centre finger.
+   * - sw_cmp: M1.b at the latch's centre dummy and at its top tap.
+     - The dummy's gate strap to VSS came 0.11 um from the next gate bar, and the top tap 0.17 um from the
+       last bar's Metal1.
+     - Metal1 on long gate bars stops 0.2 um short of their ends, and the top tap moved up 0.1 um.
+   * - sw_cmp: NW.e1, NW.b1, NBL.d and LU.a round the PMOS.
+     - Inside the oxide NWell must enclose an ntap by 0.62 um (the PCell draws 0.24 um), and each device had
+       a well of its own apart from the tie's.
+     - The ntaps end 0.7 um inside one NWell drawn over each PMOS region.
+   * - sw_cmp: M3.d on isolated pin pads.
+     - Pin ties added after the tracks were drawn left pads under the minimum area.
+     - Pin lines are drawn before the tracks.
+   * - sw_cmp: the wiring of left and right (and of INP and INN) differed by 7 to 10 fF.
+     - A trim bus or gap line ran beside one side only.
+     - Two empty bus slots and a new order of the gap lines. The extraction gives 361.9 and 364.1 fF on left
+       and right and 140.4 and 137.8 fF on INP and INN, and the trips at code 0 centre within 3 uV
+       (``layout_offset``, every corner).
+   * - sw_window: TGO.b between the switch row and the well tie.
+     - The row's ThickGateOx was 0.18 um from the tie's Activ, against 0.27 um.
+     - The switches moved 0.2 um away from the tie.
+   * - sw_window: M2.d on a drain pin and V1.a at XMPS1's gate.
+     - A pin placed on its own Metal3 strap had only a 0.31 um Metal2 pad, and two Via1 squares 0.17 um
+       apart merged into one that is not square.
+     - The straps sit off the pin levels, so every pin has a short Metal2 line, and the gate's drop carries
+       on the pin's Metal2 with no Via1 of its own.
+   * - sw_bias: CntB.a, CntB.b and M1.c1 at two ntaps.
+     - Two ntap1 PCells overlapped at a corner, so their contacts merged into contact bars.
+     - A 0.3 um gap between the taps, joined on Metal1.
+   * - sw_bias: TGO.e between the oxide over the long start-up devices and that over the short row.
+     - Two ThickGateOx rectangles under the 0.86 um spacing.
+     - The two are one rectangle.
+
+sw_bias's spare leg (XMOE, XMOCE) has every terminal on VSS, so LVS drops it as a shorted device and
+never shows that it is drawn. ``layout/sw_bias.py`` places it at the end of MR's row and its cascode at the
+end of the cascode row, where the layout plot shows both (R36).
+
+11.2 Loads that the extraction found
+------------------------------------
+
+The deleted wire loads were estimates. The extraction of sw_bias (``signoff extract signoff/sw_bias.toml
+sw_bias``) gives NG 127 fF, NR 99 fF, VCN 69 fF, PG 60 fF and ENB 36 fF, each several times its estimate,
+and the leg drains DA to DD 1.8 to 3.2 fF, under the 5 fF that had been added after bare leg drains stopped
+channel transients with "timestep too small". No channel run on the extractions stopped (section 11.3 and
+the CI run of the datasheet's section 10). sw_window's wiring is 103 fF in all and sw_cmp's 1115 fF.
+
+11.3 CI time with the drawn leaves (R35)
+----------------------------------------
+
+Before the leaves joined the channel, one threshold run (sensor 0.6 V, five draws) and one model run were
+timed at fast_hot with ``signoff sim``, each pair side by side on an otherwise quiet machine: with every
+block but the amplifier on its schematic, with the drawn comparator as the sign-off extracts it, and with
+the same extraction with its parallel fingers merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run at fast_hot (CPU s / wall s)
+     - sw_cmp schematic
+     - sw_cmp extracted
+     - sw_cmp extracted, merged
+   * - threshold, five draws
+     - 527 / 115
+     - 1619 / 356
+     - 575 / 130
+   * - model
+     - 187 / 66
+     - 721 / 251
+     - 208 / 72
+
+The sign-off's extraction has one device for each finger that Magic finds, 304 for sw_cmp against 59 in
+its schematic, and the two comparators made every channel transient three to four times slower. The CI run
+of commit a9bd8c5 took 1778 s (rows 1503 s, planted faults 253 s), so with that netlist CI would pass an
+hour. With merged fingers the runs are 9 to 11% slower, which still projects to about 32 min (1778 s times
+1.09, with the bias and window extractions as well). The channel's configurations therefore simulate each
+leaf through ``extracted``, and the threshold bench no longer repeats the trim's work at the trim condition.
+
+Magic's own ``ext2spice merge`` was tried first and gave a wrong netlist. It names each unlabelled net by
+its position (``a_6028_1186#``), so the Newton clamps and the probes on the comparators' nets found nothing,
+and it gives a shared diffusion's whole junction area to one merged device, which the kit's model then
+multiplies by its m. On sw_cmp that put 5485 um2 of junction on one latch node and 2616 um2 on the tail
+(3264 um2 on the tail from the flattened layout), against 13 and 348 um2 in the finger-by-finger netlist,
+and the model fit's operating point failed source stepping. ``make merged`` therefore takes the sign-off's own extraction
+(``signoff extract``) and merges its parallel fingers with ``saddle_watch/merge_fingers.py``. Fingers with
+the same four nets, width and length become one device with m, each keeping 1/m of the group's junction
+areas and perimeters, so every net keeps its junction totals, its capacitors and its schematic name. The
+kit's mismatch scales with sqrt(m w l), so a merged device draws the spread of the schematic's one device
+of ng fingers. The sign-off matches each merged netlist to its schematic and checks that it holds at least
+half of Magic's capacitance (it holds all of it). The leaves' own configurations keep the sign-off's
+finger-by-finger extraction.
+
+At the trim condition itself (27 C, 3.3 V, sensor 0.6 V) the threshold bench used to search the trimmed
+threshold from a new estimate pulse and the untrimmed one from a pulse near it, which repeats the trim's
+check of its code and its bracketed code-0000 search on the same die. There it now brackets the trim's own
+estimate and takes the trim's code-0000 figure, four pulses fewer for each draw at tt (``threshold.run``,
+``tests/test_tester.py``). The other corners and sensor levels need their own estimate, because the corner
+moves the trimmed threshold by up to 7%, against a quarter LSB of 1.1%.

@@ -16,8 +16,9 @@ with a failing case. R1 to R10 come from the first reading of the plan and R11 t
 records the port change that followed from R13 and from the loop bench. R16 to R21 come from a reading of
 the first channel (cells, benches and the CI log) and from transients run on its schematic. R22 to R28 come
 from a reading of the signed-off channel and from cases run on it that its benches did not hold. R29 and R32
-to R34 come from a reading of the flat-threshold plan (rppd reference) against the kit's resistor files. R30
-and R31 belong to the macro's assembly and are not held here. A test or
+to R34 come from a reading of the flat-threshold plan (rppd reference) against the kit's resistor files. R35
+to R40 come from a reading of the plan for the three drawn leaves and of the channel's circuit. R30 and R31
+belong to the macro's assembly and are not held here. A test or
 run named in the last column exists in the project. A pending key names the row of ``signoff/pending`` that stays open until it
 does.
 
@@ -305,3 +306,52 @@ The table below gives each finding with its severity, the fix, and the test, run
      - The rppd resistor is sized from UT ln 8 with no factor n and set by the operating point to 50 nA at
        tt (20 strips of 0.5 um by 108 um, 1.10 MOhm).
      - ``benches/blocks/sw_bias_op.sp`` at tt; the untrimmed stretch rows at tt.
+   * - R35
+     - Magic writes one device for each finger, so a drawn sw_cmp has about 234 devices in place of 59, used
+       twice, and every channel transient pays for it. CI already took 1619 to 2042 s on 8 cores.
+     - Serious
+     - One threshold run and one model run at fast_hot were timed with the drawn comparator: three to four
+       times slower on the sign-off's extraction, 9 to 11% slower with its parallel fingers merged. The
+       channel's configurations and those of the make targets simulate each leaf through ``extracted``,
+       the sign-off's own extraction with its fingers merged (``make merged``, because Magic's merge
+       misplaced junction areas), and the threshold bench reuses the trim's pulses at the trim condition.
+     - Design notes, section 11.3; ``tests/test_merge_fingers.py``; ``tests/test_tester.py`` (the trim
+       condition's four pulses fewer); each bench's longest run and the total wall time printed by
+       ``.ci/run``.
+   * - R36
+     - sw_bias's spare leg (XMOE, XMOCE) has every terminal on VSS, so LVS drops it as a shorted device and
+       never shows that it is drawn in MR's row.
+     - Minor
+     - ``layout/sw_bias.py`` places the leg at the end of MR's row and its cascode at the end of the
+       cascode row. The design notes say that LVS cannot see it.
+     - The sw_bias layout plot (``doc/sw_bias_layout.png``); design notes, section 11.1.
+   * - R37
+     - The configurations of the make targets (modes, operating points, population, records, trim
+       sequence) and the loop deck of ``signoff/sw_amp.toml`` took the leaves from ``cells/*.spice``, which
+       lose their wire loads, so those records would run on bare schematics.
+     - Minor
+     - Every such configuration lists the four leaves with their layout keys and merged extractions, and
+       ``signoff/sw_amp.toml`` lists the drawn sw_bias for its loop deck.
+     - ``make operating-points`` on the four extractions, committed in ``doc/operating_points.csv``.
+   * - R38
+     - sw_cmp is drawn once and placed twice, mirrored, while INP is CIN for OUTH and VL for OUTL, so a
+       straight VH or VL track would cross a comparator beside its output.
+     - Minor
+     - ``layout/sw_cmp.py`` puts INP and INN on the east edge, which faces the window, and OUT and the trim
+       bits on the west edge, about 170 um away. ``layout/sw_window.py`` puts VH on its west edge and VL on
+       its east edge.
+     - The leaves' pin placement in the layout scripts; the macro's assembly script (not yet built,
+       pending row ``saddle_watch_macro``).
+   * - R39
+     - The ``c1_hold`` row said it came from an operating point with EN low, while ``benches/enable.sp``
+       measures C1's loss in a second transient with CSET held.
+     - Minor
+     - The row's text names the transient.
+     - ``signoff/saddle_watch.toml``, row ``c1_hold``.
+   * - R40
+     - XMr2n passes AOUT only up to about VDD less its threshold with body effect, so above that the
+       feedback opens, and no figure stated AOUT's linear range.
+     - Minor
+     - A record of AOUT against the amplitude of a growing 2 Hz sine at every corner and sensor level
+       (``benches/records/linear_range.sp``). The datasheet states the range and the input that reaches it.
+     - ``make linear-range``, committed in ``doc/linear_range.txt``; datasheet, section 4.

@@ -23,7 +23,7 @@ view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 
-# Image size follows the cell's aspect ratio, 1000 pixels on the long side
+# Image size follows the cell's aspect ratio, 800 pixels on the long side
 box = view.active_cellview().cell.dbbox()
-scale = 1000 / max(box.width(), box.height())
+scale = 800 / max(box.width(), box.height())
 view.save_image(PNG, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))

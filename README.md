@@ -53,11 +53,23 @@ through the window's low-impedance centre. These switches are NMOS alone, becaus
 at VDD leaked picoamperes into the node it isolates at fast_hot. sw_bias carries a fifth output leg for the
 later supply monitor, tied off so that it draws nothing.
 
-The amplifier is the drawn core. `layout/sw_amp.py` places the kit's PCells (input pair as a common-centroid
-quad with dummies, 149 rhigh units with R1 at the centre and two dummies at each end, Cc as one cap_cmim, the
-enable, series and SETTLE switches beside the mirror) and writes `build/gds/sw_amp.gds`, 15,042 um2 (drawn
-layout, sw_amp sign-off in the CI run of commit a9bd8c5). Every channel
-bench simulates its extraction.
+Every block is drawn. `layout/sw_amp.py`, `layout/sw_cmp.py`, `layout/sw_bias.py` and `layout/sw_window.py`
+each place the kit's PCells one at a time with the matching of the architecture's layout table and write
+`build/gds/<leaf>.gds`. The table gives their bounding boxes (each leaf's own sign-off in the CI run named
+in section 3). sw_cmp is used twice, so the macro's leaves hold 52,936 um2.
+
+| Leaf | Size | Area |
+|---|---|---|
+| sw_amp | 158.7 x 94.8 um | 15,042 um2 |
+| sw_cmp | 174.0 x 77.5 um | 13,485 um2 |
+| sw_bias | 86.4 x 113.0 um | 9,763 um2 |
+| sw_window | 31.3 x 37.1 um | 1,161 um2 |
+| Sum, each leaf once | | 39,451 um2 |
+
+Every channel bench simulates the four extractions. The sign-off's extraction has one device for each
+finger, which made the channel's transients three to four times slower, so the channel's configurations
+take each leaf's extraction with its parallel fingers merged (`make merged`), which the sign-off matches to
+the schematic. The top cell is still a schematic, with estimated wire loads between the blocks.
 
 The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA
 with R1 and R2, the window, and two comparators written as smooth functions whose hysteresis is an internal
@@ -66,6 +78,9 @@ with the transistors at the codes that the transistors were trimmed to. The data
 `doc/datasheet.rst`.
 
 ![sw_amp layout](doc/sw_amp_layout.png)
+![sw_cmp layout](doc/sw_cmp_layout.png)
+![sw_bias layout](doc/sw_bias_layout.png)
+![sw_window layout](doc/sw_window_layout.png)
 
 ## 2. Pins
 
@@ -174,8 +189,11 @@ level) share its trim, as a tester trims a die once.
 The project needs `ngspice` (45, with the kit's OSDI models), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 and `signoff`, the sign-off command of this workplace. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off; `SIGNOFF OPEN` means that everything failing stands in `signoff/pending`. `make setup` puts the
-project's Python tools (pytest, the klayout module) in a virtual environment under `build/venv`, because a
+project's Python tools (pytest, the klayout module, psutil) in a virtual environment under `build/venv`, because a
 system Python refuses pip installs outside one, and installs Debian's `python3-venv` where it is missing.
+The layout scripts run under `$PYTHON_EXE` (the venv's Python unless set), which must have the klayout
+module, and `make setup` adds psutil to it, because the kit's PCell library looks for psutil and warns on
+every layout run without it.
 
 The channel at the typical corner (a 0.35 mV pulse of each polarity in, the alarm bits out, then the trim and
 the thresholds printed):
@@ -190,15 +208,17 @@ All tests, then the sign-off of every configuration under `signoff/`:
 make setup test
 ```
 
-`.ci/run` runs the second command and prints `signoff/pending`. It also builds the core's GDS (`make gds`),
-runs the project's own LU.b measurement on it (`make lub`, every part of every N+ area within 20 um of a
-substrate tie) and prints each channel bench's longest run (`make bench-times`).
+`.ci/run` runs the second command and prints `signoff/pending` and its total wall time. It also builds the
+four leaves' GDS (`make gds`) and their merged extractions (`make merged`), runs the project's own LU.b
+measurement on every leaf (`make lub`, every part of every N+ area within 20 um of a substrate tie) and
+prints each bench's longest run and total for every configuration (`make bench-times`).
 
 The records too long for CI are make targets whose results are committed: `make modes` (operating modes,
 `doc/modes.csv`), `make modes-warmup` (the power-up SETTLE records alone, `doc/modes_warmup.csv`), `make operating-points` (the threshold bench's operating points at every sensor level from
 0.3 to 1.0 V in 0.05 V steps, every corner and five draws, `doc/operating_points.csv`), `make population` (30 dice trimmed at 27 C, thresholds before and after trim at every
 corner, `doc/population.csv` and `doc/population.png`), `make records` (the model's detection against
-amplitude from 0.15 to 12 Hz, `doc/records.csv` and `doc/records.png`) and `make trim-sequence` (the trim's
+amplitude from 0.15 to 12 Hz, `doc/records.csv` and `doc/records.png`), `make linear-range` (AOUT's linear range against the amplitude of a
+growing 2 Hz sine at every corner and sensor level, `doc/linear_range.txt`) and `make trim-sequence` (the trim's
 pulse sequence in one continuous model run, `doc/trim_sequence.txt`). The trim unit's size comes from
 `python3 -m saddle_watch.trim_range doc/population.csv`, a Monte Carlo of the reject rate over the rhigh and
 rppd sheet draws and the population's mismatch (design notes, section 10.2). The model is compiled by `make model`
@@ -214,12 +234,12 @@ point, and project rows hold it under 1 pA.
 | Path | Contents |
 |---|---|
 | `cells/` | the four blocks and the top cell |
-| `layout/` | layout script of sw_amp, its picture script and the LU.b measurement |
+| `layout/` | layout scripts of the four leaves, their drawing primitives (`kit.py`), the picture script and the LU.b measurement |
 | `benches/` | channel testbenches (plain ngspice decks), with `board.inc`, `channel.inc`, the Newton clamp (`newton_clamp.va`, `newton*.inc`) and the measure of its current (`newton_current.ngs`) |
 | `benches/blocks/` | block testbenches used while sizing each block, with the crossing corners |
 | `benches/modes/`, `benches/operating_points/`, `benches/population/`, `benches/records/`, `benches/trim_sequence/` | configurations of the records too long for CI |
 | `model/` | Verilog-A behavioural model and its SPICE wrapper |
-| `saddle_watch/` | trim procedure (`tester.py`), its ngspice driver, the threshold, model and record benches, the die's shared trim (`trim_store.py`), the trim range's Monte Carlo (`trim_range.py`), the model's parameter fit and the alarm event count |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `saddle_watch/` | trim procedure (`tester.py`), its ngspice driver, the threshold, model and record benches, the die's shared trim (`trim_store.py`), the trim range's Monte Carlo (`trim_range.py`), the model's parameter fit, the alarm event count and the merge of an extraction's parallel fingers (`merge_fingers.py`) |
+| `signoff/` | sign-off configurations (the channel and each leaf), the locked limits and `pending` |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design notes and the committed records |

@@ -819,8 +819,11 @@ The sign-off's extraction has one device for each finger that Magic finds, 304 f
 its schematic, and the two comparators made every channel transient three to four times slower. The CI run
 of commit a9bd8c5 took 1778 s (rows 1503 s, planted faults 253 s), so with that netlist CI would pass an
 hour. With merged fingers the runs are 9 to 11% slower, which still projects to about 32 min (1778 s times
-1.09, with the bias and window extractions as well). The channel's configurations therefore simulate each
-leaf through ``extracted``, and the threshold bench no longer repeats the trim's work at the trim condition.
+1.09, with the bias and window extractions as well). The channel's configurations therefore simulate
+sw_bias, sw_window and sw_cmp through ``extracted``, and the threshold bench no longer repeats the trim's
+work at the trim condition. sw_amp keeps the sign-off's own extraction, which the channel already ran on:
+the planted faults change its layout, and a layout that does not match its schematic is not extracted
+(``signoff extract`` refuses it), so a merged netlist of it could not be made in a fault's copy.
 
 Magic's own ``ext2spice merge`` was tried first and gave a wrong netlist. It names each unlabelled net by
 its position (``a_6028_1186#``), so the Newton clamps and the probes on the comparators' nets found nothing,
@@ -834,7 +837,8 @@ areas and perimeters, so every net keeps its junction totals, its capacitors and
 kit's mismatch scales with sqrt(m w l), so a merged device draws the spread of the schematic's one device
 of ng fingers. The sign-off matches each merged netlist to its schematic and checks that it holds at least
 half of Magic's capacitance (it holds all of it). The leaves' own configurations keep the sign-off's
-finger-by-finger extraction.
+finger-by-finger extraction. The merged sw_bias has 41 devices, sw_window 13 and sw_cmp 50, against 70, 21
+and 304 in the sign-off's netlists (``make merged``).
 
 At the trim condition itself (27 C, 3.3 V, sensor 0.6 V) the threshold bench used to search the trimmed
 threshold from a new estimate pulse and the untrimmed one from a pulse near it, which repeats the trim's

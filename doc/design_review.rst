@@ -312,9 +312,10 @@ The table below gives each finding with its severity, the fix, and the test, run
      - Serious
      - One threshold run and one model run at fast_hot were timed with the drawn comparator: three to four
        times slower on the sign-off's extraction, 9 to 11% slower with its parallel fingers merged. The
-       channel's configurations and those of the make targets simulate each leaf through ``extracted``,
-       the sign-off's own extraction with its fingers merged (``make merged``, because Magic's merge
-       misplaced junction areas), and the threshold bench reuses the trim's pulses at the trim condition.
+       channel's configurations and those of the make targets simulate sw_bias, sw_window and sw_cmp
+       through ``extracted``, the sign-off's own extraction with its fingers merged (``make merged``,
+       because Magic's merge misplaced junction areas), sw_amp keeps the sign-off's extraction that the
+       planted faults need, and the threshold bench reuses the trim's pulses at the trim condition.
      - Design notes, section 11.3; ``tests/test_merge_fingers.py``; ``tests/test_tester.py`` (the trim
        condition's four pulses fewer); each bench's longest run and the total wall time printed by
        ``.ci/run``.

@@ -42,6 +42,14 @@ class Drawing:
         for k in range(low, high):
             self.rect(f"V{k}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
+    def gate_bar(self, trans, finger, end, left, right):
+        """Poly bar beside a finger's channel from x = 0.34 to end, contacts along it, and
+        Metal1 over them from left to right, in the PCell's own frame."""
+        self.rect("GatPoly", 0.34, finger + 0.1, end, finger + 0.57, trans)
+        for k in range(int((end - 0.64) / 0.36) + 1):
+            self.rect("Cont", 0.41 + 0.36 * k, finger + 0.295, 0.57 + 0.36 * k, finger + 0.455, trans)
+        self.rect("M1", left, finger + 0.22, right, finger + 0.53, trans)
+
     def pcell(self, name, trans, **params):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))

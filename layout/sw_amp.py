@@ -80,10 +80,7 @@ def mos(row, x, w, l, s, g, d, ng=1, gate=None, turned=False, far=None):
     end = 0.34 + (ng - 1) * pitch + l
     gate = 0.34 + l / 2 if gate is None else gate
     left = 0.07 if g == rail_net else min(0.34, gate - 0.155)
-    rect("GatPoly", 0.34, finger + 0.1, end, finger + 0.57, trans)
-    for k in range(int((end - 0.64) / 0.36) + 1):
-        rect("Cont", 0.41 + 0.36 * k, finger + 0.295, 0.57 + 0.36 * k, finger + 0.455, trans)
-    rect("M1", left, finger + 0.22, max(end, gate + 0.155), finger + 0.53, trans)
+    drawing.gate_bar(trans, finger, end, left, max(end, gate + 0.155))
     if g == rail_net:
         rect("M1", 0.07, finger, 0.23, finger + 0.53, trans)
     else:

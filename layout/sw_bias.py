@@ -45,10 +45,7 @@ def tie(tracks, net, x):
 def mos(kind, trans, w, l, bar=0.34):
     """One finger, with a poly bar and its contacts along the side of the channel."""
     pcell(kind, trans, w=f"{w:g}u", l=f"{l:g}u", ng="1")
-    rect("GatPoly", 0.34, w + 0.1, 0.34 + l, w + 0.57, trans)
-    for k in range(int((l - 0.3) / 0.36) + 1):
-        rect("Cont", 0.41 + 0.36 * k, w + 0.295, 0.57 + 0.36 * k, w + 0.455, trans)
-    rect("M1", bar, w + 0.22, 0.34 + l, w + 0.53, trans)
+    drawing.gate_bar(trans, w, 0.34 + l, bar, 0.34 + l)
 
 
 def flat(x, y, w, down=False):

@@ -68,10 +68,7 @@ def mos(row, x, w, l, s, g, d, gate=None, turned=False, tracks=None):
     end = 0.34 + l
     gate = 0.34 + l / 2 if gate is None else gate
     left = 0.07 if g == rail else min(0.34, gate - 0.155)
-    rect("GatPoly", 0.34, w + 0.1, end, w + 0.57, trans)
-    for k in range(int((end - 0.64) / 0.36) + 1):
-        rect("Cont", 0.41 + 0.36 * k, w + 0.295, 0.57 + 0.36 * k, w + 0.455, trans)
-    rect("M1", left, w + 0.22, max(end, gate + 0.155), w + 0.53, trans)
+    drawing.gate_bar(trans, w, end, left, max(end, gate + 0.155))
     if g == rail:
         rect("M1", 0.07, w, 0.23, w + 0.53, trans)
     else:

@@ -67,9 +67,10 @@ in section 3). sw_cmp is used twice, so the macro's leaves hold 52,936 um2.
 | Sum, each leaf once | | 39,451 um2 |
 
 Every channel bench simulates the four extractions. The sign-off's extraction has one device for each
-finger, which made the channel's transients three to four times slower, so the channel's configurations
-take each leaf's extraction with its parallel fingers merged (`make merged`), which the sign-off matches to
-the schematic. The top cell is still a schematic, with estimated wire loads between the blocks.
+finger, which made the channel's transients three to four times slower with the drawn comparator, so the
+channel's configurations take sw_bias, sw_window and sw_cmp with their parallel fingers merged (`make
+merged`), which the sign-off matches to the schematics, and sw_amp as the sign-off extracts it. The top cell
+is still a schematic, with estimated wire loads between the blocks.
 
 The behavioural model (`model/saddle_watch.va`, compiled with OpenVAF) holds the amplifier as a two-pole OTA
 with R1 and R2, the window, and two comparators written as smooth functions whose hysteresis is an internal

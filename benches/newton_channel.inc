@@ -19,3 +19,9 @@ XNL x1.xcmpl.tail x1.xcmpl.left x1.xcmpl.right x1.xcmpl.stage2
 + x1.icmpl outl newton_cmp
 NLOADH outh_b newton_clamp_mod
 NLOADL outl_b newton_clamp_mod
+
+* The first stage's output starts near the output NMOS's gate voltage.
+* Without it the channel with the merged comparator failed gmin and source
+* stepping at slow_cold, sensor 0.6 V, and ngspice's transient fallback left
+* AOUT at VDD.
+.nodeset v(x1.xamp.v1)=0.6

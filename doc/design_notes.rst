@@ -846,3 +846,24 @@ check of its code and its bracketed code-0000 search on the same die. There it n
 estimate and takes the trim's code-0000 figure, four pulses fewer for each draw at tt (``threshold.run``,
 ``tests/test_tester.py``). The other corners and sensor levels need their own estimate, because the corner
 moves the trimmed threshold by up to 7%, against a quarter LSB of 1.1%.
+
+11.4 Channel runs on the extractions
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the merged comparator the closed-loop gain read -37.9 dB at slow_cold, sensor 0.6 V
+       (``signoff sim`` of ``closed_loop``), and the first linear-range record there held AOUT at VDD.
+     - The channel's DC operating point failed dynamic gmin, true gmin and source stepping, and ngspice's
+       transient fallback settled with the amplifier at the rail. The same deck with the comparator
+       finger by finger converged by dynamic gmin stepping, and no ``.option`` (gmin, gminsteps, srcsteps,
+       another seed) changed the outcome.
+     - A nodeset puts the amplifier's first-stage output (``x1.xamp.v1``) at 0.6 V, near the output NMOS's
+       gate voltage, beside the Newton clamps in ``benches/newton_channel.inc``. The operating point then
+       converged by dynamic gmin stepping, and ``closed_loop`` met 43.196 to 43.208 dB at every corner and
+       sensor level with no transient fallback.

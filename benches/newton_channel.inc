@@ -20,8 +20,10 @@ XNL x1.xcmpl.tail x1.xcmpl.left x1.xcmpl.right x1.xcmpl.stage2
 NLOADH outh_b newton_clamp_mod
 NLOADL outl_b newton_clamp_mod
 
-* The first stage's output starts near the output NMOS's gate voltage.
-* Without it the channel with the merged comparator failed gmin and source
-* stepping at slow_cold, sensor 0.6 V, and ngspice's transient fallback left
-* AOUT at VDD.
-.nodeset v(x1.xamp.v1)=0.6
+* The first stage's output starts near the output NMOS's gate voltage, and
+* the warm-up gates of the amplifier and the window start in their state for
+* EN high and SETTLE low. Without them the channel on its extractions failed
+* gmin and source stepping at slow_cold, sensor 0.6 V, and ngspice's
+* transient fallback left AOUT at VDD.
+.nodeset v(x1.xamp.v1)=0.6 v(x1.xamp.set)=0 v(x1.xamp.setb)={vdd}
+.nodeset v(x1.xwin.set)=0 v(x1.xwin.setb)={vdd}

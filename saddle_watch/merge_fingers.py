@@ -4,9 +4,10 @@
 """Merge the parallel MOS fingers of the sign-off's extracted netlist.
 
 Magic writes one device for each finger. Fingers with the same four nets,
-model, width and length become one device with m, which the kit's model
-multiplies again, so each keeps 1/m of the group's junction areas and
-perimeters. Every other line, the capacitors included, is copied as it is.
+model, width and length become one device of ng fingers, with the group's
+width and its junction areas and perimeters summed, as the schematic writes
+a fingered device. Every other line, the capacitors included, is copied as
+it is.
 
 Usage: python3 -m saddle_watch.merge_fingers EXTRACTED MERGED
 """
@@ -43,7 +44,7 @@ def device(line):
         params[name.lower()] = text
     if not all(name in params for name in ("w", "l", *JUNCTION)):
         raise MergeError(f"w, l or a junction missing: {line.strip()}")
-    if "m" in params:
+    if "m" in params or "ng" in params:
         raise MergeError(f"already merged: {line.strip()}")
     return (*fields[1:6], params)
 
@@ -79,9 +80,9 @@ def merge(lines):
         count = len(fingers)
         count_groups += 1
         name = f"XF{count_groups}"
-        junction = " ".join(f"{key}={sum(f[key] for f in fingers) / count:.6g}" for key in JUNCTION)
-        rest = " ".join(f"{key}={text}" for key, text in others)
-        merged.append(f"{name} {drain} {gate} {source} {bulk} {model} {junction} {rest} m={count}")
+        junction = " ".join(f"{key}={sum(f[key] for f in fingers):.6g}" for key in JUNCTION)
+        rest = " ".join(f"{key}={value(text) * count:.6g}" if key == "w" else f"{key}={text}" for key, text in others)
+        merged.append(f"{name} {drain} {gate} {source} {bulk} {model} {junction} {rest} ng={count}")
     return merged
 
 

@@ -46,6 +46,11 @@ XCMPL vdd 0 en 0 vl cin icmpl 0 0 0 0 outl           sw_cmp
 VINJ  inn fb dc 0 ac 1
 .include {root}/benches/board.inc
 
+* Starting points as in benches/newton_channel.inc, without which the
+* operating point on the extracted leaves failed at slow_cold
+.nodeset v(xamp.v1)=0.6 v(xamp.set)=0 v(xamp.setb)={{vdd}}
+.nodeset v(xwin.set)=0 v(xwin.setb)={{vdd}}
+
 .control
 ac dec 40 0.5 10meg
 let loop_gain = -v(fb) / v(inn)
@@ -95,6 +100,7 @@ Cw_EN    en    0 50f
 .include {root}/benches/newton_pair.inc
 {newton_save}
 .nodeset v(vctr)=0.45 v(cin)=0.45
+.nodeset v(xwin.set)=0 v(xwin.setb)={{vdd}}
 
 BDRIVE drive vctr V = {drive}
 RCIN   drive cin 1k

@@ -28,17 +28,19 @@ def test_two_fingers_become_one_device_with_their_areas(tmp_path):
     lines, devices = merged_devices("fingers_ok.spice", tmp_path)
     # X1 runs source to drain the other way, so its areas swap before they add up
     pair = devices[("left", "INP", "tail", "VDD")]
-    assert pair["m"] == "2"
-    assert float(pair["ad"]) == pytest.approx((0.2e-12 + 0.4e-12) / 2)
-    assert float(pair["as"]) == pytest.approx((0.3e-12 + 0.1e-12) / 2)
-    assert float(pair["ps"]) == pytest.approx((2.0e-6 + 1.0e-6) / 2)
-    assert (pair["w"], pair["l"]) == ("1u", "4u")
+    assert pair["ng"] == "2"
+    assert float(pair["ad"]) == pytest.approx(0.2e-12 + 0.4e-12)
+    assert float(pair["as"]) == pytest.approx(0.3e-12 + 0.1e-12)
+    assert float(pair["ps"]) == pytest.approx(2.0e-6 + 1.0e-6)
+    assert float(pair["w"]) == pytest.approx(2e-6)
+    assert pair["l"] == "4u"
+    assert "m" not in pair
 
 
 def test_lone_device_keeps_its_junctions_and_other_lines_stay(tmp_path):
     lines, devices = merged_devices("fingers_ok.spice", tmp_path)
     dummy = devices[("tail", "tail", "tail", "VDD")]
-    assert (dummy["m"], float(dummy["as"])) == ("1", pytest.approx(324e-12))
+    assert (dummy["ng"], float(dummy["as"]), float(dummy["w"])) == ("1", pytest.approx(324e-12), pytest.approx(1e-6))
     assert "X3 left VSS VSS rhigh l=32u w=0.5u b=0" in lines
     assert "C0 left VSS 1.5f" in lines
     assert len(devices) == 2

@@ -832,10 +832,11 @@ multiplies by its m. On sw_cmp that put 5485 um2 of junction on one latch node a
 (3264 um2 on the tail from the flattened layout), against 13 and 348 um2 in the finger-by-finger netlist,
 and the model fit's operating point failed source stepping. ``make merged`` therefore takes the sign-off's own extraction
 (``signoff extract``) and merges its parallel fingers with ``saddle_watch/merge_fingers.py``. Fingers with
-the same four nets, width and length become one device with m, each keeping 1/m of the group's junction
-areas and perimeters, so every net keeps its junction totals, its capacitors and its schematic name. The
-kit's mismatch scales with sqrt(m w l), so a merged device draws the spread of the schematic's one device
-of ng fingers. The sign-off matches each merged netlist to its schematic and checks that it holds at least
+the same four nets, width and length become one device of ng fingers with the group's width and its summed
+junction areas and perimeters, as the schematic writes a fingered device, so every net keeps its junction
+totals, its capacitors and its schematic name, and a merged device draws the mismatch of the schematic's
+device. The first merge wrote each group as one finger with m, which the kit's model multiplies just as
+well, but the channel's operating point then failed more often than with ng (section 11.4). The sign-off matches each merged netlist to its schematic and checks that it holds at least
 half of Magic's capacitance (it holds all of it). The leaves' own configurations keep the sign-off's
 finger-by-finger extraction. The merged sw_bias has 41 devices, sw_window 13 and sw_cmp 50, against 70, 21
 and 304 in the sign-off's netlists (``make merged``).
@@ -862,8 +863,19 @@ moves the trimmed threshold by up to 7%, against a quarter LSB of 1.1%.
      - The channel's DC operating point failed dynamic gmin, true gmin and source stepping, and ngspice's
        transient fallback settled with the amplifier at the rail. The same deck with the comparator
        finger by finger converged by dynamic gmin stepping, and no ``.option`` (gmin, gminsteps, srcsteps,
-       another seed) changed the outcome.
-     - A nodeset puts the amplifier's first-stage output (``x1.xamp.v1``) at 0.6 V, near the output NMOS's
-       gate voltage, beside the Newton clamps in ``benches/newton_channel.inc``. The operating point then
-       converged by dynamic gmin stepping, and ``closed_loop`` met 43.196 to 43.208 dB at every corner and
-       sensor level with no transient fallback.
+       another seed) changed the outcome. A nodeset of the amplifier's first-stage output
+       (``x1.xamp.v1``) at 0.6 V made that deck converge.
+     - See the next row.
+   * - ``.ci/run`` of commit 91028c6 (v1 nodeset only, fingers merged with m) failed four rows: the alarm
+       at tt, 1.0 V (3 events, a Newton clamp carrying 0.77 uA), the loop and SETTLE margins at slow_cold,
+       0.6 V (no unity-gain crossing), the model fit at slow_cold (source stepping failed), and the supply
+       dip at tt, 1.0 V, which ran for 15 min until its ngspice was stopped.
+     - Each was an operating point that ngspice reached only by its transient fallback, which leaves the
+       channel in an unsettled state (AOUT at a rail, a warm-up gate half on). Fingers merged as ng,
+       as the schematic writes them, made the loop and the alarm converge and the closed-loop gain fail
+       again at slow_cold, 0.6 V, with the input noise and the supply current there.
+     - Nodesets of the two warm-up gates (``set`` at 0 V, ``setb`` at VDD in sw_amp and sw_window), the
+       state that EN high and SETTLE low give, beside the first stage's 0.6 V, in
+       ``benches/newton_channel.inc`` and in the model fit's decks, with fingers merged as ng. Every bench
+       but the threshold and the band then converged without the transient fallback at every corner and
+       sensor level (``signoff sim`` of eleven benches, no run log with "Transient op").

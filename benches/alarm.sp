@@ -5,6 +5,7 @@ alarm on 0.35 mV 1 Hz pulses of both polarities, code 0000
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 

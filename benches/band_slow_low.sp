@@ -9,6 +9,7 @@ alarm across the band under input noise, 0.35 mV at 0.15 Hz, negative
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 

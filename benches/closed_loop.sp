@@ -5,6 +5,7 @@ closed-loop gain of the channel amplifier, sensor EMF to AOUT
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/board.inc
 
 VDD   vdd    0 {vdd}

@@ -5,6 +5,7 @@ supply dip of 0.3 V for 20 ms raises no alarm
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 

@@ -5,6 +5,7 @@ outputs held low while the channel is enabled again after a power-down
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 

@@ -7,6 +7,7 @@ hysteresis of both comparators from a slow ramp at CIN
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .param vsens = 0.6
 
 VDD   vdd    0 {vdd}

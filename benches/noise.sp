@@ -5,6 +5,7 @@ input-referred noise of the channel amplifier, 0.15 to 12 Hz
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/board.inc
 
 .param vsens = 0.6

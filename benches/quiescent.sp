@@ -5,6 +5,7 @@ quiescent supply current of the channel, EN high, no pulse
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/board.inc
 
 .param vsens = 0.6

@@ -5,6 +5,7 @@ warm-up mode pulsed from the settled channel raises no alarm
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 

@@ -7,6 +7,7 @@ start-up of the bias reference on a 100 us supply ramp and after a brown-out
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/board.inc
 .param vsens = 0.6
 

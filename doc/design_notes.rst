@@ -879,3 +879,22 @@ moves the trimmed threshold by up to 7%, against a quarter LSB of 1.1%.
        ``benches/newton_channel.inc`` and in the model fit's decks, with fingers merged as ng. Every bench
        but the threshold and the band then converged without the transient fallback at every corner and
        sensor level (``signoff sim`` of eleven benches, no run log with "Transient op").
+   * - ``.ci/run`` of commit 2d1c8b4 failed the threshold rows at slow_cold, 1.0 V, draw 3: the die's first
+       operating point (the trim condition, from the netlist's nodesets) failed gmin and source stepping,
+       and so did its restart from the transient point. ``make operating-points`` on commit 1ee81e8 had
+       lost slow_cold draw 4 at every sensor level the same way.
+     - The bias reference has a dead state, and from the few nodesets of the decks Newton and the
+       stepping wandered off. The same point converged in 209 to 2528 iterations with any one block's
+       node voltages from another corner's solved point as nodesets.
+     - ``benches/newton_channel.inc`` starts the bias core, its rppd string, the leg drains and the
+       start-up stack near their live levels. The point then converged in 272 iterations.
+   * - ``.ci/run`` of commit 67018eb failed the threshold rows at slow_cold, 0.6 V, draw 1: the first
+       supply step back from the corner to 27 C (``repeat_step1``) failed gmin and source stepping, from the
+       corner's own solved point, and so did its transient restart.
+     - The starting levels sat in ``benches/newton_channel.inc``, which the threshold bench's decks
+       include before the nodesets of the die's previous point, so every point of a die started from a mix
+       of the two.
+     - The starting levels moved to ``benches/nodesets.inc``, which the channel decks include and the
+       threshold bench takes for a die's first point only (``SpiceDie.first_nodesets``). Ten threshold runs
+       at slow_cold (0.6 and 1.0 V, five draws, both failing cases among them) then converged every point.
+

@@ -323,6 +323,10 @@ class SpiceDie:
         """Newton clamps on the comparators, which only the transistor macro has."""
         return f".include {self.root}/benches/newton_channel.inc" if self.top is None else ""
 
+    def first_nodesets(self):
+        """Starting levels for a die's first operating point, which only the transistor macro has."""
+        return f".include {self.root}/benches/nodesets.inc" if self.top is None else ""
+
     def newton_lines(self):
         """The saves and the measure of the clamps' current, for a transistor macro's pulse."""
         if self.top is not None:
@@ -389,7 +393,7 @@ class SpiceDie:
         # one draw at slow_cold. The idle channel has one stable state.
         # A die's first operating point is the trim condition's, so a run whose
         # trim another run made still reaches its corner in supply steps.
-        start = next(reversed(self.nodesets.values()), "")
+        start = next(reversed(self.nodesets.values()), "") or self.first_nodesets()
         target = self.condition(condition)
         trim = self.condition("trim")
         if self.latest:

@@ -23,7 +23,8 @@ def ptat(temp_c):
 # Files that the pulse and operating-point decks include, and the code that
 # writes them and picks the pulses, all of which fix a die's trim
 DECK_SOURCES = ("cells/saddle_watch.spice", "benches/channel.inc", "benches/board.inc",
-                "benches/newton_channel.inc", "benches/newton_current.inc", "benches/newton_current.ngs",
+                "benches/newton_channel.inc", "benches/nodesets.inc", "benches/newton_current.inc",
+                "benches/newton_current.ngs",
                 "saddle_watch/tester.py", "saddle_watch/spice_die.py")
 
 

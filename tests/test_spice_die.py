@@ -121,8 +121,10 @@ def test_operating_point_is_solved_once_a_condition_and_code(tmp_path, cases, mo
     assert f".include {work / 'op01.inc'}" in deck
     assert ".nodeset v(cin)=0.48" in (work / "op01.inc").read_text()
     assert f".include {work / 'op03.inc'}" in (work / "pulse04.sp").read_text()
-    # each new operating point starts from the one before
-    assert ".inc" not in (work / "op01.sp").read_text().split("newton_channel.inc")[1]
+    # a die's first point starts from the decks' own levels, each later one from the one before
+    first = [line for line in (work / "op01.sp").read_text().split("newton_channel.inc")[1].splitlines()
+             if line.startswith(".include")]
+    assert first == [f".include {tmp_path}/benches/nodesets.inc"]
     assert f".include {work / 'op03.inc'}" in (work / "op04.sp").read_text()
     assert f".include {work / 'op05.inc'}" in (work / "op06.sp").read_text()
     assert f".include {work / 'op06.inc'}" in (work / "pulse05.sp").read_text()

@@ -5,6 +5,7 @@ supply brown-out of 1 ms with EN high
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 .include benches/modes/probes.inc

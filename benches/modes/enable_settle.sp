@@ -8,6 +8,7 @@ channel enabled again with a short SETTLE after EN low for t_off
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 .include benches/modes/probes.inc

@@ -5,6 +5,7 @@ sensor idle level moved from 1.0 to 0.3 V while EN is low, then SETTLE
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 .include benches/modes/probes.inc

@@ -5,6 +5,7 @@ recovery after one large pulse
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 .include benches/modes/probes.inc

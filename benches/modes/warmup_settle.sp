@@ -5,6 +5,7 @@ warm-up from empty C1 and C2 with SETTLE held high from power-up
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 .include benches/modes/probes.inc

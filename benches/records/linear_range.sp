@@ -8,6 +8,7 @@ linear range of AOUT against the amplitude of a growing 2 Hz sine
 .include cells/saddle_watch.spice
 .include benches/channel.inc
 .include benches/newton_channel.inc
+.include benches/nodesets.inc
 .include benches/newton_current.inc
 .include benches/board.inc
 

@@ -217,6 +217,12 @@ TRANSIENT_OP = re.compile(r"transient op finished successfully", re.IGNORECASE)
 # first, before the transient restart.
 NEIGHBOUR_TRIES = 2
 
+# A supply step that fails from the point before it is taken in two halves,
+# and each half again, at most this many times over. Slow_cold, 0.6 V, draw 1
+# failed its first 0.1 V step back from the corner to 27 C, from the corner's
+# own point, and converged in 88 to 608 iterations from it over half the step.
+STEP_SPLITS = 3
+
 
 def solve_operating_point(work, name, fields, start):
     """One run of OP_DECK in work, Newton starting from the nodesets in start.
@@ -306,6 +312,7 @@ class SpiceDie:
     count: int = 0
     reruns: int = 0
     operating_points: int = 0
+    splits: int = 0
     newton_pa: float = 0.0
 
     def __post_init__(self):
@@ -400,22 +407,43 @@ class SpiceDie:
             steps = supply_steps(self.latest, target)
         else:
             steps = [target] if target == trim else [trim] + supply_steps(trim, target)
+        previous = self.latest
         for number, values in enumerate(steps, 1):
             label = condition if number == len(steps) else f"{condition}_step{number}"
-            self.operating_points += 1
-            name = f"op{self.operating_points:02d}"
-            fields = self.channel_fields(label, th_code, tl_code, values)
-            point = self.solve_from_neighbours(name, fields, start, values, (th_code, tl_code))
+            point, start = self.reach(label, th_code, tl_code, start, previous, values, STEP_SPLITS)
             if not point.converged:
                 point.failure = f"{label}: {point.failure}" if label != condition else point.failure
                 break
-            self.latest, start = values, f".include {point.nodesets}"
+            self.latest = previous = values
 
         point.steps = len(steps) - 1
         self.solved[key] = point
         if point.converged:
             self.nodesets[key] = start
         return point
+
+    def reach(self, label, th_code, tl_code, start, previous, values, splits):
+        """The point at values from start, or, where that fails, through the condition
+        halfway from the previous one, at most splits times over. Returns the point
+        and the start for the next."""
+        self.operating_points += 1
+        name = f"op{self.operating_points:02d}"
+        fields = self.channel_fields(label, th_code, tl_code, values)
+        point = self.solve_from_neighbours(name, fields, start, values, (th_code, tl_code))
+        if point.converged:
+            return point, f".include {point.nodesets}"
+        if previous is None or splits == 0 or tuple(previous) == tuple(values):
+            return point, start
+        self.splits += 1
+        middle = tuple(round((a + b) / 2, 6) for a, b in zip(previous, values))
+        half, half_start = self.reach(f"{label}_half", th_code, tl_code, start, previous, middle, splits - 1)
+        if not half.converged:
+            half.failure = f"{point.failure}; halfway: {half.failure}"
+            return half, start
+        again, again_start = self.reach(label, th_code, tl_code, half_start, middle, values, splits - 1)
+        if not again.converged:
+            again.failure = f"{point.failure}; from halfway: {again.failure}"
+        return again, again_start
 
     def neighbours(self, values, codes, tried):
         """Starts of the die's solved points at the same condition, fewest trim bits

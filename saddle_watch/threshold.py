@@ -88,6 +88,7 @@ def run(die, corner_is_trim, corner_temp=tester.TRIM_TEMP_C, untrimmed_everywher
     figures.append(("transients", counted.count))
     figures.append(("operating_points", getattr(die, "operating_points", 0)))
     figures.append(("reruns", getattr(die, "reruns", 0)))
+    figures.append(("split_steps", getattr(die, "splits", 0)))
     figures.append(("newton_pa", getattr(die, "newton_pa", 0.0)))
     return figures
 

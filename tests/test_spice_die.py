@@ -281,12 +281,36 @@ printf '{OP_TABLE}' > "${{2%.sp}}.dat"
                    str(work), 0, 3.0, 1.0)
     first, second, third = die.solve("trim", 0, 0), die.solve("corner", 0, 0), die.solve("corner", 3, 0)
     assert (first.converged, first.method, first.iterations, first.steps) == (True, "gmin", 2400, 0)
-    assert (second.converged, second.method, second.name, second.steps) == (False, "failed", "op02", 2)
-    assert second.failure.startswith("corner_step1: ") and "source stepping failed" in second.failure
-    assert third.converged and (third.name, third.steps) == ("op05", 2)
+    # the failed step is taken in two halves: 3.25 V from op01, then 3.2 V from there
+    assert (second.converged, second.name, second.steps, die.splits) == (True, "op06", 2, 1)
+    half = (work / "header_corner_step1_half.spice").read_text()
+    assert ".param vdd=3.25\n" in half and ".temp 22.5" in half
     assert f".include {work / 'op01.inc'}" in (work / "op03.sp").read_text()
-    assert die.solve("corner", 0, 0) is second and die.operating_points == 5
-    with pytest.raises(SpiceError, match="op02"):
+    assert f".include {work / 'op03.inc'}" in (work / "op04.sp").read_text()
+    assert third.converged and (third.name, third.steps) == ("op07", 0)
+    assert die.solve("corner", 0, 0) is second and die.operating_points == 7
+
+
+def test_a_step_that_fails_in_halves_too_is_kept_with_its_reasons(tmp_path, cases, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    # every point after the first fails
+    fake_ngspice(bin_dir, f"""if [ "$2" != op01.sp ]; then
+  echo 'Warning: source stepping failed'; exit 0
+fi
+echo 'Total iterations = 2400'; echo 'Note: Dynamic gmin stepping completed'
+printf '{OP_TABLE}' > "${{2%.sp}}.dat"
+""", op=False)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
+                   str(work), 0, 3.0, 1.0)
+    die.solve("trim", 0, 0)
+    point = die.solve("corner", 0, 0)
+    assert not point.converged and point.failure.startswith("corner_step1: ")
+    assert "halfway" in point.failure and die.splits == 3
+    with pytest.raises(SpiceError):
         die.operating_point("corner", 0, 0)
 
 

@@ -15,7 +15,7 @@ saddle-watch is a passive-infrared detection channel, a hard macro on IHP SG13G2
 intrusion-sensor chip. It amplifies a pyroelectric sensor's pulses by 145 and compares the result with a
 window of about 30 mV either side of its centre, so a pulse of 0.35 mV or more at 0.15 to 12 Hz raises one of
 two alarm bits (OUTH for a rising first lobe, OUTL for a falling one). The channel draws 0.83 uA at 3.3 V and
-27 C (extracted amplifier, CI run of commit a9bd8c5). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
+27 C (four extracted leaves, CI run of commit 4500ff7). Each of the two comparators has a 4-bit offset trim whose code is picked once per die at 27 C by the
 production procedure in section 7, and then holds at every corner.
 
 The amplifier (sw_amp) is a Miller OTA with a class-AB second stage whose pull-up is driven from the first
@@ -108,8 +108,10 @@ channel testbench.
 The table gives every row of the specification, and the project's own rows after it, with its limit and the
 worst figure over the corners, sensor levels and mismatch samples that the row asks for. Figures marked CI
 come from ``signoff run signoff/saddle_watch.toml`` in the CI run named in section 10. The source says
-whether the figure comes from the schematic, from the channel with the extracted amplifier, or from the
-model. Every channel row simulates the extracted amplifier with the other three blocks on their schematics.
+whether the figure comes from the schematic, from the channel on its four extracted leaves, or from the
+model. Every channel row simulates the four extracted leaves: sw_amp as the sign-off extracts it, and
+sw_bias, sw_window and sw_cmp with their parallel fingers merged (``make merged``), which the sign-off
+matches to their schematics. The top cell is a schematic with estimated wire loads between the blocks.
 
 .. list-table::
    :header-rows: 1
@@ -122,115 +124,115 @@ model. Every channel row simulates the extracted amplifier with the other three 
      - Source
    * - Trimmed threshold, 1 Hz pulse, OUTH, sensor 0.3, 0.6 and 1.0 V, 5 draws
      - 0.22 to 0.35 mV
-     - 0.262 mV
-     - slow_cold, 1.0 V, draw 1 (range 0.262 to 0.297 mV)
-     - extracted amplifier, CI
+     - 0.260 mV
+     - slow_cold, 1.0 V, draw 1 (range 0.260 to 0.299 mV)
+     - extracted leaves, CI
    * - Trimmed threshold, 1 Hz pulse, OUTL, as above
      - 0.22 to 0.35 mV
-     - 0.261 mV
-     - slow_cold, 1.0 V, draw 2 (range 0.261 to 0.296 mV)
-     - extracted amplifier, CI
+     - 0.264 mV
+     - slow_cold, 1.0 V, draw 1 (range 0.264 to 0.299 mV)
+     - extracted leaves, CI
    * - Closed-loop gain at 1 Hz
      - 42.2 to 44.2 dB
      - 43.208 dB
      - slow_cold, 1.0 V (range 43.196 to 43.208 dB)
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Upper -3 dB corner
      - 100 Hz or more
      - 611 Hz
      - slow_cold, 1.0 V (range 611 to 934 Hz)
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Loop phase margin at a gain of 145
      - 60 deg or more
      - 87.5 deg
      - fast_hot, 0.3 V (range 87.5 to 88.0 deg)
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Quiescent supply current, 3.3 V, 27 C
      - 3.5 uA at most
      - 0.825 uA
      - tt
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Bias within 5% of final after a 100 us supply ramp, and after a brown-out
      - 5 ms at most
-     - 75.8 us
-     - slow_cold (range 12.4 to 75.8 us)
-     - extracted amplifier, CI
+     - 76.5 us
+     - slow_cold (range 12.7 to 76.5 us)
+     - extracted leaves, CI
    * - Input noise, 0.15 to 12 Hz, estimate from .noise
      - 20 uV rms at most
      - 6.02 uV rms
      - fast_hot (range 5.76 to 6.02 uV)
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Model against transistors, trimmed threshold, worse of OUTH and OUTL
      - 10% at most
-     - 2.5%
-     - slow_cold and fast_hot (tt 0.8%), sensor 0.6 V, nominal draw
-     - model and extracted amplifier, CI
+     - 2.7%
+     - fast_hot (tt 0.6%), sensor 0.6 V, nominal draw
+     - model and extracted leaves, CI
    * - Alarm errors, 0.35 mV 1 Hz pulses of both polarities, code 0000
      - 0
      - 0
      - every corner, 0.3 and 1.0 V
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Alarm errors, 0.35 mV pulses at 0.15 and 12 Hz under 20 uV rms noise, 0.15 mV pulses
      - 0
      - 0
      - tt
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - No edge within 50 ms of EN rising after 20 ms low
      - 0 edges
      - 0
      - every corner, 0.3 and 1.0 V
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - No edge after a 0.3 V supply dip of 20 ms
      - 0 edges
      - 0
      - every corner, 0.3 and 1.0 V
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Untrimmed threshold over mismatch, OUTH / OUTL (stretch)
      - 0.24 to 0.33 mV
-     - 0.260 / 0.262 mV
-     - tt, 1.0 V, draws 4 and 2 (ranges 0.260 to 0.287 and 0.262 to 0.280 mV)
-     - extracted amplifier, CI
+     - 0.267 / 0.251 mV
+     - tt, 0.6 V, draws 1 and 2 (ranges 0.267 to 0.279 and 0.251 to 0.283 mV)
+     - extracted leaves, CI
    * - Hysteresis at the comparator input, OUTH / OUTL (stretch)
      - 5 to 15 mV
-     - 9.2 / 9.1 mV
-     - slow_cold (ranges 9.2 to 10.8 mV)
-     - extracted amplifier, CI
+     - 9.3 / 9.3 mV
+     - slow_cold (ranges 9.3 to 10.9 mV)
+     - extracted leaves, CI
    * - Project row: trimmed threshold 12% inside the limits, OUTH / OUTL, as the threshold rows
      - 0.2464 to 0.308 mV
-     - 0.297 / 0.296 mV
-     - fast_hot, 0.3 V, draw 3 (ranges 0.262 to 0.297 and 0.261 to 0.296 mV)
-     - extracted amplifier, CI
+     - 0.299 / 0.299 mV
+     - fast_hot, 0.3 V, draws 3 and 1 (ranges 0.260 to 0.299 and 0.264 to 0.299 mV)
+     - extracted leaves, CI
    * - Project row: dice binned as a reject by the trim, OUTH / OUTL, as the threshold rows
      - 0
      - 0 / 0
-     - every corner, sensor level and draw (codes -1 to +1 at tt, -4 to -2 at slow_cold, +2 to +4 at fast_hot)
-     - extracted amplifier, CI
+     - every corner, sensor level and draw (codes -1 to +2 at tt, -4 to -1 at slow_cold, +2 to +5 at fast_hot)
+     - extracted leaves, CI
    * - Project row: quiescent supply current at every corner, from a transient
      - 3.5 uA at most
      - 1.054 uA
      - fast_hot (slow_cold 0.684 uA, tt 0.825 uA)
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Project row: current that C1 loses while EN is low (second transient with CSET held)
      - 1 pA at most
      - 0.027 pA
      - tt, 1.0 V (range 0.006 to 0.027 pA, near the solver's 10 fA current tolerance)
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Project row: loop phase margin with SETTLE high, the amplifier a follower on C1
      - 45 deg or more
      - 58.0 deg
      - fast_hot, 0.6 V (range 58.0 to 77.4 deg)
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Project row: no edge from a SETTLE pulse of 100 ms from the settled channel
      - 0 edges
      - 0
      - every corner, 0.3 and 1.0 V
-     - extracted amplifier, CI
+     - extracted leaves, CI
    * - Project row: largest Newton clamp current at an accepted time point, alarm, enable, dip and SETTLE
        transients
      - 1 pA at most
      - 0
      - every corner, 0.3 and 1.0 V
-     - extracted amplifier, CI (simulation aid, not part of the macro)
+     - extracted leaves, CI (simulation aid, not part of the macro)
 
 The bias block draws 150.7 nA at tt and 3.3 V, within its 0.2 uA share of the budget there. Its unit
 current is PTAT over an rppd resistor, 50.2 nA at tt, 41.7 nA at slow_cold and 63.3 nA at fast_hot, so the
@@ -360,6 +362,72 @@ measured residual is the spread of the trimmed thresholds at 27 C about the targ
 offset is the largest code's offset at 27 C (its trimmed threshold less its code-0000 one) scaled by the
 absolute temperature. The measured total is the lowest (slow_cold) or highest (fast_hot) trimmed
 threshold of the population against the 0.275 mV target.
+
+5.3 Thresholds on the four extracted leaves
+------------------------------------------
+
+The table gives the thresholds of the sign-off's threshold bench in the CI run of section 10, where every
+leaf is extracted: five draws at each corner, each trimmed at 27 C and 3.3 V with the sensor at 0.6 V on
+its corner's process and then measured at the corner with the sensor at 0.3, 0.6 and 1.0 V. Before trim is
+the code-0000 threshold that the trim found at 27 C, after trim the threshold at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Corner
+     - OUTH before trim
+     - OUTH after trim
+     - OUTL before trim
+     - OUTL after trim
+   * - tt
+     - 0.267 to 0.279 mV
+     - 0.269 to 0.282 mV
+     - 0.251 to 0.283 mV
+     - 0.269 to 0.278 mV
+   * - slow_cold
+     - 0.297 to 0.310 mV
+     - 0.260 to 0.267 mV
+     - 0.280 to 0.312 mV
+     - 0.264 to 0.269 mV
+   * - fast_hot
+     - 0.231 to 0.241 mV
+     - 0.287 to 0.299 mV
+     - 0.217 to 0.247 mV
+     - 0.286 to 0.299 mV
+
+The table below sets the main figures on the four extractions beside those of the CI run of commit a9bd8c5,
+where only the amplifier was extracted and the other blocks ran on their schematics with estimated wire
+loads. The untrimmed figures are at tt over five draws and three sensor levels, and the LSB is the one that
+the tester measured at 27 C on each corner's process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - Amplifier extracted (commit a9bd8c5)
+     - Four leaves extracted (section 10)
+   * - Untrimmed threshold at tt, OUTH / OUTL
+     - 0.260 to 0.287 / 0.262 to 0.280 mV
+     - 0.267 to 0.279 / 0.251 to 0.283 mV
+   * - Hysteresis at the comparator input
+     - 9.2 to 10.8 mV
+     - 9.3 to 10.9 mV (9.3 to 11.0 mV on sw_cmp alone, ``signoff/sw_cmp.toml``)
+   * - LSB at the sensor, codes +4 and -4 at 27 C
+     - 11.5 to 13.0 and 9.2 to 10.8 uV (population, 30 draws)
+     - 8.9 to 12.5 uV over all corners and draws
+   * - Bias start-up after a 100 us ramp, worst
+     - 75.8 us (slow_cold)
+     - 76.5 us (slow_cold), 131 us on sw_bias alone with its loads
+   * - Supply current, tt / slow_cold / fast_hot
+     - 0.825 / 0.684 / 1.054 uA
+     - 0.825 / 0.684 / 1.054 uA
+
+The extracted comparator keeps its hysteresis within 0.1 mV and its layout adds no offset of its own
+(the centre of its two trips lies within 3 uV of INN at code 0000 on the block alone). The untrimmed
+spread at tt moved with the new mismatch draws of the extracted netlists, and the trim takes it with codes of
+-4 to +5. The supply current is unchanged to the printed digit, since the extraction adds no current path.
 
 6. Operating modes
 ==================
@@ -615,12 +683,12 @@ and has no part of any N+ area beyond 20 um of a substrate tie in the project's 
 10. Verification
 ================
 
-The figures of section 4 come from ``.ci/run`` in a clean clone of commit a9bd8c5 with an empty HOME, run
-from a shell whose ``python3`` was Debian's own Python 3.13 on 2026-12-25. It made the virtual environment
-under ``build/venv``, ran 338 pytest tests, built the core's GDS, ran the project's LU.b measurement on it,
-compiled the model and the benches' Newton clamp, and ran ``signoff run`` on ``signoff/saddle_watch.toml``
-and, beside it, ``signoff/sw_amp.toml``. Its checks are given below. Every figure of section 4 equals that of
-the run of commit 5998a4c.
+The figures of section 4 come from ``.ci/run`` in a clean clone of commit 4500ff7 with an empty HOME on
+2026-12-26. It made the virtual environment under ``build/venv``, ran 346 pytest tests, built the four
+leaves' GDS, ran the project's LU.b measurement on each, merged the fingers of the extractions of sw_bias,
+sw_window and sw_cmp, compiled the model and the benches' Newton clamp, and ran ``signoff run`` on
+``signoff/saddle_watch.toml`` and, beside it, on the configuration of each leaf. Its checks are given below.
+A record of AOUT's linear range (``make linear-range``) ran beside it at the lowest priority.
 
 .. list-table::
    :header-rows: 1
@@ -629,27 +697,25 @@ the run of commit 5998a4c.
    * - Check
      - Result
    * - Tests
-     - 338 pytest tests passed
-   * - Project's LU.b measurement on the built core
-     - 0 N+ parts beyond 20 um of a tie
+     - 346 pytest tests passed
+   * - Project's LU.b measurement on the four built leaves
+     - 0 N+ parts beyond 20 um of a tie on each
    * - ``signoff/saddle_watch.toml``, rows
-     - 25 of 25 items passed in 1503 s: every row of the specification and every project row met at every
-       corner, the stretch rows too. Every threshold and model run printed ``reruns = 0`` and ``newton_pa =
-       0``; 23 of the 45 threshold runs took both comparators' trims from the other runs of their die and 14
-       took one
-   * - ``signoff/saddle_watch.toml``, planted faults, and ``signoff/sw_amp.toml``
-     - planted faults 3 of 3 in 253 s (the Miller capacitor in femtofarads fails ``phase_margin``, R1's tap
-       one unit off fails ``closed_loop_gain``, the whole hysteresis in the model fails ``model_agreement``);
-       both configurations SIGNOFF PASS, ``signoff/sw_amp.toml`` with zero DRC errors, an LVS match and the
-       phase margin met at every corner and sensor level on the extraction
+     - 25 of 25 items passed in 726 s: every row of the specification and every project row met at every
+       corner, the stretch rows too, on the four extracted leaves. Every threshold and model run printed
+       ``reruns = 0`` and ``newton_pa = 0``; one threshold run at slow_cold reached a supply step through
+       half of it (``split_steps = 1``)
+   * - ``signoff/saddle_watch.toml``, planted faults
+     - 3 of 3 in 142 s (the Miller capacitor in femtofarads fails ``phase_margin``, R1's tap one unit off
+       fails ``closed_loop_gain``, the whole hysteresis in the model fails ``model_agreement``)
+   * - ``signoff/sw_amp.toml``, ``sw_bias.toml``, ``sw_cmp.toml``, ``sw_window.toml``
+     - SIGNOFF PASS on each: zero DRC errors and an LVS match on every leaf, and each leaf's rows met at
+       every corner on its extraction (phase margin, start-up time, hysteresis and the layout's offset,
+       both window steps)
    * - Wall time
-     - 1778 s (29.6 min) on 8 cores, 214 min of CPU. The run of commit 5998a4c took 1661 s (188 min of CPU)
-       with the same rows and figures. The changes since run more processes at once but no more
-       simulation, and did not shorten the run (design notes, section 10.4). A later clean clone of commit
-       f331a58, whose only code change since is in how ``spice_die.py`` passes a failed point on, ran
-       ``.ci/run`` with this machine's HOME and shell: 339 tests, rows 1387 s, planted faults 209 s,
-       SIGNOFF PASS on both configurations, every figure of section 4 the same, 1619 s (27.0 min) and
-       196 min of CPU
+     - 898 s (15.0 min) on 8 cores; the longest run of each bench is printed by ``make bench-times`` (the
+       threshold's 174 s, the model's 135 s, the band's 105 s). The CI run of commit a9bd8c5, with only
+       the amplifier extracted, took 1778 s
 
 What was not run in CI, and why:
 
@@ -659,7 +725,10 @@ What was not run in CI, and why:
   run. The operating points, the population and the power-up records of section 6 ran on the circuit with
   the rppd reference. ``make operating-points`` (commit 323f7f2, schematic with the extracted amplifier)
   converged all 4275 points: 3680 by Newton, 589 by gmin stepping and 6 from the die's point at the
-  nearest trim codes (design notes, section 10.4); none fell back to a transient point. The other mode
+  nearest trim codes (design notes, section 10.4); none fell back to a transient point. It was not rerun
+  on the four extracted leaves: a run on commit 1ee81e8 lost slow_cold draw 4 at every sensor level
+  (design notes, section 11.4), and the rerun after the fix did not finish here, so
+  ``doc/operating_points.csv`` still holds the run of commit 323f7f2. The other mode
   records ran on the circuit of commit 1d79ca2, and the model's records and the trim sequence ran before
   XMhold, the benches' Newton clamps and the rppd reference; they were not rerun. The modes ran every block
   on its schematic, and the population, the records and the trim sequence ran with the channel options of

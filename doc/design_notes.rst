@@ -848,6 +848,13 @@ estimate and takes the trim's code-0000 figure, four pulses fewer for each draw 
 ``tests/test_tester.py``). The other corners and sensor levels need their own estimate, because the corner
 moves the trimmed threshold by up to 7%, against a quarter LSB of 1.1%.
 
+The clean-clone ``.ci/run`` of commit 4500ff7, with the three leaves merged and sw_amp as the sign-off
+extracts it, took 898 s: rows 726 s and planted faults 142 s, with the linear-range record running beside it
+at the lowest priority. The threshold bench's 45 runs took 3594 s in all and 174 s at the longest, the model's
+135 s and the band's 105 s (``make bench-times``). That is half the 1778 s of commit a9bd8c5 and well under
+the 32 min projected above; the runs above were not repeated to find how much of the difference comes from
+the bench and how much from the machine.
+
 11.4 Channel runs on the extractions
 ------------------------------------
 

@@ -104,16 +104,14 @@ The macro has the pins below. Levels are relative to VSS.
 
 Every row of the specification, with its limit, worst figure, corner and source, is in section 4 of
 `doc/datasheet.rst`, and the thresholds before and after trim are in its section 5. The figures below come
-from `.ci/run` in a clean clone of commit a9bd8c5 (the datasheet's section 10 gives the run), where every
-channel row simulates the extracted amplifier with the other blocks on their schematics. Every row of the
-specification and every project row was met at every corner, with every channel transient run to its end
-and no test pulse rerun. The run took 1778 s (29.6 min) on 8 cores, at the 30 min aimed at with little
-margin (design notes, section 10.4). A second clean clone, of commit f331a58 (run with this machine's HOME
-and shell), gave the same figures in 1619 s (27.0 min).
+from `.ci/run` in a clean clone of commit 4500ff7 with an empty HOME (the datasheet's section 10 gives the
+run), where every channel row simulates the four extracted leaves. Every row of the specification and every
+project row was met at every corner, with every channel transient run to its end, and all five
+configurations (the channel and each leaf) gave SIGNOFF PASS. The run took 898 s (15.0 min) on 8 cores.
 
 | Row | Limit | Worst (range) |
 |---|---|---|
-| Trimmed threshold, OUTH / OUTL, sensor 0.3 to 1.0 V, 5 draws | 0.22 to 0.35 mV | 0.262 to 0.297 / 0.261 to 0.296 mV |
+| Trimmed threshold, OUTH / OUTL, sensor 0.3 to 1.0 V, 5 draws | 0.22 to 0.35 mV | 0.260 to 0.299 / 0.264 to 0.299 mV |
 | Project margin rows on the same figures | 0.2464 to 0.308 mV | met at every corner, sensor level and draw |
 | Dice binned as a reject by the trim | 0 | 0 |
 | Closed-loop gain at 1 Hz | 42.2 to 44.2 dB | 43.196 to 43.208 dB |
@@ -122,8 +120,11 @@ and shell), gave the same figures in 1619 s (27.0 min).
 | Follower's margin with SETTLE high | 45 deg or more | 58.0 deg |
 | Quiescent current, 3.3 V, 27 C | 3.5 uA at most | 0.825 uA (0.684 uA at slow_cold, 1.054 uA at fast_hot) |
 | Input noise, 0.15 to 12 Hz | 20 uV rms at most | 6.02 uV |
-| Model against transistors | 10% at most | 2.5% |
+| Model against transistors | 10% at most | 2.7% |
 | Current that C1 loses while EN is low | 1 pA at most | 0.027 pA |
+| sw_bias alone: start-up after a 100 us ramp | 5 ms at most | 131 us |
+| sw_cmp alone: hysteresis (stretch) / the layout's offset (project row) | 5 to 15 mV / within 0.4 mV | 9.3 to 11.0 mV / 3 uV |
+| sw_window alone: VH - VCTR and VCTR - VL (project row) | 25 to 37.5 mV | 26.9 to 34.6 mV |
 
 The 30-die population of `make population` (transistors with the extracted amplifier; tt and fast_hot on
 commit 40c34b4, slow_cold on commit e345423; the datasheet's section 5) lies inside 0.261 to 0.299 mV after

@@ -22,7 +22,10 @@ linear range of AOUT against the amplitude of a growing 2 Hz sine
 VDD   vdd    0 {vdd}
 VEN   en_drv 0 {vdd}
 VSET  settle_drv 0 0
-BSENS emf    0 V = vsens + u(time - t0) * a0 * pow(2, (time - t0) / t_double) * sin(2 * pi * f_sine * (time - t0))
+* A sine source with a negative damping factor grows as a0 * 2^((t - t0) / t_double).
+* A behavioural source with the same expression made the operating point fail
+* at slow_cold, sensor 0.6 V, where this one converges.
+VSENS emf    0 dc {vsens} sin({vsens} {a0} {f_sine} {t0} {-0.693147 / t_double})
 
 .control
 save v(vdd) v(aout) v(cin) v(vctr)

@@ -240,6 +240,68 @@ block draws 125.0 nA at slow_cold and 193.8 nA at fast_hot (3.3 V), from ``signo
 benches/blocks/blocks.toml sw_bias_op`` on the schematic at each corner (commit 40c34b4). With the rhigh
 resistor of the earlier circuit the same block drew 102.6 nA at slow_cold and 258 nA at fast_hot.
 
+4.1 Linear range of AOUT
+------------------------
+
+XMr2n, the NMOS switch in series with R2 at AOUT, passes AOUT only up to about VDD less its threshold with
+body effect, and above that the feedback opens. AOUT cannot swing below VSS either, so the sensor amplitude
+that the amplifier follows linearly depends on the idle level. The table comes from ``make linear-range``
+(``doc/linear_range.txt``, four extracted leaves): a 2 Hz sine at the sensor whose amplitude doubles every
+5 s from 0.4 mV, with each side's last cycle whose AOUT excursion stays within 5% of the small-signal gain
+times the amplitude. The linear range of a pulse of both polarities is the smaller of the two. Where the
+lower side fails first, the upper side's figure is taken after AOUT has clipped at VSS and is not the
+XMr2n limit. Every amplitude is above the 0.35 mV detection limit, so every pulse near the threshold is
+amplified linearly at every corner and sensor level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Corner, sensor idle level
+     - Linear range, side that limits it
+     - Above idle
+     - Below idle
+   * - tt, 0.3 V
+     - 2.04 mV, below idle (AOUT near VSS)
+     - 3.55 mV, AOUT to 0.79 V
+     - 2.04 mV, AOUT to 0.007 V
+   * - tt, 0.6 V
+     - 4.08 mV, below idle (AOUT near VSS)
+     - 7.10 mV, AOUT to 1.58 V
+     - 4.08 mV, AOUT to 0.007 V
+   * - tt, 1.0 V
+     - 7.10 mV, below idle (AOUT near VSS)
+     - 8.74 mV, AOUT to 2.24 V
+     - 7.10 mV, AOUT to 0.001 V
+   * - slow_cold, 0.3 V
+     - 2.04 mV, below idle (AOUT near VSS)
+     - 3.81 mV, AOUT to 0.83 V
+     - 2.04 mV, AOUT to 0.006 V
+   * - slow_cold, 0.6 V
+     - 4.08 mV, below idle (AOUT near VSS)
+     - 8.16 mV, AOUT to 1.72 V
+     - 4.08 mV, AOUT to 0.006 V
+   * - slow_cold, 1.0 V
+     - 6.63 mV, above idle (XMr2n)
+     - 6.63 mV, AOUT to 1.95 V
+     - 7.10 mV, AOUT to 0.001 V
+   * - fast_hot, 0.3 V
+     - 2.04 mV, below idle (AOUT near VSS)
+     - 3.31 mV, AOUT to 0.76 V
+     - 2.04 mV, AOUT to 0.008 V
+   * - fast_hot, 0.6 V
+     - 4.08 mV, below idle (AOUT near VSS)
+     - 6.63 mV, AOUT to 1.52 V
+     - 4.08 mV, AOUT to 0.008 V
+   * - fast_hot, 1.0 V
+     - 7.10 mV, below idle (AOUT near VSS)
+     - 11.54 mV, AOUT to 2.60 V
+     - 7.10 mV, AOUT to 0.002 V
+
+At slow_cold with the sensor at 1.0 V the upper side limits the range at 6.6 mV, where AOUT reaches 1.95 V,
+the XMr2n limit of R40. Everywhere else AOUT reaches VSS first, at the idle level over the gain (2.0 mV at
+0.3 V, 4.1 mV at 0.6 V, 7.1 mV at 1.0 V).
+
 5. Thresholds before and after trim
 ===================================
 

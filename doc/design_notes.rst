@@ -904,4 +904,10 @@ the bench and how much from the machine.
      - The starting levels moved to ``benches/nodesets.inc``, which the channel decks include and the
        threshold bench takes for a die's first point only (``SpiceDie.first_nodesets``). Ten threshold runs
        at slow_cold (0.6 and 1.0 V, five draws, both failing cases among them) then converged every point.
+   * - The linear-range record at slow_cold, 0.6 V, held AOUT at VDD with every starting level in place.
+     - The sensor was a behavioural source (``vsens`` plus an exponentially growing sine), and with it the
+       operating point failed gmin and source stepping, while the same deck with a plain source converged
+       by dynamic gmin stepping.
+     - The sensor is a sine source with a negative damping factor, which grows as the behavioural one did
+       and converged there (``benches/records/linear_range.sp``).
 

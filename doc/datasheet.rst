@@ -750,7 +750,8 @@ The figures of section 4 come from ``.ci/run`` in a clean clone of commit 4500ff
 leaves' GDS, ran the project's LU.b measurement on each, merged the fingers of the extractions of sw_bias,
 sw_window and sw_cmp, compiled the model and the benches' Newton clamp, and ran ``signoff run`` on
 ``signoff/saddle_watch.toml`` and, beside it, on the configuration of each leaf. Its checks are given below.
-A record of AOUT's linear range (``make linear-range``) ran beside it at the lowest priority.
+A run of the linear-range record (``make linear-range``, later replaced by the one of section 4.1) ran
+beside it at the lowest priority.
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,7 @@ def device(line):
 
 def merge(lines):
     """The netlist's lines with each group of parallel fingers as one line."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         found = device(line)
         if found is None:

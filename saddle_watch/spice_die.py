@@ -407,14 +407,13 @@ class SpiceDie:
             steps = supply_steps(self.latest, target)
         else:
             steps = [target] if target == trim else [trim] + supply_steps(trim, target)
-        previous = self.latest
         for number, values in enumerate(steps, 1):
             label = condition if number == len(steps) else f"{condition}_step{number}"
-            point, start = self.reach(label, th_code, tl_code, start, previous, values, STEP_SPLITS)
+            point, start = self.reach(label, th_code, tl_code, start, self.latest, values, STEP_SPLITS)
             if not point.converged:
                 point.failure = f"{label}: {point.failure}" if label != condition else point.failure
                 break
-            self.latest = previous = values
+            self.latest = values
 
         point.steps = len(steps) - 1
         self.solved[key] = point

@@ -292,20 +292,13 @@ printf '{OP_TABLE}' > "${{2%.sp}}.dat"
 
 
 def test_a_step_that_fails_in_halves_too_is_kept_with_its_reasons(tmp_path, cases, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
     # every point after the first fails
-    fake_ngspice(bin_dir, f"""if [ "$2" != op01.sp ]; then
+    die, work = faked_die(tmp_path, cases, monkeypatch, f"""if [ "$2" != op01.sp ]; then
   echo 'Warning: source stepping failed'; exit 0
 fi
 echo 'Total iterations = 2400'; echo 'Note: Dynamic gmin stepping completed'
 printf '{OP_TABLE}' > "${{2%.sp}}.dat"
-""", op=False)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    work = tmp_path / "work"
-    work.mkdir()
-    die = SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
-                   str(work), 0, 3.0, 1.0)
+""", (0, 3.0, 1.0))
     die.solve("trim", 0, 0)
     point = die.solve("corner", 0, 0)
     assert not point.converged and point.failure.startswith("corner_step1: ")
@@ -374,8 +367,8 @@ def test_trim_bits_apart(codes, other, bits):
     assert trim_bits_apart(codes, other) == bits
 
 
-def die_at_trim(tmp_path, cases, monkeypatch, script):
-    """A die whose corner is the trim condition, run by a fake ngspice of the script given."""
+def faked_die(tmp_path, cases, monkeypatch, script, corner):
+    """A die at the corner (temp, vdd, vsens), run by a fake ngspice of the script given."""
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake_ngspice(bin_dir, script, op=False)
@@ -383,7 +376,12 @@ def die_at_trim(tmp_path, cases, monkeypatch, script):
     work = tmp_path / "work"
     work.mkdir()
     return SpiceDie(str(cases / "header_ok.spice"), str(cases / "header_ok.spice"), str(tmp_path),
-                    str(work), 27, 3.3, 0.6), work
+                    str(work), *corner), work
+
+
+def die_at_trim(tmp_path, cases, monkeypatch, script):
+    """A die whose corner is the trim condition, run by a fake ngspice of the script given."""
+    return faked_die(tmp_path, cases, monkeypatch, script, (27, 3.3, 0.6))
 
 
 FAILS_TRANSIENT = "echo 'Warning: source stepping failed'; echo 'Note: Transient op finished successfully'"

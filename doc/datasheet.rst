@@ -246,7 +246,7 @@ resistor of the earlier circuit the same block drew 102.6 nA at slow_cold and 25
 XMr2n, the NMOS switch in series with R2 at AOUT, passes AOUT only up to about VDD less its threshold with
 body effect, and above that the feedback opens. AOUT cannot swing below VSS either, so the sensor amplitude
 that the amplifier follows linearly depends on the idle level. The table comes from ``make linear-range``
-(``doc/linear_range.txt``, four extracted leaves): a 2 Hz sine at the sensor whose amplitude doubles every
+on commit 2a95450 (``doc/linear_range.txt``, four extracted leaves): a 2 Hz sine at the sensor whose amplitude doubles every
 5 s from 0.4 mV, with each side's last cycle whose AOUT excursion stays within 5% of the small-signal gain
 times the amplitude. The linear range of a pulse of both polarities is the smaller of the two. Where the
 lower side fails first, the upper side's figure is taken after AOUT has clipped at VSS and is not the
